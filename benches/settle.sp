@@ -3,6 +3,12 @@ settle  Closed-loop step response into the sampling gate
 * settle.sp  Output step 0.5 V to 1.3 V and back
 * =============================================================================
 .include ../cells/navarch_buffer.spice
+* The blocks that a configuration does not list are simulated from these
+* schematics; signoff replaces the listed ones with its own netlists.
+.include ../cells/ref.spice
+.include ../cells/core.spice
+.include ../cells/outstage.spice
+.include ../cells/trimdac.spice
 .include lib/fixture.spice
 
 .param edge=5n rise_at=0.5u fall_at=3.5u stop=6.5u

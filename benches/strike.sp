@@ -51,6 +51,12 @@ io1_p      vdd                   xdut.xamp.o1            dc 0  exp(0 {peak*(1-ab
 io1_n      xdut.xamp.o1          vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-13)))} {strike_at} {rise} {strike_at} {tfall})
 iout_p     vdd                   out                     dc 0  exp(0 {peak*(1-abs(sgn(which-14)))} {strike_at} {rise} {strike_at} {tfall})
 iout_n     out                   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-15)))} {strike_at} {rise} {strike_at} {tfall})
+* The pair's n-well sits on tail, so its junction to the substrate collects
+* from tail into vss. Bit 5's steered node has the splitter's p+ drains (well
+* on common) and the switches' n+ drains, and reaches a fold through its switch.
+itail_well xdut.xamp.xcore.tail  vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-16)))} {strike_at} {rise} {strike_at} {tfall})
+ibit5_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit5     dc 0  exp(0 {peak*(1-abs(sgn(which-17)))} {strike_at} {rise} {strike_at} {tfall})
+ibit5_n    xdut.xamp.xdac.bit5   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-18)))} {strike_at} {rise} {strike_at} {tfall})
 
 * Every run's plot is dropped once written, so a transient that fails
 * leaves nothing for the next wrdata but an error.
@@ -60,7 +66,7 @@ set wr_vecnames
 save v(out)
 echo "strike_at $&strike_at" > strike.params
 echo "stop $&stop" >> strike.params
-set junctions = ( pair_p sink_p dac_p pair_m sink_m dac_m tail mirror_1 mirror_2 mir_p mir_n o1_p o1_n out_p out_n )
+set junctions = ( pair_p sink_p dac_p pair_m sink_m dac_m tail mirror_1 mirror_2 mir_p mir_n o1_p o1_n out_p out_n tail_well bit5_p bit5_n )
 let index = 1
 foreach junction $junctions
   alterparam which = $&index

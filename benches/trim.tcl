@@ -48,7 +48,9 @@ close $channel
 # ngspice session
 # -----------------------------------------------------------------------------
 set log [open [file join $folder trim.log] w]
-set session [open "|stdbuf -oL ngspice -n -p [list $deck] 2>@1" r+]
+# The session reads signoff's start-up file (SPICE_USERINIT_DIR), because the
+# kit's models need its compatibility mode; -n would skip it.
+set session [open "|stdbuf -oL ngspice -p [list $deck] 2>@1" r+]
 fconfigure $session -buffering line
 
 # Sends commands and returns what they print. Any sign of a failed
@@ -129,8 +131,11 @@ proc reader {code vin} {
     return [lindex [point $vin] 0]
 }
 
+set opening [ask [list "echo session open"]]
+if {![regexp -line {Compatibility modes? selected:.*\mhs\M.*\ma\M} [join $opening \n]]} {
+    error "trim: the ngspice session does not show the kit's compatibility mode (hs a)"
+}
 ask [list "option temp = 27"]
-ask [list "echo session open"]
 
 # -----------------------------------------------------------------------------
 # Untrimmed offset and the tester's search at 27 C and 1.8 V

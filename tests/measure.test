@@ -132,6 +132,63 @@ test startup-target {a zero target fails} -body {
 } -returnCodes error -match glob -result {*zero*}
 
 # -----------------------------------------------------------------------------
+# Supply kick of the reference
+# -----------------------------------------------------------------------------
+# final + height exp(-t / tau) cos(2 pi f t) after a kick at 10 us, f = 0 for
+# a plain decay
+proc kick_wave {final height tau frequency} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 20000} {incr index} {
+        set time [expr {$index * 2e-9}]
+        lappend times $time
+        if {$time < 10e-6} {
+            lappend values $final
+        } else {
+            set t [expr {$time - 10e-6}]
+            lappend values [expr {$final + $height * exp(-$t / $tau) * cos(2 * acos(-1) * $frequency * $t)}]
+        }
+    }
+    return [list $times $values]
+}
+
+test kick-decay {a 10 % kick decaying in 1 us is back within 1 % after 2.30 us and does not ring} -body {
+    lassign [kick_wave 1.0 0.1 1e-6 0] times values
+    lassign [measure::kick $times $values 1.0 10e-6 40e-6] back ring
+    list [near $back 2.3026e-6 0.01e-6] [near $ring 0 1e-9]
+} -result {1 1}
+
+# With 2 pi f tau = 2 pi the far-side extreme lies where tan(2 pi f t) =
+# -1 / (2 pi), at 0.4749 tau, and is exp(-0.4749) cos(0.1578) = 0.6142 of the
+# first peak.
+test kick-ring-up {a damped ringing whose first peak is high rings 61.4 %} -body {
+    lassign [kick_wave 1.0 0.1 1e-6 1e6] times values
+    lassign [measure::kick $times $values 1.0 10e-6 40e-6] back ring
+    list [near $ring 61.42 0.05] [expr {$back > 2e-6}]
+} -result {1 1}
+
+test kick-ring-down {the same ringing with a low first peak gives the same figure} -body {
+    lassign [kick_wave 1.0 -0.1 1e-6 1e6] times values
+    lassign [measure::kick $times $values 1.0 10e-6 40e-6] back ring
+    near $ring 61.42 0.05
+} -result 1
+
+test kick-small {a kick inside the band is back at once and counts against the band} -body {
+    lassign [kick_wave 1.0 0.004 1e-6 1e6] times values
+    lassign [measure::kick $times $values 1.0 10e-6 40e-6] back ring
+    list $back [near $ring [expr {100 * 0.004 * 0.6142 / 0.01}] 0.05]
+} -result {0.0 1}
+
+test kick-zero {a zero final level fails} -body {
+    lassign [kick_wave 1.0 0.1 1e-6 0] times values
+    measure::kick $times $values 0 10e-6 40e-6
+} -returnCodes error -match glob -result {*zero*}
+
+test kick-garbled {waveforms of unequal length fail} -body {
+    measure::kick {0 1 2} {1 1} 1.0 0.5 2
+} -returnCodes error -match glob -result {*equal lengths*}
+
+# -----------------------------------------------------------------------------
 # Strike recovery
 # -----------------------------------------------------------------------------
 proc strike_wave {level height tau strike} {
@@ -285,12 +342,21 @@ test margins-no-crossing {a loop gain that never falls through 0 dB fails} -body
 # Loop gain through ngspice, on a loop of known gain
 # -----------------------------------------------------------------------------
 test tian-ngspice {Tian's method on an ideal two-pole loop in ngspice} -body {
+    # ngspice reads signoff's start-up file, as every session of the project
+    # does; make unit points SPICE_USERINIT_DIR at one that signoff wrote.
+    if {![info exists ::env(SPICE_USERINIT_DIR)] ||
+        ![file readable [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        error "tian-ngspice: SPICE_USERINIT_DIR names no start-up file of signoff's"
+    }
     set folder [makeDirectory tian]
     file copy -force [file join $here cases tian_loop.sp] $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
     exec sh -c "cd '$folder' && ngspice -b tian_loop.sp > tian_loop.log 2>&1"
+    set channel [open [file join $folder tian_loop.log] r]
+    set log [read $channel]
+    close $channel
+    if {![regexp {Compatibility modes? selected:.*\mhs\M.*\ma\M} $log]} {
+        error "tian-ngspice: the session does not show the kit's compatibility mode"
+    }
     set run1 [waveform::read [file join $folder run1.txt]]
     set run2 [waveform::read [file join $folder run2.txt]]
     set gains [measure::tian [waveform::complex $run1 v(a)] [waveform::complex $run1 v(b)] \

@@ -171,6 +171,46 @@ proc measure::startup {times values target fraction ready} {
     return [expr {[last_outside $times $values $target $band $ready] - $ready}]
 }
 
+# Response to a kick at time edge, up to stop: the time to the last exit
+# from 1 % of final, and the ringing, the largest swing past final on the
+# far side of the first peak, as a percentage of that peak. A peak inside the
+# band counts as the band, so that a response too small to judge rings 0.
+proc measure::kick {times values final edge stop} {
+    check $times $values
+    if {$final == 0} {
+        error "measure: kick around a final level of zero"
+    }
+    set band [expr {abs($final) * 0.01}]
+    set peak 0.0
+    set peakAt $edge
+    foreach time $times value $values {
+        if {$time >= $edge && $time <= $stop && abs($value - $final) > abs($peak)} {
+            set peak [expr {$value - $final}]
+            set peakAt $time
+        }
+    }
+    set swing 0.0
+    foreach time $times value $values {
+        if {$time > $peakAt && $time <= $stop} {
+            set past [expr {$peak > 0 ? $final - $value : $value - $final}]
+            if {$past > $swing} {
+                set swing $past
+            }
+        }
+    }
+    set inside [list]
+    set insideV [list]
+    foreach time $times value $values {
+        if {$time <= $stop} {
+            lappend inside $time
+            lappend insideV $value
+        }
+    }
+    set back [expr {[last_outside $inside $insideV $final $band $edge] - $edge}]
+    set scale [expr {max(abs($peak), $band)}]
+    return [list $back [expr {100.0 * $swing / $scale}]]
+}
+
 # First time the waveform crosses level, at or after start; error if never.
 proc measure::crossing {times values level start} {
     check $times $values

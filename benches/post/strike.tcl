@@ -10,8 +10,13 @@ set folder $::env(SIGNOFF_DIR)
 set params [waveform::params [file join $folder strike.params] strike_at stop]
 set strikeAt [dict get $params strike_at]
 set junctions [dict keys [dict remove $params strike_at stop]]
-if {[llength $junctions] != 15} {
-    error "strike: [llength $junctions] junctions were struck, not 15"
+# The deck's junction count is the script's argument (18 for the strike bench).
+if {$argc != 1 || ![string is integer -strict [lindex $argv 0]]} {
+    error "strike: give the number of junctions that the deck strikes"
+}
+set expected [lindex $argv 0]
+if {[llength $junctions] != $expected} {
+    error "strike: [llength $junctions] junctions were struck, not $expected"
 }
 
 # back within 2 mV of the level held over the 200 ns before the strike

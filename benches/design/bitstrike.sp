@@ -1,0 +1,69 @@
+bitstrike  Single-event strikes on the smaller trim DAC nodes
+* =============================================================================
+* bitstrike.sp  201.8 fC on the steered nodes of bits 0 to 4
+* =============================================================================
+.include ../../cells/navarch_buffer.spice
+.include ../lib/fixture.spice
+
+* double exponential of fall time tfall, rise 1.9 ns with the 9 ns fall and
+* 10 ps with the 200 ps fall
+.param charge=201.8f strike_at=1u stop=5u
+.param rise={tfall > 1n ? 1.9n : 10p}
+.param peak={charge/(tfall-rise)}
+.param which=0
+.csparam strike_at = {strike_at}
+.csparam stop = {stop}
+
+vdd    vdd  0  {vdd}
+vss    vss  0  0
+ven    en   0  {vdd}
+vt5    t5   0  {vdd}
+vt4    t4   0  0
+vt3    t3   0  0
+vt2    t2   0  0
+vt1    t1   0  0
+vt0    t0   0  0
+
+vsource  source  0  {vhold/10}
+rsource  source  inp  1k
+
+xdut     vdd vss inp out en t5 t4 t3 t2 t1 t0  navarch_buffer
+xsample  vdd vss out hold                      sampler
+
+* -----------------------------------------------------------------------------
+* Junctions
+* -----------------------------------------------------------------------------
+* Each steered node has p+ splitter drains (well on common) and the n+ drains
+* of its two switches. Bit 5 is struck in CI by the strike bench.
+ibit0_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit0     dc 0  exp(0 {peak*(1-abs(sgn(which-1)))} {strike_at} {rise} {strike_at} {tfall})
+ibit0_n    xdut.xamp.xdac.bit0   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-2)))} {strike_at} {rise} {strike_at} {tfall})
+ibit1_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit1     dc 0  exp(0 {peak*(1-abs(sgn(which-3)))} {strike_at} {rise} {strike_at} {tfall})
+ibit1_n    xdut.xamp.xdac.bit1   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-4)))} {strike_at} {rise} {strike_at} {tfall})
+ibit2_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit2     dc 0  exp(0 {peak*(1-abs(sgn(which-5)))} {strike_at} {rise} {strike_at} {tfall})
+ibit2_n    xdut.xamp.xdac.bit2   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-6)))} {strike_at} {rise} {strike_at} {tfall})
+ibit3_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit3     dc 0  exp(0 {peak*(1-abs(sgn(which-7)))} {strike_at} {rise} {strike_at} {tfall})
+ibit3_n    xdut.xamp.xdac.bit3   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-8)))} {strike_at} {rise} {strike_at} {tfall})
+ibit4_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit4     dc 0  exp(0 {peak*(1-abs(sgn(which-9)))} {strike_at} {rise} {strike_at} {tfall})
+ibit4_n    xdut.xamp.xdac.bit4   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-10)))} {strike_at} {rise} {strike_at} {tfall})
+
+* Every run's plot is dropped once written, so a transient that fails
+* leaves nothing for the next wrdata but an error.
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out)
+echo "strike_at $&strike_at" > strike.params
+echo "stop $&stop" >> strike.params
+set junctions = ( bit0_p bit0_n bit1_p bit1_n bit2_p bit2_n bit3_p bit3_n bit4_p bit4_n )
+let index = 1
+foreach junction $junctions
+  alterparam which = $&index
+  reset
+  tran 0.1n $&stop 0 2n
+  wrdata strike_{$junction}.txt v(out)
+  destroy all
+  echo "{$junction} $&index" >> strike.params
+  let index = index + 1
+end
+.endc
+.end

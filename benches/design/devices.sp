@@ -1,0 +1,26 @@
+devices  Single-device figures behind the design notes
+* =============================================================================
+* devices.sp  PMOS switch V_SG and res_high_po units at the corner
+* =============================================================================
+
+* a minimum pfet as a diode at bit 5's current (32 units of 80 nA)
+vsupply  supply  0  {vdd}
+xswitch  drain   drain  supply  supply  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+iswitch  drain   0      2.56u
+
+* one divider unit and a one-square piece of the same width; their
+* difference takes out the ends
+vunit    unit    0      0.1
+xunit    unit    0      0  sky130_fd_pr__res_high_po  w=1.41  l=42.5
+vsquare  square  0      0.1
+xsquare  square  0      0  sky130_fd_pr__res_high_po  w=1.41  l=1.41
+
+.control
+op
+let switch_vsg_v = v(supply) - v(drain)
+let unit_kohm = 0.1 / -i(vunit) / 1e3
+let square_ohm = 0.1 / -i(vsquare)
+let sheet_ohm = (unit_kohm * 1e3 - square_ohm) / ((42.5 - 1.41) / 1.41)
+print switch_vsg_v unit_kohm sheet_ohm
+.endc
+.end
