@@ -58,7 +58,8 @@ crossings:
 # Design decks behind the figures of doc/notes and doc/design_review.rst.
 design:
 	$(SIGNOFF) sim $(RECORDS) headroom --corner $(CORNERS) --at vhold=0.5,1.3 --out build/design/headroom
-	$(SIGNOFF) sim $(RECORDS) refflat devices --corner $(CORNERS) --out build/design/blocks
+	$(SIGNOFF) sim $(RECORDS) devices --corner $(CORNERS) --out build/design/devices
+	$(SIGNOFF) sim $(RECORDS) refflat --corner $(CORNERS) --schematic --out build/design/refflat
 	$(SIGNOFF) sim $(RECORDS) bitstrike --corner tt --at vhold=0.5,1.3 --at tfall=2e-10,9e-9 \
 	    --out build/design/bitstrike
 

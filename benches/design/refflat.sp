@@ -24,7 +24,8 @@ xsample  vdd vss out hold                      sampler
 * start-up bench's target run.
 .nodeset v(xdut.xamp.xref.ngate)=0.6 v(xdut.xamp.xref.pgate)={vdd-1.1}
 
-* The ten tail fingers carry the tail current, read from their drains.
+* The ten tail fingers carry the tail current, read from their drains by
+* instance name, so make design runs this deck on the schematic core.
 .control
 foreach temperature -40 27 125
   option temp = $temperature

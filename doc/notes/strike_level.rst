@@ -5,8 +5,9 @@
 Pre-strike level of the strike bench
 ====================================
 
-The first strike runs (run d-strike) printed 4000 ns (the whole run) for two junctions that
-had recovered in under 300 ns. ngspice placed no sample on the strike
+The first strike runs printed the whole run length for junctions whose
+output had visibly recovered. ngspice placed no sample on the strike
 instant, so the window that averaged the pre-strike level ended inside the
-first 50 ps of the pulse and pulled the level 4 mV away from the true one.
-The window now ends 1 ns before the strike (test recovery-no-sample).
+first picoseconds of the pulse and pulled the level by more than the 2 mV
+band. The window now ends 1 ns before the strike, and the unit test
+recovery-no-sample reproduces the case with a strike between two samples.
