@@ -109,6 +109,19 @@ proc measure::last_outside {times values center band start} {
     return [expr {$t0 + ($t1 - $t0) * ($v0 - $edge) / ($v0 - $v1)}]
 }
 
+# The samples at or before stop, as a list of times and a list of values.
+proc measure::before {times values stop} {
+    set kept [list]
+    set keptV [list]
+    foreach time $times value $values {
+        if {$time <= $stop} {
+            lappend kept $time
+            lappend keptV $value
+        }
+    }
+    return [list $kept $keptV]
+}
+
 # Largest distance from level at or after start.
 proc measure::peak {times values level start} {
     check $times $values
@@ -138,14 +151,7 @@ proc measure::settling {times values edge stop step fraction window} {
             return [list [expr {$stop - $edge}] $final]
         }
     }
-    set inside [list]
-    set insideV [list]
-    foreach time $times value $values {
-        if {$time <= $stop} {
-            lappend inside $time
-            lappend insideV $value
-        }
-    }
+    lassign [before $times $values $stop] inside insideV
     return [list [expr {[last_outside $inside $insideV $final $band $edge] - $edge}] $final]
 }
 
@@ -198,14 +204,7 @@ proc measure::kick {times values final edge stop} {
             }
         }
     }
-    set inside [list]
-    set insideV [list]
-    foreach time $times value $values {
-        if {$time <= $stop} {
-            lappend inside $time
-            lappend insideV $value
-        }
-    }
+    lassign [before $times $values $stop] inside insideV
     set back [expr {[last_outside $inside $insideV $final $band $edge] - $edge}]
     set scale [expr {max(abs($peak), $band)}]
     return [list $back [expr {100.0 * $swing / $scale}]]
