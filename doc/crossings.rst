@@ -67,14 +67,15 @@ run by ``make crossings`` with ``signoff sim``. Nothing in CI runs them.
 2 Results
 =========
 
-Run s2-crossings is ``make crossings`` at commit ed0411e with the repairs
-of this issue applied (trim session in the kit's compatibility mode, supply
-step bench), on the transistor-level schematics of all four blocks with
-estimated wire loads, before the core was drawn. Each corner ran the settle
-bench, the loop bench at both held levels, the start-up bench with both
-ramps, the supply bench and one trim run on the nominal devices (no
-mismatch). Every row held at every crossing, so no block needed mending.
-The table gives the worst figure of each row and where it fell.
+Run s2-crossings is ``make crossings`` at commit ed0411e with two repairs of
+the design review applied (rows 10 and 12: trim session in the kit's
+compatibility mode, supply step bench), on the transistor-level schematics
+of all four blocks with estimated wire loads, before the core was drawn.
+Each corner ran the settle bench, the loop bench at both held levels, the
+start-up bench with both ramps, the supply bench and one trim run on the
+nominal devices (no mismatch). Every row held at every crossing, so no block
+needed mending. The table gives the worst figure of each row and where it
+fell.
 
 .. list-table::
    :header-rows: 1

@@ -12,8 +12,11 @@ navarch-buffer design review
 The plan was reviewed before any circuit existed, by reading and hand
 calculation only. Each finding below was then carried into the circuit or the
 benches. The table gives the failing case, its severity, the fix, the test or
-run that covers it in this project and its status after the first
-transistor-level runs (run s1-ci, described in section 2).
+run that covers it in this project and its status. Rows 1 to 9 are the
+review of the plan, with their status after the first transistor-level runs
+(run s1-ci, section 2). Rows 10 to 19 are the review of the first circuit and
+of the plan for the drawn core, with their status after the core was drawn
+(run s2-ci, section 3).
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +34,8 @@ transistor-level runs (run s1-ci, described in section 2).
        residual reaches 1.4 to 2.0 mV.
      - blocks offset_trimmed
      - Reference with a flat output (PTAT core plus a V_GS/R part). Sinks and
-       mirror sized for 0.47 mV sigma at the input (run d-core). Range of 63 steps of about
-       0.22 mV.
+       mirror sized by hand for about 0.5 mV sigma at the input. Range of 63
+       steps of about 0.22 mV.
      - trim bench (residual_mv and step_ratio at nine supply and temperature
        points, 30 samples at tt, ss_cold and ff_hot)
      - met, 1.07 mV; r(T) outside the plan (section 2)
@@ -48,8 +51,8 @@ transistor-level runs (run s1-ci, described in section 2).
      - A PMOS common-source output puts o1 near 0.3 V at ss_cold, below the
        cascode's headroom, and the gain drops to about 9.90.
      - blocks function
-     - NMOS common-source output with a PMOS load on pbias. o1 sits at 0.65 to
-       0.76 V (run d-core).
+     - NMOS common-source output with a PMOS load on pbias. o1 sits at 0.648
+       to 0.731 V on the extracted core (run s2-design, deck headroom).
      - settle bench gain at every corner
      - fixed, gain 9.9993 or more
    * - 4
@@ -57,8 +60,8 @@ transistor-level runs (run s1-ci, described in section 2).
        and 130 mV input.
      - degrades margin
      - Pair n-well on the common source. The tail has 0.32 V across it at
-       ss_cold with out at 1.3 V, 0.24 V above its saturation voltage
-       (run d-core).
+       ss_cold with out at 1.3 V on the extracted core (run s2-design, deck
+       headroom).
      - settle and trim benches at ss_cold
      - fixed
    * - 5
@@ -108,6 +111,96 @@ transistor-level runs (run s1-ci, described in section 2).
      - tests/measure.test (startup-slow, startup-overshoot, startup-dead,
        startup-early)
      - fixed
+   * - 10
+     - The trim bench opened ngspice with -n, so its session ran without the
+       kit's compatibility mode that every other bench reads from signoff's
+       start-up file. At tt sample 1, code 32, out read 0.8975 V without the
+       mode and 0.9224 V with it.
+     - binding offset row judged on a different model evaluation
+     - The session starts with ``ngspice -p`` and reads signoff's start-up
+       file; the bench fails unless the session's log shows "hs a". Both
+       offset rows measured again.
+     - trim bench (mode check); run s2-schematic on the schematic;
+       run s2-ci on the extracted core
+     - fixed; worst residual 1.259 mV on the schematic and 1.153 mV on the
+       extraction (against 1.07 mV in run s1-ci without the mode)
+   * - 11
+     - The pair's n-well sits on tail, so its junction to the substrate
+       collects onto a signal-path node that the strike bench never struck;
+       nor did it strike the DAC's steered nodes.
+     - a signal-path junction unjudged
+     - The strike bench strikes the tail well (into vss) and both junctions of
+       bit 5's steered node, 18 junctions in all; the smaller bit nodes are
+       struck once in the design deck bitstrike.
+     - strike bench; run s2-design (deck bitstrike)
+     - fixed
+   * - 12
+     - Start-up had never been run with mismatch, and the reference's own
+       loop had no stability check.
+     - self-biased block not fully shown
+     - Project row startup_mismatch (fixed-seed samples at ss_cold, both
+       ramps); bench refstep steps the supply by 0.1 V in 1 ns at each corner
+       and prints the recovery to 1 % and the ringing.
+     - rows startup_mismatch, reference_step_recovery and
+       reference_step_ringing
+     - fixed
+   * - 13
+     - Design notes quoted runs whose decks were not in the repository.
+     - figures not reproducible
+     - The decks that still back a figure live under benches/design and run
+       with ``make design``; the other figures were dropped.
+     - run s2-design (decks headroom, refflat, devices, bitstrike)
+     - fixed
+   * - 14
+     - A stray ngspice output (bsim4v5.out) was committed at the root.
+     - untidy tree
+     - Removed and ignored.
+     - .gitignore
+     - fixed
+   * - 15
+     - A split strike of 403.6 fC with the 200 ps fall drives both folding
+       nodes into their junction clamps, and the mirror side answers the
+       common-mode charge about 20 ns after the o1 side.
+     - stretch row missed
+     - After the specification is built: a faster mirror or a common-mode path
+       as fast as o1, weighed against the offset budget.
+     - stretch row dcc_split in every run; signoff/pending
+     - open (stretch)
+   * - 16
+     - An analog configuration listing all four blocks, three without
+       layout, fails every row whose bench holds an undrawn block.
+     - blocks the drawn-core row
+     - The analog configuration lists the core alone; its settle deck
+       includes the SPICE of ref, outstage and trimdac itself.
+     - signoff/navarch_core.toml, row core_settling
+     - fixed
+   * - 17
+     - Trim weights fitted against "trim off" have mixed signs with the
+       offset-binary DAC, so a monotonicity row on them fails a correct
+       circuit and catches no fault.
+     - the model fault would be void
+     - Weights from en high at code 0 and each bit alone; the enable shift a
+       term of its own; codes 63 and 32 check the sum.
+     - model bench (the model's own work)
+     - open until the model is built
+   * - 18
+     - Every junction added to the strike bench lengthens each of the row's
+       runs, and extraction slows each transient.
+     - degrades margin (CI time)
+     - One extracted strike run at ss_hot timed first: 5.1 min against 3.0
+       min on the schematic (run s2-strike-time); the bench's ``minutes`` set
+       to 20.
+     - run s2-strike-time; CI duration of run s2-ci
+     - fixed, 14 min 41 s on 8 cores
+   * - 19
+     - A facing-drain test checked only with a passing case, a
+       common-centroid case and a missing file would also pass same-half
+       drains facing, drains at twice the spacing, or a flipped finger.
+     - the test of the technique could pass a non-DCC layout
+     - Failing cases for each of those, drawn the same way as the core,
+       and an unreadable layout.
+     - tests/dcc.test (9 tests)
+     - fixed
 
 2 Status after the first runs
 =============================
@@ -118,17 +211,17 @@ four blocks as transistor-level schematics and estimated wire loads. It took
 15 min 32 s on 8 cores and ended in SIGNOFF OPEN. Every binding row was met
 except model_settling, whose model is not built yet. Both planted faults
 were caught (startup_disabled by the start-up row, miller_to_vss by the
-phase-margin row, which read -6 to -10 deg in run d-fault).
+phase-margin row).
 
 The trimmed offset meets its limit with less margin than planned. The tail
-current is flat (the reference's outputs stay within 2.5 % of their 27 C
-value in run d-ref), but the correction ratio r(T) still reads 0.79 to 0.88 at -40 C and
-1.16 to 1.25 at 125 C, outside the planned 0.88 to 1.12. The pair's
-transconductance at a fixed current falls with temperature in these models
-more than the plan assumed. The worst of the 90 samples is 1.07 mV (tt,
-125 C). A reference with a slight negative temperature coefficient would
-track the pair's transconductance and is the obvious next step if the
-margin must grow.
+current is flat (within 4.6 % of its 27 C value from -40 C to 125 C at every
+process, run s2-design, deck refflat), but the correction ratio r(T) still
+reads 0.79 to 0.88 at -40 C and 1.16 to 1.25 at 125 C, outside the planned
+0.88 to 1.12. The pair's transconductance at a fixed current falls with
+temperature in these models more than the plan assumed. The worst of the 90
+samples is 1.07 mV (tt, 125 C), read without the compatibility mode (row 10).
+A reference with a slight negative temperature coefficient would track the
+pair's transconductance and is the obvious next step if the margin must grow.
 
 The DCC stretch row is missed for the 200 ps pulse (51 % to 99.8 %) and met
 for the 9 ns pulse (20.0 % to 21.4 %, close to the linear 20 %). With the fast
@@ -136,8 +229,34 @@ pulse, 403.6 fC drives both folding nodes into their junction clamps, and
 the two sides of the folded cascode recover differently because one side is
 the mirror's diode and the other is o1.
 
-The crossing runs outside CI (ff at 125 C and 1.62 V, ss at -40 C and
-1.98 V, each process with the opposite passive corner) have not been run on
-the assembled macro yet and are listed in signoff/pending. The signal path
-alone was run at all six crossings with bias stand-ins while it was sized
-(run d-core, settling 241 to 428 ns, phase margin at least 82.4 deg).
+The crossings that the ranges allow were not run on the assembled macro in
+run s1-ci. They were run later (run s2-crossings, doc/crossings.rst) and
+every row held.
+
+3 Status on the extracted core
+==============================
+
+Run s2-ci is ``.ci/run`` in a fresh clone of commit 539edb2, with the core
+drawn and extracted (capacitance only) and ref, outstage and trimdac as
+schematics. It took 14 min 41 s on 8 cores. The models configuration ended
+in SIGNOFF OPEN with model_settling as its only open row, and the analog
+configuration of the core alone in SIGNOFF PASS (drc, lvs, pex,
+core_settling and its layout fault). Every binding row that the models
+configuration judges was met on the extracted core, and the three planted
+faults were caught.
+
+The trimmed offset reads 1.153 mV at worst on the extraction (ff_hot
+sample 19), against 1.259 mV on the schematics of the same commit (run
+s2-schematic, ff_hot sample 10) and 1.07 mV in run s1-ci, which was read
+without the compatibility mode (row 10). The margin to 1.5 mV is about a
+quarter of the limit. The correction ratio r(T) reads 0.78 to 1.28.
+
+The stretch row dcc_split reads 112.4 % with the 200 ps pulse on the
+extraction (ss_hot), against 99.8 % on the schematic, and 19.9 % to 21.4 %
+with the 9 ns pulse. Row 15 stays open.
+
+The layout draws every wide device of the core as fingers of 5 to 20 um,
+which the kit's models bin differently from the schematic's single
+devices, so the extraction moves the operating point as well as the
+poles (doc/notes/finger_width.rst). The supply current at tt reads
+0.453 mA on the extraction and 0.494 mA on the schematic.

@@ -35,86 +35,126 @@ The macro is drawn below with its four blocks.
 
 ## 2 Results
 
-The table below gives the worst figure of each row of the specification over
-its corners, from the transistor-level schematic with estimated wire loads.
-Every figure names the run that made it (see section 4).
+The table below gives the worst figure of each row of the specification
+over its corners, on the transistor-level schematics of all four blocks and
+with the core extracted from its layout (capacitance only, ref, outstage
+and trimdac as schematics). Each column names its run (section 5). signoff's
+own table labels every figure of the mixed netlist "on the schematic",
+because three blocks have no layout yet. The rows and their conditions are
+those of the locked limits.
 
-All figures are from run s1-ci (section 4), on the transistor-level schematic
-with estimated wire loads; no block is drawn or extracted yet.
+| Row of the specification | Limit | Schematic, run s2-schematic | Extracted core, run s2-ci | Where (extracted) |
+|---|---|---|---|---|
+| Closed-loop gain, typical corner | 9.95 to 10.05 | 9.9995 | 9.9995 | tt |
+| Closed-loop gain, every corner | 9.95 to 10.05 | 9.9993 | 9.9992 | ss_hot |
+| Settling of 0.5 V to 1.3 V and back to 0.1 %, on out and on the hold capacitor | at most 1000 ns | 483.3 ns | 473.8 ns | ss_hot |
+| Phase margin, loop broken at fb, out held at 0.5 V and 1.3 V | at least 50 deg | 82.3 deg | 80.6 deg | ff_cold, 1.3 V |
+| Reference start-up after the supply reaches 1.62 V, 10 us and 1 ms ramps | at most 50 us | 0.21 us | 0.19 us | ss_cold, 10 us ramp |
+| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | at most 1.5 mV | 1.259 mV | 1.153 mV | ff_hot sample 19 |
+| Untrimmed input offset, 30 samples (printed) | none | -2.07 to 4.49 mV | -2.24 to 3.48 mV | tt, ss_cold, ff_hot |
+| Recovery within 2 mV after 201.8 fC on any single drain | at most 3000 ns | 405 ns | 388 ns | ss_hot, mir PMOS cascode drain, 200 ps fall, out at 1.3 V |
+| Split strike against single drain, 403.6 fC (stretch, estimate) | at most 35 % | 99.8 % | 112.4 % | ss_hot, 200 ps fall (19.9 % to 21.4 % with the 9 ns fall) |
+| Supply current, idle | at most 0.8 mA | 0.494 mA | 0.453 mA | tt |
+| Model settling against the transistors | at most 15 % | not built | not built | listed in signoff/pending |
 
-| Row of the specification | Limit | Worst | Where |
-|---|---|---|---|
-| Closed-loop gain, typical corner | 9.95 to 10.05 | 9.9995 | tt |
-| Closed-loop gain, every corner | 9.95 to 10.05 | 9.9993 | ss_hot |
-| Settling of 0.5 V to 1.3 V and back to 0.1 %, on out and on the hold capacitor | at most 1000 ns | 483 ns | ss_hot, hold capacitor, rising |
-| Phase margin, loop broken at fb, out held at 0.5 V and 1.3 V | at least 50 deg | 82.3 deg | ff_cold, 1.3 V |
-| Reference start-up after the supply reaches 1.62 V, 10 us and 1 ms ramps | at most 50 us | 0.21 us | ss_cold, 10 us ramp |
-| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | at most 1.5 mV | 1.07 mV | tt sample 23, 125 C |
-| Untrimmed input offset, 30 samples (printed) | none | -3.09 to 4.45 mV | tt, ss_cold, ff_hot |
-| Recovery within 2 mV after 201.8 fC on any single drain | at most 3000 ns | 405 ns | ss_hot, mir PMOS cascode drain, 200 ps fall, out at 1.3 V |
-| Split strike against single drain, 403.6 fC (stretch, estimate) | at most 35 % | 99.8 % | ff_cold, 200 ps fall (20.0 % to 21.4 % with the 9 ns fall) |
-| Supply current, idle | at most 0.8 mA | 0.494 mA | tt |
-| Model settling against the transistors | at most 15 % | not built | listed in signoff/pending |
+The project's own rows, which show the self-biased reference, are given
+below for the same runs.
 
-Further figures of the same run are given in the table below.
+| Row of the project | Limit | Schematic, run s2-schematic | Extracted core, run s2-ci | Where (extracted) |
+|---|---|---|---|---|
+| Start-up with 30 fixed-seed mismatch samples at ss_cold, both ramps | at most 50 us | 0.227 us | 0.226 us | sample 4, 10 us ramp |
+| Reference current back within 1 % after a 0.1 V supply step in 1 ns | at most 50 us | 0.081 us | 0.081 us | ss_cold |
+| Ringing of the reference current after that step | at most 10 % | 0.018 % | 0.017 % | ff_cold |
 
-| Figure | Least | Greatest |
+Further figures of the same runs are given in the table below.
+
+| Figure | Schematic, run s2-schematic | Extracted core, run s2-ci |
 |---|---|---|
-| Loop crossover (MHz) | 2.17 (ss_hot) | 4.74 (ff_cold) |
-| Gain margin (dB) | 31.2 | 34.4 |
-| Low-frequency loop gain (dB), open-loop gain is 20 dB more | 81.4 (ss_hot) | 87.4 |
-| Current in the reference resistor (uA), the PTAT core of the reference | 0.78 (ss_cold) | 1.56 |
-| Peak output error of a 201.8 fC strike (mV) | 6.8 | 1122 (o1, 200 ps fall, ss_cold) |
-| Correction ratio r(T) of the trim, -40 C and 125 C against 27 C | 0.79 | 1.25 |
+| Loop crossover (MHz) | 2.17 to 4.74 | 2.17 (ss_hot) to 4.75 (ff_cold) |
+| Gain margin (dB) | 31.2 to 34.4 | 30.3 to 33.4 |
+| Low-frequency loop gain (dB), open-loop gain is 20 dB more | 81.4 to 87.4 | 81.1 (ss_hot) to 86.7 |
+| Current in the reference resistor (uA) | 0.76 to 1.60 | 0.76 (ss_cold) to 1.56 |
+| Peak output error of a 201.8 fC strike (mV) | 5.8 to 1122 | 6.9 to 1141 (o1, 200 ps fall) |
+| Correction ratio r(T) of the trim, -40 C and 125 C against 27 C | 0.74 to 1.31 | 0.78 to 1.28 |
 
-## 3 Use
+The supply current and the phase margin move with extraction mostly
+because the layout draws every wide device as fingers of 5 to 20 um, which
+the kit's models bin differently from the schematic's single devices
+(doc/notes/finger_width.rst).
 
-Two commands are all that a user needs, from the project's root:
+## 3 Layout
+
+The core (the DCC pair with its dummies and tail, the NMOS sinks and
+cascodes, the PMOS mirror and the cascode bias) is drawn by layout/core.tcl
+in Magic from the kit's device generators, and `make layout` builds it
+into build/layout. The other three blocks are schematics for now, and the
+estimated wire loads that stay in navarch_amp are those of the routes
+between blocks, each with its reason in cells/navarch_buffer.spice.
+
+![Drawn core](doc/core_layout.png)
+
+The pair's sixteen 8.5/0.5 um fingers sit in four rows of four, ABAB and
+BABA, inside a ring of dummies, in their own n-well tied to the tail. In
+every row each drain of one half faces a drain of the other half at the
+kit's minimum diffusion spacing, which tests/dcc.test checks on the built
+layout. The same test fails a common-centroid array with the drains apart,
+same-half drains facing, drains of the other half at twice the spacing, a
+flipped finger, and a missing, unreadable or pair-less layout. The figures of the
+drawn core, from run s2-ci (signoff/navarch_core.toml), are given below.
+
+| Figure | Value |
+|---|---|
+| Area | 27018 um^2 |
+| Wiring capacitance in the extraction | 2163.6 fF in 93 capacitors |
+| Devices in the extraction | 288, each matched finger a device of its own |
+| drc, lvs, pex | pass |
+| core_settling, extracted core in the whole amplifier | 473.83 ns worst (ss_hot), 210.65 ns least |
+| Planted layout fault (one pair finger's drain strapped to the other half) | caught by lvs |
+
+## 4 Use
+
+The commands below are run from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench at the typical corner through `signoff sim` and prints the results table |
-| `make test` | runs the unit tests, every configuration in signoff/ through `signoff run`, and prints signoff/pending |
+| `make` | builds the layout and runs every bench at the typical corner through `signoff sim`, then prints the results table |
+| `make test` | builds the layout, runs the unit tests, every configuration in signoff/ through `signoff run`, and prints signoff/pending |
+| `make layout` | draws the core into build/layout |
+| `make picture` | redraws doc/core_layout.png from the built layout |
+| `make crossings` | runs each block's shortest bench at the crossing corners (doc/crossings.rst) |
+| `make design` | reruns the design decks behind the figures of doc/notes and doc/design_review.rst |
 
 The project needs the sign-off command `signoff`, which is installed on the
-machine and is not part of this repository. It also needs ngspice 45 and
-tclsh 8.6. `.ci/run` installs the Debian packages and runs `make test`.
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in signoff/pending, which `make test`
-prints at the end.
+machine and is not part of this repository. It also needs ngspice 45,
+Magic with the kit's sky130A set-up, KLayout's Python module and tclsh 8.6.
+`.ci/run` installs the Debian packages and runs `make test`. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in signoff/pending, which `make test` prints at the
+end. The macro has no logic (the code and enable are pins, decoded in
+transistors by the DAC), so there is no RTL and no OpenROAD flow.
 
-## 4 Runs
+## 5 Runs
 
-The figures in this file name the run below. Each run is `signoff run` on
-signoff/navarch_buffer.toml, whose report lies in build/signoff/navarch_buffer
-of the clone that ran it.
+The figures in this file and in doc/ name the runs below.
 
 | Run | What was run | Commit | Duration | Verdict |
 |---|---|---|---|---|
-| s1-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-23 | 6773def | 15 min 32 s | SIGNOFF OPEN (model_settling pending) |
+| s1-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-23, all four blocks as schematics | 6773def | 15 min 32 s | SIGNOFF OPEN (model_settling pending) |
+| s2-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted | 539edb2 | 14 min 41 s | navarch_buffer SIGNOFF OPEN (model_settling pending), navarch_core SIGNOFF PASS |
+| s2-schematic | `signoff sim signoff/navarch_buffer.toml` with `--schematic` at the five corners: settle, loop, strike, dcc, supply, startup and refstep, then trim at tt, ss_cold and ff_hot | 539edb2 | 7 min 50 s and 3 min 15 s, beside other runs | every binding row met |
+| s2-crossings | `make crossings`, all four blocks as schematics | ed0411e | not recorded | every row met (doc/crossings.rst) |
+| s2-design | `make design` | 539edb2 | 1 min 21 s | records only |
+| s2-strike-time | one strike run of the strike bench on the extracted core at ss_hot, timed, with the machine half loaded, while the core was drawn | before e57b6e5 | 5.1 min (3.0 min on the schematic) | |
 
-The design notes in doc/notes name the runs below, which were made while the
-blocks were sized, outside CI, with plain ngspice decks and the kit's corner
-files. Their decks are not part of the repository, so their figures are
-records rather than reproducible results.
-
-| Run | What was run |
-|---|---|
-| d-core | core and outstage closed in a gain of 10 with ideal 10 uA bias stand-ins, settling, loop gain by Tian's method, operating points and 30 mismatch samples at the five corners and six crossings |
-| d-ref | ref alone with diode loads, temperature and supply sweeps, both supply ramps at the five corners, six mismatch samples |
-| d-dac | trimdac alone with the folds held at 0.15 V to 0.4 V, all 64 codes at the five corners and 30 mismatch samples |
-| d-splitter | the start-up deck of ss_hot with the 10 us ramp, alone, with the DAC splitter at 1/16, 4/8 and 2/8 um and without the DAC; trimdac code sweeps at 4/8 um |
-| d-strike | the strike bench at tt on a copy whose reference was an ideal stand-in |
-| d-review | the start-up, loop, dcc, strike and trim benches at tt after the review fixes, and the start-up bench on a copy patched with tests/faults/startup_disabled.patch at tt and ss_cold |
-| d-fault | the start-up bench on a copy patched with tests/faults/startup_disabled.patch at tt, ss_cold, ss_hot and ff_cold; the loop bench with tests/faults/miller_to_vss.patch at tt, ss_cold and ff_hot |
-
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level navarch_buffer.spice |
-| benches/ | ngspice decks, their Tcl measurements (post/, lib/) and the trim command bench |
+| layout/ | Magic Tcl scripts that draw the core |
+| benches/ | ngspice decks, their Tcl measurements (post/, lib/), the trim command bench and the design decks (design/) |
 | tester/ | the tester's trim search |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| signoff/ | the configurations, the copies of the locked limits and the pending list |
+| crossings/, records/ | configurations of the project's own for `signoff sim` outside CI |
 | tests/ | unit tests (tcltest), cases written here (cases/) and planted faults (faults/) |
-| doc/ | design review and notes on design failures |
+| doc/ | design review, crossings, notes on design failures and the layout picture |
