@@ -5,7 +5,7 @@
 CONFIG    := signoff/navarch_buffer.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS   := records/navarch_records.toml
-BENCHES   := settle loop trim strike dcc startup supply refstep
+BENCHES   := settle loop trim strike dcc startup supply refstep model
 CORNERS   := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_low,ss_hot_high,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh
 SIGNOFF   ?= signoff
@@ -13,7 +13,7 @@ PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SPICEINIT := build/spiceinit/spice/.spiceinit
 
-.PHONY: all benches layout picture test unit signoff pending crossings design clean
+.PHONY: all benches layout model picture test unit signoff pending crossings design clean
 
 all: benches
 
@@ -35,13 +35,23 @@ build/dcc_cases/row_pass.gds: tests/cases/dcc_cases.tcl layout/core_pair.tcl
 	! grep -n "Error parsing" build/dcc_cases/cases.log
 	test -s $@
 
+# -----------------------------------------------------------------------------
+# Verilog-A model
+# -----------------------------------------------------------------------------
+model: build/model/navarch_buffer.osdi
+
+build/model/navarch_buffer.osdi: models/navarch_buffer.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	test -s $@
+
 picture: build/layout/core.gds
 	$(PYTHON) doc/plots/core_layout.py build/layout/core.gds doc/core_layout.png
 
 # -----------------------------------------------------------------------------
 # Benches at the typical corner
 # -----------------------------------------------------------------------------
-benches: layout
+benches: layout model
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --out build/tt
 	cat build/tt/spec/table.md
 
@@ -63,10 +73,78 @@ design:
 	$(SIGNOFF) sim $(RECORDS) bitstrike --corner tt --at vhold=0.5,1.3 --at tfall=2e-10,9e-9 \
 	    --out build/design/bitstrike
 
+# Settling across the output range, start-up against the supply's ramp time
+# and strikes against charge. Three runs at a time leave the machine's other
+# cores free.
+RECORD_JOBS   ?= 3
+STRIKE_CORNER := ss_hot
+.PHONY: records-settling records-startup records-strike records-transfer
+
+records-settling: layout model
+	$(SIGNOFF) sim $(RECORDS) settle_range --corner $(CORNERS) --at vfrom=0.5,1.3 --at vto=0.9 \
+	    -j $(RECORD_JOBS) --out build/records/settling/mid
+	cat build/records/settling/mid/spec/table.md
+	$(SIGNOFF) sim $(RECORDS) settle_range --corner $(CORNERS) --at vfrom=0.895 --at vto=0.905 \
+	    -j $(RECORD_JOBS) --out build/records/settling/small
+	cat build/records/settling/small/spec/table.md
+	$(SIGNOFF) sim $(RECORDS) settle_range --corner $(CORNERS) --at vfrom=0.5 --at vto=1.3 \
+	    -j $(RECORD_JOBS) --out build/records/settling/full
+	cat build/records/settling/full/spec/table.md
+
+# The mismatch row of the start-up bench is left out by --samples 0.
+records-startup: layout model
+	$(SIGNOFF) sim $(RECORDS) startup --corner $(CORNERS) --samples 0 --at tramp=1e-6,1e-5,1e-4,1e-3,1e-2 \
+	    -j $(RECORD_JOBS) --out build/records/startup
+	cat build/records/startup/spec/table.md
+
+records-strike: layout model
+	$(SIGNOFF) sim $(RECORDS) strike_sweep --corner $(STRIKE_CORNER) --at vhold=0.5,1.3 --at tfall=2e-10,9e-9 \
+	    -j $(RECORD_JOBS) --out build/records/strike
+	cat build/records/strike/spec/table.md
+
+# Trim transfer of the model fitted at -40 C, 27 C and 125 C
+records-transfer: layout model
+	$(SIGNOFF) sim $(RECORDS) transfer --corner tt_cold,tt,tt_hot -j $(RECORD_JOBS) \
+	    --out build/records/transfer
+	cat build/records/transfer/spec/table.md
+
+# -----------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------
+# Plots and tables of the datasheet from one signoff run folder and the
+# record runs, each named on its plot or table. Needs Debian's gnuplot-nox
+# and tcllib, which nothing here installs.
+RUN      ?= build/signoff/navarch_buffer
+RUNNAME  ?= s3-ci
+RECORDS_OUT := build/records
+PLOTS    := settling loop_gain trim strike startup
+TABLES   := signoff=$(RUNNAME):$(RUN) \
+            transfer=s3-rec-transfer:$(RECORDS_OUT)/transfer \
+            settling=s3-rec-settling:$(RECORDS_OUT)/settling \
+            startup=s3-rec-startup:$(RECORDS_OUT)/startup \
+            strike=s3-rec-strike:$(RECORDS_OUT)/strike
+
+.PHONY: datasheet plots
+
+datasheet: plots
+	tclsh doc/datasheet/build.tcl doc/datasheet/datasheet.md.in doc/datasheet.md $(TABLES)
+
+plots:
+	tclsh doc/plots/extract.tcl $(RUN) build/plots
+	@for plot in $(PLOTS); do \
+	    echo "gnuplot doc/plots/$$plot.gp"; \
+	    gnuplot -e "run='$(RUNNAME)'" doc/plots/$$plot.gp || exit 1; \
+	done
+	gnuplot -e "run='s3-rec-transfer'" -e "records='$(RECORDS_OUT)/transfer/spec/transfer'" doc/plots/transfer.gp
+	@for plot in $(PLOTS) transfer; do \
+	    size=$$(stat -c %s doc/plot_$$plot.png) || exit 1; \
+	    if [ $$size -ge 153600 ]; then echo "doc/plot_$$plot.png is $$size bytes, over 150 kB"; exit 1; fi; \
+	done
+
 # -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
-test: layout unit signoff pending
+test: layout model unit signoff pending
 
 # The unit tests' own ngspice runs read the start-up file that signoff
 # writes, which a short bench at tt leaves behind.

@@ -181,8 +181,8 @@ of the plan for the drawn core, with their status after the core was drawn
      - the model fault would be void
      - Weights from en high at code 0 and each bit alone; the enable shift a
        term of its own; codes 63 and 32 check the sum.
-     - model bench (the model's own work)
-     - open until the model is built
+     - model bench; row trim_monotonic; fault trim_bits_swapped
+     - fixed, ratios 1.9992 to 2.0001 at every corner (run s3-ci)
    * - 18
      - Every junction added to the strike bench lengthens each of the row's
        runs, and extraction slows each transient.

@@ -1,0 +1,530 @@
+# =============================================================================
+# build.tcl  Datasheet tables from signoff runs
+# =============================================================================
+#
+# tclsh doc/datasheet/build.tcl TEMPLATE OUTPUT ROLE=NAME:FOLDER ...
+#
+# Roles: signoff (a run of signoff/navarch_buffer.toml) and the records
+# transfer, settling, startup and strike (signoff sim of
+# records/navarch_records.toml). A line "@table KIND@" of the template
+# becomes a table, and "@run ROLE@" the run's name.
+
+package require Tcl 8.6
+package require json
+
+namespace eval datasheet {
+    variable corners {tt ss_cold ss_hot ff_cold ff_hot tt_cold tt_hot}
+    variable runs [dict create]
+}
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+proc datasheet::text {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set result [read $channel]
+    close $channel
+    return $result
+}
+
+proc datasheet::number {value where} {
+    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        error "$where holds '$value' where a number belongs"
+    }
+    return [expr {double($value)}]
+}
+
+# Corner of a run folder such as ss_hot_tfall_2e-10_vhold_1.3: the longest
+# corner name that starts it.
+proc datasheet::corner {name} {
+    variable corners
+    set found {}
+    foreach corner $corners {
+        if {($name eq $corner || [string match ${corner}_* $name])
+                && [string length $corner] > [string length $found]} {
+            set found $corner
+        }
+    }
+    if {$found eq {}} {
+        error "run folder $name names no known corner"
+    }
+    return $found
+}
+
+# Figures printed as "name = value" by a run's post script or command.
+proc datasheet::printed {folder} {
+    set figures [dict create]
+    set logs [lmap name {post.log command.log} {
+        set path [file join $folder $name]
+        if {![file exists $path]} continue
+        set path
+    }]
+    if {$logs eq {}} {
+        error "run folder $folder holds no post.log or command.log"
+    }
+    foreach path $logs {
+        foreach line [split [text $path] \n] {
+            if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} {
+                dict lappend figures $name [number $value "$path ($name)"]
+            }
+        }
+    }
+    return $figures
+}
+
+# Every run folder of a bench, as a dict of folder name to figures.
+proc datasheet::bench {run bench} {
+    set spec [file join $run spec $bench]
+    if {![file isdirectory $spec]} {
+        error "no folder $spec"
+    }
+    set result [dict create]
+    foreach folder [lsort [glob -nocomplain -directory $spec -type d *]] {
+        dict set result [file tail $folder] [printed $folder]
+    }
+    if {[dict size $result] == 0} {
+        error "$spec holds no runs"
+    }
+    return $result
+}
+
+# What the bench simulated for the core
+proc datasheet::view {run bench} {
+    set views {}
+    foreach folder [glob -nocomplain -directory [file join $run spec $bench] -type d *] {
+        set cells [text [file join $folder cells.spice]]
+        lappend views [expr {[string match {*core, extracted by Magic*} $cells] ? "extracted core" : "schematic"}]
+    }
+    set views [lsort -unique $views]
+    if {[llength $views] != 1} {
+        error "bench $bench of $run mixes views of the core: $views"
+    }
+    return [lindex $views 0]
+}
+
+# Row values as a dict of row name to a list of {where value unit}.
+proc datasheet::values {run} {
+    set path [file join $run spec values.csv]
+    set lines [split [string trim [text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with the expected header"
+    }
+    set result [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: cannot read '$line'"
+        }
+        lassign $fields row where value unit
+        dict lappend result $row [list $where [number $value "$path ($row)"] $unit]
+    }
+    return $result
+}
+
+# Limits and verdict from report.json. A row's limit is the bracket after
+# its figure in the item text or, for a stretch row, in the notes.
+proc datasheet::report {run} {
+    set report [json::json2dict [text [file join $run report.json]]]
+    set limits [dict create]
+    set spec [dict get $report checks spec]
+    foreach item [dict get $spec items] {
+        if {[regexp {^\S+ \S+ \(([^)]*)\)} [dict get $item text] -> limit]} {
+            dict set limits [dict get $item name] $limit
+        }
+    }
+    foreach note [dict get $spec notes] {
+        if {[regexp {^stretch row (\S+), [^:]*: \S+ \S+ \(([^)]*)\)} $note -> name limit]} {
+            dict set limits $name "$limit, stretch"
+        }
+    }
+    return [dict create verdict [dict get $report verdict] limits $limits]
+}
+
+# -----------------------------------------------------------------------------
+# Formatting
+# -----------------------------------------------------------------------------
+proc datasheet::show {value} {
+    set text [format %.5g $value]
+    if {[string match *e* $text]} {
+        set text [format %.2e $value]
+    }
+    return $text
+}
+
+proc datasheet::span {values} {
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {[show $low] eq [show $high]} {
+        return [show $low]
+    }
+    return "[show $low] to [show $high]"
+}
+
+proc datasheet::markdown {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat {---|} [llength $header]]"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::lowest {entries} {
+    return [tcl::mathfunc::min {*}[lmap entry $entries {lindex $entry 1}]]
+}
+
+proc datasheet::highest {entries} {
+    return [tcl::mathfunc::max {*}[lmap entry $entries {lindex $entry 1}]]
+}
+
+# Least, typical (the tt runs) and greatest of a list of {where value}.
+proc datasheet::spread {entries} {
+    set all {}
+    set typical {}
+    foreach entry $entries {
+        lassign $entry where value
+        lappend all $value
+        if {[corner [lindex $where 0]] eq "tt"} {
+            lappend typical $value
+        }
+    }
+    set least [tcl::mathfunc::min {*}$all]
+    set greatest [tcl::mathfunc::max {*}$all]
+    set least_at [lindex [lsearch -inline -index 1 -real $entries $least] 0]
+    set greatest_at [lindex [lsearch -inline -index 1 -real $entries $greatest] 0]
+    return [list [show $least] [expr {$typical eq {} ? "-" : [span $typical]}] \
+                 [show $greatest] $least_at $greatest_at]
+}
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+# Rows of the locked limits and of the project, with the bench behind each
+proc datasheet::rows {} {
+    return {
+        function_typical        settle  "Closed-loop gain, typical corner"
+        function                settle  "Closed-loop gain"
+        settling                settle  "Settling of 0.5 V to 1.3 V and back to 0.1 %, out and hold capacitor"
+        phase_margin            loop    "Phase margin, out held at 0.5 V and 1.3 V"
+        startup                 startup "Reference start-up after the supply reaches 1.62 V"
+        startup_mismatch        startup "Start-up with 30 mismatch samples at ss_cold"
+        reference_step_recovery refstep "Reference back within 1 % after a 0.1 V supply step"
+        reference_step_ringing  refstep "Ringing of the reference after that step"
+        offset_trimmed          trim    "Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V"
+        offset_untrimmed        trim    "Input offset before trim, 30 samples"
+        strike_recovery         strike  "Recovery within 2 mV after 201.8 fC on one drain"
+        dcc_split               dcc     "Split strike of 403.6 fC against one drain (estimate)"
+        supply_current          supply  "Supply current, idle"
+        model_settling          model   "Model settling time against the transistors"
+        trim_monotonic          model   "Weight of each trim bit against the next lower bit, fitted model"
+    }
+}
+
+proc datasheet::electrical {run} {
+    set values [values $run]
+    set limits [dict get [report $run] limits]
+    set table {}
+    foreach {name bench label} [rows] {
+        if {![dict exists $values $name]} {
+            error "run $run has no values of row $name"
+        }
+        set entries [dict get $values $name]
+        lassign [spread $entries] least typical greatest least_at greatest_at
+        set unit [lindex $entries 0 2]
+        set limit [expr {[dict exists $limits $name] ? [dict get $limits $name] : "no limit"}]
+        if {[string match "no limit*" $limit]} {
+            set limit "printed"
+        }
+        set worst $greatest_at
+        if {[regexp {at least (\S+?),? } "$limit " -> bottom]} {
+            set worst $least_at
+            if {[regexp {at most (\S+?),? } "$limit " -> top]
+                    && $top - [highest $entries] < [lowest $entries] - $bottom} {
+                set worst $greatest_at
+            }
+        }
+        set source [view $run $bench]
+        if {$bench eq "model"} {
+            set source "model against the $source"
+        }
+        lappend table [list $label $least $typical $greatest $unit $limit $worst $source]
+    }
+    return [markdown {Parameter Minimum Typical Maximum Unit Limit {Worst at} From} $table]
+}
+
+# Figures of the benches that no row judges
+proc datasheet::figures {run} {
+    set chosen {
+        loop    ugf_mhz       MHz "Loop crossover"
+        loop    gm_db         dB  "Gain margin"
+        loop    loop_gain_db  dB  "Loop gain at low frequency (open-loop gain is 20 dB more)"
+        settle  settle_ns     ns  "Settling time of each edge"
+        startup iref_ua       uA  "Current in the reference resistor"
+        trim    step_ratio    ""  "Correction ratio of the trim, -40 C and 125 C against 27 C"
+        trim    code          ""  "Trim code chosen by the tester"
+        strike  peak_mv       mV  "Peak output error of a 201.8 fC strike"
+        dcc     peak_ratio_pct %  "Split strike against one drain, each pulse and side"
+    }
+    set table {}
+    foreach {bench name unit label} $chosen {
+        set entries {}
+        dict for {folder figures} [bench $run $bench] {
+            if {![dict exists $figures $name]} {
+                error "run folder $folder of bench $bench printed no $name"
+            }
+            foreach value [dict get $figures $name] {
+                lappend entries [list $folder $value]
+            }
+        }
+        lassign [spread $entries] least typical greatest
+        lappend table [list $label $least $typical $greatest $unit [view $run $bench]]
+    }
+    return [markdown {Figure Minimum Typical Maximum Unit From} $table]
+}
+
+# Fitted model parameters, a column per corner
+proc datasheet::model {run} {
+    set chosen {
+        gm1_us      uS   "First-stage transconductance gm1"
+        r1_mohm     Mohm "Resistance at o1"
+        gm2_us      uS   "Output-stage transconductance gm2"
+        r2_kohm     kohm "Output resistance"
+        p2_mhz      MHz  "Second pole with 2 pF"
+        irise_ua    uA   "First-stage limit, out rising"
+        ifall_ua    uA   "First-stage limit, out falling"
+        headhi_mv   mV   "Output limit below vdd"
+        headlo_mv   mV   "Output limit above vss"
+        os0_mv      mV   "Offset with en low"
+        shift_mv    mV   "Shift from en low to code 0"
+        w0_mv       mV   "Weight of t0"
+        w5_mv       mV   "Weight of t5"
+        settle_ns   ns   "Settling time, transistors"
+        model_settle_ns ns "Settling time, model"
+        settle_error_pct % "Settling time difference"
+    }
+    variable corners
+    set runs [bench $run model]
+    set order [lmap corner $corners {
+        if {![dict exists $runs $corner]} continue
+        set corner
+    }]
+    set table {}
+    foreach {name unit label} $chosen {
+        set row [list $label $unit]
+        foreach corner $order {
+            set figures [dict get $runs $corner]
+            if {![dict exists $figures $name]} {
+                error "the model run at $corner printed no $name"
+            }
+            lappend row [span [dict get $figures $name]]
+        }
+        lappend table $row
+    }
+    return [markdown [list Parameter Unit {*}$order] $table]
+}
+
+# Trim transfer of the fitted model at each temperature
+proc datasheet::transfer {run} {
+    variable corners
+    set runs [bench $run transfer]
+    set temperatures {tt_cold -40 tt 27 tt_hot 125}
+    set table {}
+    foreach {corner temperature} $temperatures {
+        if {![dict exists $runs $corner]} {
+            error "record $run has no transfer run at $corner"
+        }
+        set figures [dict get $runs $corner]
+        set offsets [dict create]
+        set lines [split [string trim [text [file join $run spec transfer $corner transfer.txt]]] \n]
+        foreach line [lrange $lines 1 end] {
+            lassign $line code offset
+            dict set offsets [expr {int([number $code "transfer.txt at $corner"])}] \
+                [number $offset "transfer.txt at $corner"]
+        }
+        if {[dict size $offsets] != 64} {
+            error "the transfer at $corner holds [dict size $offsets] codes, not 64"
+        }
+        set first [dict get $offsets 0]
+        set middle [dict get $offsets 32]
+        set last [dict get $offsets 63]
+        foreach name {os0_mv shift_mv spot_error_mv} {
+            if {![dict exists $figures $name]} {
+                error "the transfer run at $corner printed no $name"
+            }
+        }
+        lappend table [list $temperature [show [lindex [dict get $figures os0_mv] 0]] \
+            [show $first] [show $middle] [show $last] \
+            [show [expr {($first - $last) / 63.0 * 1e3}]] \
+            [show [tcl::mathfunc::max {*}[dict get $figures spot_error_mv]]]]
+    }
+    return [markdown {{Temperature (C)} {en low (mV)} {Code 0 (mV)} {Code 32 (mV)} {Code 63 (mV)} {Step (uV)} {Spot check, largest error (mV)}} $table]
+}
+
+# Largest of a figure over a list of run folders' figures
+proc datasheet::largest {runs names} {
+    set values {}
+    dict for {folder figures} $runs {
+        foreach name $names {
+            if {![dict exists $figures $name]} {
+                error "run folder $folder printed no $name"
+            }
+            lappend values {*}[dict get $figures $name]
+        }
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# Runs of a bench at one corner
+proc datasheet::at {runs corner} {
+    set chosen [dict filter $runs script {folder figures} {
+        expr {[corner $folder] eq $corner}
+    }]
+    if {[dict size $chosen] == 0} {
+        error "no run at $corner"
+    }
+    return $chosen
+}
+
+# Settling across the output range: steps to mid-scale, 10 mV and full,
+# each the worse edge, on out and on the hold capacitor.
+proc datasheet::settling {run} {
+    set steps {mid small full}
+    set table {}
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+        set row [list $corner]
+        foreach step $steps {
+            set runs [at [bench [file join $run $step] settle_range] $corner]
+            lappend row "[show [largest $runs {out_rise_ns out_fall_ns}]] / [show [largest $runs {hold_rise_ns hold_fall_ns}]]"
+        }
+        lappend table $row
+    }
+    return [markdown {Corner {0.5 V and 1.3 V to 0.9 V and back, out / hold (ns)} {0.895 V to 0.905 V and back, out / hold (ns)} {0.5 V to 1.3 V and back, out / hold (ns)}} $table]
+}
+
+# Start-up time against the supply's ramp time
+proc datasheet::startup {run} {
+    set runs [bench $run startup]
+    set ramps {1e-06 1e-05 0.0001 0.001 0.01}
+    set table {}
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+        set row [list $corner]
+        foreach ramp $ramps {
+            set folder ${corner}_tramp_$ramp
+            if {![dict exists $runs $folder]} {
+                error "record $run has no run $folder"
+            }
+            lappend row [show [largest [dict create $folder [dict get $runs $folder]] t99_us]]
+        }
+        lappend table $row
+    }
+    return [markdown {Corner {1 us ramp (us)} {10 us (us)} {100 us (us)} {1 ms (us)} {10 ms (us)}} $table]
+}
+
+# Strike charge sweep: the longest recovery and the largest peak over the
+# struck junctions, per charge, pulse and held level.
+proc datasheet::strike {run} {
+    set spec [file join $run spec strike_sweep]
+    set folders [lsort [glob -nocomplain -directory $spec -type d *]]
+    if {$folders eq {}} {
+        error "no runs in $spec"
+    }
+    set cases [dict create]
+    set columns {}
+    foreach folder $folders {
+        if {![regexp {_tfall_([0-9.e-]+)_vhold_([0-9.]+)$} [file tail $folder] -> fall hold]} {
+            error "cannot read the conditions of [file tail $folder]"
+        }
+        set column "[expr {$fall < 1e-9 ? {200 ps} : {9 ns}}] fall, out at $hold V"
+        lappend columns $column
+        set count 0
+        foreach line [split [text [file join $folder post.log]] \n] {
+            if {![string match junction* $line]} continue
+            if {![regexp {^junction (\S+)\s+charge\s+(\S+) fC\s+level \S+ V\s+peak\s+(\S+) mV\s+back after\s+(\S+) ns$} \
+                    $line -> junction charge peak back]} {
+                error "cannot read '$line' in [file tail $folder]"
+            }
+            set key [list [number $charge $folder] $column]
+            set back [number $back $folder]
+            set peak [number $peak $folder]
+            if {![dict exists $cases $key] || $back > [lindex [dict get $cases $key] 0]} {
+                dict set cases $key [list $back $junction [expr {[dict exists $cases $key] ? max($peak, [lindex [dict get $cases $key] 2]) : $peak}]]
+            } else {
+                dict set cases $key [lreplace [dict get $cases $key] 2 2 [expr {max($peak, [lindex [dict get $cases $key] 2])}]]
+            }
+            incr count
+        }
+        if {$count == 0} {
+            error "[file tail $folder] struck nothing"
+        }
+    }
+    set charges [lsort -real -unique [lmap key [dict keys $cases] {lindex $key 0}]]
+    set table {}
+    foreach charge $charges {
+        set row [list [show $charge]]
+        foreach column $columns {
+            if {![dict exists $cases [list $charge $column]]} {
+                error "no strike of $charge fC with $column"
+            }
+            lassign [dict get $cases [list $charge $column]] back junction peak
+            lappend row "[show $back] ns ($junction), [show $peak] mV"
+        }
+        lappend table $row
+    }
+    return [markdown [list {Charge (fC)} {*}$columns] $table]
+}
+
+# -----------------------------------------------------------------------------
+# Template
+# -----------------------------------------------------------------------------
+proc datasheet::fill {template roles} {
+    set lines {}
+    foreach line [split [text $template] \n] {
+        while {[regexp {@run ([a-z]+)@} $line -> role]} {
+            if {![dict exists $roles $role]} {
+                error "the template names run $role, which was not given"
+            }
+            set line [string map [list "@run $role@" [lindex [dict get $roles $role] 0]] $line]
+        }
+        if {[regexp {^@table ([a-z_]+) ([a-z]+)@$} $line -> kind role]} {
+            if {![dict exists $roles $role]} {
+                error "the template's table $kind needs run $role, which was not given"
+            }
+            set folder [lindex [dict get $roles $role] 1]
+            if {[info commands ::datasheet::$kind] eq {}} {
+                error "no table kind $kind"
+            }
+            set line [$kind $folder]
+        } elseif {[string match *@* $line] && [regexp {@[a-z]+ } $line]} {
+            error "the template line '$line' holds an unknown placeholder"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::main {arguments} {
+    if {[llength $arguments] < 3} {
+        error "usage: build.tcl TEMPLATE OUTPUT ROLE=NAME:FOLDER ..."
+    }
+    lassign $arguments template output
+    set roles [dict create]
+    foreach argument [lrange $arguments 2 end] {
+        if {![regexp {^([a-z]+)=([^:]+):(.+)$} $argument -> role name folder]} {
+            error "cannot read the run '$argument'"
+        }
+        dict set roles $role [list $name $folder]
+    }
+    set result [fill $template $roles]
+    set channel [open $output w]
+    puts -nonewline $channel $result
+    close $channel
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::main $argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}
