@@ -609,8 +609,9 @@ The model is fitted at tt and 1.8 V at -40 C, 27 C and 125 C (corners
 tt_cold, tt and tt_hot of records/navarch_records.toml) by the model bench,
 which then reads the fitted model's offset at all 64 codes with en high, and
 the transistors' offset at codes 11, 42 and 53, which the fit never used.
-Run s3-rec-transfer is ``make records-transfer`` on commit 539edb2 plus the
-uncommitted model files, on 2026-12-24, in build/records/transfer. The
+Run s3-rec-transfer is the ``signoff sim`` command of ``make
+records-transfer``, run without its ``-j`` option, on commit 539edb2 plus
+the uncommitted model files, on 2026-12-24, in build/records/transfer. The
 devices are nominal (no mismatch), and the core is extracted.
 
 The offset v(fb) - v(inp) at the ends and the middle of the code range, the

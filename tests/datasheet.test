@@ -26,7 +26,8 @@ proc fake_run {name values {extracted 1}} {
     write [file join $run spec values.csv] "[join $lines \n]\n"
     write [file join $run report.json] {{"verdict": "PASS", "checks": {"spec": {"items": [
         {"name": "gain", "status": "pass", "text": "9.99 V/V (at least 9.9, at most 10.05) at tt"},
-        {"name": "time", "status": "pass", "text": "400 ns (at most 1000) at ss_hot"}],
+        {"name": "time", "status": "pass", "text": "400 ns (at most 1000) at ss_hot"},
+        {"name": "ratio", "status": "pass", "text": "1.99 (at least 1.5, at most 2.5) at tt"}],
         "notes": []}}}}
     set cells [expr {$extracted ? "* core, extracted by Magic\n" : "* core\n"}]
     foreach folder {tt ss_hot} {
@@ -123,6 +124,10 @@ test values-garbled {a values file with a broken line fails} -body {
     write [file join $run spec values.csv] "row,where,value,unit,netlist\ngain,tt\n"
     datasheet::values $run
 } -returnCodes error -match glob -result {*cannot read*}
+
+test report-limits {limits are read with and without a unit} -body {
+    dict get [datasheet::report [fake_run limits {gain tt 10.0 V/V}]] limits
+} -result {gain {at least 9.9, at most 10.05} time {at most 1000} ratio {at least 1.5, at most 2.5}}
 
 test report-missing {a run without report.json fails} -body {
     set run [fake_run noreport {gain tt 10.0 V/V}]

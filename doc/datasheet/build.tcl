@@ -20,21 +20,15 @@ namespace eval datasheet {
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
+# File and number readers are those of the plots
+source [file join [file dirname [file dirname [file normalize [info script]]]] plots extract.tcl]
+
 proc datasheet::text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set result [read $channel]
-    close $channel
-    return $result
+    return [plots::text $path]
 }
 
 proc datasheet::number {value where} {
-    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-        error "$where holds '$value' where a number belongs"
-    }
-    return [expr {double($value)}]
+    return [plots::number $where $value]
 }
 
 # Corner of a run folder such as ss_hot_tfall_2e-10_vhold_1.3: the longest
@@ -131,12 +125,12 @@ proc datasheet::report {run} {
     set limits [dict create]
     set spec [dict get $report checks spec]
     foreach item [dict get $spec items] {
-        if {[regexp {^\S+ \S+ \(([^)]*)\)} [dict get $item text] -> limit]} {
+        if {[regexp {^\S+(?: [^ (]+)? \(([^)]*)\)} [dict get $item text] -> limit]} {
             dict set limits [dict get $item name] $limit
         }
     }
     foreach note [dict get $spec notes] {
-        if {[regexp {^stretch row (\S+), [^:]*: \S+ \S+ \(([^)]*)\)} $note -> name limit]} {
+        if {[regexp {^stretch row (\S+), [^:]*: \S+(?: [^ (]+)? \(([^)]*)\)} $note -> name limit]} {
             dict set limits $name "$limit, stretch"
         }
     }

@@ -146,16 +146,21 @@ transistors by the DAC), so there is no RTL and no OpenROAD flow.
 
 ## 5 Runs
 
-The figures in this file and in doc/ name the runs below.
+The figures in this file and in doc/ name the runs below. The datasheet's
+tables and plots were generated from run s3-ci and the record runs by
+`make datasheet RUN=... RUNNAME=s3-ci` after that run, on a copy of its run
+folder.
 
 | Run | What was run | Commit | Duration | Verdict |
 |---|---|---|---|---|
 | s1-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-23, all four blocks as schematics | 6773def | 15 min 32 s | SIGNOFF OPEN (model_settling pending) |
 | s2-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted | 539edb2 | 14 min 41 s | navarch_buffer SIGNOFF OPEN (model_settling pending), navarch_core SIGNOFF PASS |
+| s3-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted, model fitted at each corner | 1a983c1 | 12 min 31 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s2-schematic | `signoff sim signoff/navarch_buffer.toml` with `--schematic` at the five corners: settle, loop, strike, dcc, supply, startup and refstep, then trim at tt, ss_cold and ff_hot | 539edb2 | 7 min 50 s and 3 min 15 s, beside other runs | every binding row met |
 | s2-crossings | `make crossings`, all four blocks as schematics | ed0411e | not recorded | every row met (doc/crossings.rst) |
 | s2-design | `make design` | 539edb2 | 1 min 21 s | records only |
 | s2-strike-time | one strike run of the strike bench on the extracted core at ss_hot, timed, with the machine half loaded, while the core was drawn | before e57b6e5 | 5.1 min (3.0 min on the schematic) | |
+| s3-rec-settling, s3-rec-startup, s3-rec-strike, s3-rec-transfer | `make records-settling`, `make records-startup`, `make records-strike` and `make records-transfer` (doc/records.rst) | 539edb2 with the model and record files of 1a983c1 | not recorded | records only; the hold capacitor misses 1 us at ss_cold on steps that end near 0.9 V |
 
 ## 6 Layout of the repository
 
