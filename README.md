@@ -156,6 +156,7 @@ folder.
 | s1-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-23, all four blocks as schematics | 6773def | 15 min 32 s | SIGNOFF OPEN (model_settling pending) |
 | s2-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted | 539edb2 | 14 min 41 s | navarch_buffer SIGNOFF OPEN (model_settling pending), navarch_core SIGNOFF PASS |
 | s3-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted, model fitted at each corner | 1a983c1 | 12 min 31 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
+| s3-ci2 | `.ci/run` in a fresh clone of the commit that added the generated datasheet, 8 cores, 2026-12-24; every figure identical to s3-ci | 502b672 | 13 min 39 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s2-schematic | `signoff sim signoff/navarch_buffer.toml` with `--schematic` at the five corners: settle, loop, strike, dcc, supply, startup and refstep, then trim at tt, ss_cold and ff_hot | 539edb2 | 7 min 50 s and 3 min 15 s, beside other runs | every binding row met |
 | s2-crossings | `make crossings`, all four blocks as schematics | ed0411e | not recorded | every row met (doc/crossings.rst) |
 | s2-design | `make design` | 539edb2 | 1 min 21 s | records only |
