@@ -128,11 +128,8 @@ foreach level $levels out $held {
         error "model: out sits at $out V, not at the held $level V"
     }
     set tag [string map {. p} $level]
-    set voltage [waveform::read [file join $folder loop_${tag}_voltage.txt]]
-    set current [waveform::read [file join $folder loop_${tag}_current.txt]]
-    set gains [measure::tian [waveform::complex $voltage v(fb)] [waveform::complex $voltage v(inm)] \
-                   [waveform::complex $current i(vbreak)]]
-    set frequencies [waveform::scale $voltage]
+    lassign [measure::tian_runs [file join $folder loop_${tag}_voltage.txt] \
+                 [file join $folder loop_${tag}_current.txt]] frequencies gains
     set margins [measure::margins $frequencies $gains]
     dict set margins phase4_deg [fit::phase_at $frequencies $gains [expr {4.0 * [dict get $margins ugf_hz]}]]
     measure::figure loop_gain_db [dict get $margins dc_db]

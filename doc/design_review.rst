@@ -160,7 +160,8 @@ of the plan for the drawn core, with their status after the core was drawn
    * - 15
      - A split strike of 403.6 fC with the 200 ps fall drives both folding
        nodes into their junction clamps, and the mirror side answers the
-       common-mode charge about 20 ns after the o1 side.
+       common-mode charge later than the o1 side. The delay was estimated in
+       the review and has not been timed by a deck of the project.
      - stretch row missed
      - After the specification is built: a faster mirror or a common-mode path
        as fast as o1, weighed against the offset budget.

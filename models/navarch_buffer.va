@@ -12,6 +12,13 @@ input  inp, en, t5, t4, t3, t2, t1, t0;
 electrical vdd, vss, inp, out, en, t5, t4, t3, t2, t1, t0;
 electrical fb, o1, miller;
 
+// The defaults only make a module that runs alone. The model bench fits
+// the values below from the transistors at its corner and writes them into
+// the model card of the run (model_card.spice). It keeps cc, rz, rtop and
+// rbottom at their drawn values and c2 at zero, because the 2 pF load is in
+// the bench, and leaves vsoft, gclamp and vlogic, the smoothing of the
+// clamps and logic inputs, at their defaults.
+
 // first stage
 parameter real gm1    = 250e-6  from (0:inf);    // pair transconductance (S)
 parameter real irise  = 100e-6  from (0:inf);    // first-stage current limit, out rising (A)

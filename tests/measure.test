@@ -338,6 +338,44 @@ test margins-no-crossing {a loop gain that never falls through 0 dB fails} -body
     measure::margins {1 10 100} [polar {40 -10  30 -45  20 -80}]
 } -returnCodes error -match glob -result {*never falls*}
 
+# The two runs as wrdata writes them, for one frequency point each
+proc tian_runs_files {name k ro ri frequencies} {
+    lassign [tian_data $k $ro $ri] va vb ivi
+    set voltage " frequency v(fb) v(fb) v(inm) v(inm)\n"
+    set current " frequency i(vbreak) i(vbreak)\n"
+    foreach frequency $frequencies {
+        append voltage " $frequency [join $va] [join $vb]\n"
+    }
+    foreach frequency {1 10} {
+        append current " $frequency [join $ivi]\n"
+    }
+    return [list [scratch ${name}_voltage.txt $voltage] [scratch ${name}_current.txt $current]]
+}
+
+test tian-runs {the two runs of a break give k Ri / (Ri + Ro) at every frequency} -body {
+    lassign [measure::tian_runs {*}[tian_runs_files good 1000.0 1e3 1e4 {1 10}]] frequencies gains
+    list $frequencies [near [lindex $gains 1 0] [expr {1000.0 * 1e4 / 1.1e4}] 1e-6]
+} -result {{1.0 10.0} 1}
+
+test tian-runs-frequencies {runs of other frequencies fail} -body {
+    measure::tian_runs {*}[tian_runs_files other 1000.0 1e3 1e4 {1 20}]
+} -returnCodes error -match glob -result {*other frequencies*}
+
+test tian-runs-missing {a missing run fails} -body {
+    measure::tian_runs [lindex [tian_runs_files lone 1000.0 1e3 1e4 {1 10}] 0] \
+        [file join [temporaryDirectory] no_such_current.txt]
+} -returnCodes error -match glob -result {*no file*}
+
+test levels-known {levels before two instants come back per node, in their order} -body {
+    set wave [waveform::read [scratch levels.txt " time v(a) v(b)\n 0 1 5\n 1e-6 1 5\n 2e-6 3 2\n 3e-6 3 2\n"]]
+    measure::levels $wave {v(a) v(b)} {1e-6 3e-6} 0.5e-6
+} -result {v(a) {1.0 3.0} v(b) {5.0 2.0}}
+
+test levels-outside {a window outside the waveform fails} -body {
+    set wave [waveform::read [scratch levels.txt " time v(a)\n 0 1\n 1e-6 1\n"]]
+    measure::levels $wave {v(a)} {5e-6} 0.5e-6
+} -returnCodes error -match glob -result {*outside the waveform}
+
 # -----------------------------------------------------------------------------
 # Loop gain through ngspice, on a loop of known gain
 # -----------------------------------------------------------------------------

@@ -155,6 +155,18 @@ proc measure::settling {times values edge stop step fraction window} {
     return [list [expr {[last_outside $inside $insideV $final $band $edge] - $edge}] $final]
 }
 
+# Level of each node over the window that ends at each of the given times,
+# as a dict of node to one mean a time.
+proc measure::levels {wave nodes ends window} {
+    set times [waveform::scale $wave]
+    set result [dict create]
+    foreach node $nodes {
+        set values [waveform::column $wave $node]
+        dict set result $node [lmap end $ends {mean $times $values [expr {$end - $window}] $end}]
+    }
+    return $result
+}
+
 # Recovery after a strike at time strike: the level is averaged over the
 # window that ends 1 ns before it. The simulator need not place a sample on
 # the strike itself, and a window reaching it would average in the first
@@ -279,6 +291,21 @@ proc measure::tian {returned forward current} {
         lappend result [cdiv $numerator $denominator]
     }
     return $result
+}
+
+# Loop gain from the two runs of a Tian break written by wrdata: the
+# voltage run holds v(fb) and v(inm), the current run i(vbreak). Returns the
+# frequencies and the gains.
+proc measure::tian_runs {voltage_path current_path} {
+    set voltage [waveform::read $voltage_path]
+    set current [waveform::read $current_path]
+    set frequencies [waveform::scale $voltage]
+    if {$frequencies ne [waveform::scale $current]} {
+        error "measure: $current_path has other frequencies than $voltage_path"
+    }
+    set gains [tian [waveform::complex $voltage v(fb)] [waveform::complex $voltage v(inm)] \
+                   [waveform::complex $current i(vbreak)]]
+    return [list $frequencies $gains]
 }
 
 # Magnitude in dB and phase in degrees, the phase unwrapped from its value

@@ -16,14 +16,8 @@ if {abs($out - $hold) > 0.1} {
     error "loop: out sits at $out V, not at the held $hold V"
 }
 
-set voltage [waveform::read [file join $folder loop_voltage.txt]]
-set current [waveform::read [file join $folder loop_current.txt]]
-set frequencies [waveform::scale $voltage]
-if {$frequencies ne [waveform::scale $current]} {
-    error "loop: the two runs have different frequencies"
-}
-set gains [measure::tian [waveform::complex $voltage v(fb)] [waveform::complex $voltage v(inm)] \
-               [waveform::complex $current i(vbreak)]]
+lassign [measure::tian_runs [file join $folder loop_voltage.txt] [file join $folder loop_current.txt]] \
+    frequencies gains
 set result [measure::margins $frequencies $gains]
 
 measure::figure pm_deg        [dict get $result pm_deg]

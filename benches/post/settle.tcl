@@ -16,10 +16,11 @@ dict with edges {}
 set window 100e-9
 set fraction 1e-3
 
-foreach node {v(inp) v(out) v(hold)} {
-    set values [waveform::column $wave $node]
-    dict set low $node  [measure::mean $times $values [expr {$rise_at - $window}] $rise_at]
-    dict set high $node [measure::mean $times $values [expr {$fall_at - $window}] $fall_at]
+set levels [measure::levels $wave {v(inp) v(out) v(hold)} [list $rise_at $fall_at] $window]
+dict for {node pair} $levels {
+    lassign $pair level_low level_high
+    dict set low $node $level_low
+    dict set high $node $level_high
 }
 
 # settling on out and on the capacitor, both edges

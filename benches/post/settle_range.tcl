@@ -16,10 +16,11 @@ dict with params {}
 set window 100e-9
 set fraction 1e-3
 
-foreach node {v(inp) v(out)} {
-    set values [waveform::column $wave $node]
-    dict set before $node [measure::mean $times $values [expr {$step_at - $window}] $step_at]
-    dict set after $node  [measure::mean $times $values [expr {$back_at - $window}] $back_at]
+set levels [measure::levels $wave {v(inp) v(out)} [list $step_at $back_at] $window]
+dict for {node pair} $levels {
+    lassign $pair level_before level_after
+    dict set before $node $level_before
+    dict set after $node $level_after
 }
 
 # The 10 mV step moves the input by only 1 mV, so the input is checked

@@ -203,7 +203,7 @@ proc datasheet::rows {} {
         settling                settle  "Settling of 0.5 V to 1.3 V and back to 0.1 %, out and hold capacitor"
         phase_margin            loop    "Phase margin, out held at 0.5 V and 1.3 V"
         startup                 startup "Reference start-up after the supply reaches 1.62 V"
-        startup_mismatch        startup "Start-up with 30 mismatch samples at ss_cold"
+        startup_mismatch        startup "Start-up with 10 mismatch samples a ramp at ss_cold"
         reference_step_recovery refstep "Reference back within 1 % after a 0.1 V supply step"
         reference_step_ringing  refstep "Ringing of the reference after that step"
         offset_trimmed          trim    "Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V"

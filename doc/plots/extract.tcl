@@ -164,10 +164,10 @@ proc plots::settle {folder} {
     set times [waveform::scale $wave]
 
     set window 100e-9
-    foreach node {v(out) v(hold)} {
-        set values [waveform::column $wave $node]
-        dict set low $node [measure::mean $times $values [expr {$riseAt - $window}] $riseAt]
-        dict set final $node [measure::mean $times $values [expr {$fallAt - $window}] $fallAt]
+    dict for {node pair} [measure::levels $wave {v(out) v(hold)} [list $riseAt $fallAt] $window] {
+        lassign $pair level_low level_final
+        dict set low $node $level_low
+        dict set final $node $level_final
     }
     set step [expr {[dict get $final v(out)] - [dict get $low v(out)]}]
     if {$step < 0.1} {
@@ -190,14 +190,8 @@ proc plots::settle {folder} {
 # Loop gain
 # -----------------------------------------------------------------------------
 proc plots::loop {folder} {
-    set voltage [waveform::read [file join $folder loop_voltage.txt]]
-    set current [waveform::read [file join $folder loop_current.txt]]
-    set frequencies [waveform::scale $voltage]
-    if {$frequencies ne [waveform::scale $current]} {
-        error "[file join $folder loop_current.txt] has other frequencies than loop_voltage.txt"
-    }
-    set gains [measure::tian [waveform::complex $voltage v(fb)] [waveform::complex $voltage v(inm)] \
-                   [waveform::complex $current i(vbreak)]]
+    lassign [measure::tian_runs [file join $folder loop_voltage.txt] \
+                 [file join $folder loop_current.txt]] frequencies gains
     lassign [measure::bode $gains] magnitudes phases
 
     set rows [lmap frequency $frequencies magnitude $magnitudes phase $phases {

@@ -67,7 +67,7 @@ below for the same runs.
 
 | Row of the project | Limit | Schematic, run s2-schematic | Extracted core, run s2-ci | Where (extracted) |
 |---|---|---|---|---|
-| Start-up with 30 fixed-seed mismatch samples at ss_cold, both ramps | at most 50 us | 0.227 us | 0.226 us | sample 4, 10 us ramp |
+| Start-up with 10 fixed-seed mismatch samples at ss_cold, on each of both ramps | at most 50 us | 0.227 us | 0.226 us | sample 4, 10 us ramp |
 | Reference current back within 1 % after a 0.1 V supply step in 1 ns | at most 50 us | 0.081 us | 0.081 us | ss_cold |
 | Ringing of the reference current after that step | at most 10 % | 0.018 % | 0.017 % | ff_cold |
 | Weight of each trim bit in the fitted model against the next lower bit (tt) | 1.5 to 2.5 | | 1.9992 to 1.9999, run s3-ci | tt |
@@ -83,10 +83,11 @@ Further figures of the same runs are given in the table below.
 | Peak output error of a 201.8 fC strike (mV) | 5.8 to 1122 | 6.9 to 1141 (o1, 200 ps fall) |
 | Correction ratio r(T) of the trim, -40 C and 125 C against 27 C | 0.74 to 1.31 | 0.78 to 1.28 |
 
-The supply current and the phase margin move with extraction mostly
-because the layout draws every wide device as fingers of 5 to 20 um, which
-the kit's models bin differently from the schematic's single devices
-(doc/notes/finger_width.rst).
+The supply current moves with extraction because the layout draws every
+wide device as fingers of 5 to 20 um, which the kit's models bin
+differently from the schematic's single devices (doc/notes/finger_width.rst).
+The other figures move with that operating point and with the wiring
+capacitance together, and the two causes were not separated.
 
 ## 3 Layout
 
@@ -161,6 +162,7 @@ folder.
 | s2-crossings | `make crossings`, all four blocks as schematics | ed0411e | not recorded | every row met (doc/crossings.rst) |
 | s2-design | `make design` | 539edb2 | 1 min 21 s | records only |
 | s2-strike-time | one strike run of the strike bench on the extracted core at ss_hot, timed, with the machine half loaded, while the core was drawn | before e57b6e5 | 5.1 min (3.0 min on the schematic) | |
+| s3-slew | the slew deck of the model bench at ss_hot, with v(xdut.xamp.o1) saved, cut at 4.5 us (doc/notes/slew_fit.rst) | 539edb2 with the model files of 1a983c1 | 13 s | record only |
 | s3-rec-settling, s3-rec-startup, s3-rec-strike, s3-rec-transfer | `make records-settling`, `make records-startup`, `make records-strike` and `make records-transfer` (doc/records.rst) | 539edb2 with the model and record files of 1a983c1 | not recorded | records only; the hold capacitor misses 1 us at ss_cold on steps that end near 0.9 V |
 
 ## 6 Layout of the repository

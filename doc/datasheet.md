@@ -18,7 +18,8 @@ the production tester.
 - Gain of 10 set by a 90 kohm and 10 kohm res_high_po divider
 - Output step of 0.5 V to 1.3 V settled to 0.1 % within 1 us into a
   sampling gate and 2 pF, over process, 1.62 V to 1.98 V and -40 C to 125 C
-- Phase margin above 80 deg at every corner
+- Phase margin above 80 deg at every corner (run s3-ci, as every
+  figure of this list)
 - Input offset trimmed to within 1.5 mV over supply and temperature, with a
   6-bit offset-binary code and an enable pin
 - Sixteen-finger DCC input pair and a self-biased reference with start-up
@@ -93,7 +94,7 @@ layout (capacitance only), while ref, outstage and trimdac are schematics.
 | Settling of 0.5 V to 1.3 V and back to 0.1 %, out and hold capacitor | 210.65 | 314.77 to 320.75 | 473.83 | ns | at most 1000 | ss_hot | extracted core |
 | Phase margin, out held at 0.5 V and 1.3 V | 80.591 | 82.73 to 82.946 | 84.314 | deg | at least 50 | ff_cold vhold=1.3 | extracted core |
 | Reference start-up after the supply reaches 1.62 V | 0 | 0 | 0.19386 | us | at most 50 | ss_cold tramp=1e-05 | extracted core |
-| Start-up with 30 mismatch samples at ss_cold | 0 | - | 0.22552 | us | at most 50 | ss_cold tramp=1e-05 sample 4 | extracted core |
+| Start-up with 10 mismatch samples a ramp at ss_cold | 0 | - | 0.22552 | us | at most 50 | ss_cold tramp=1e-05 sample 4 | extracted core |
 | Reference back within 1 % after a 0.1 V supply step | 0 | 0 to 0.0067568 | 0.080584 | us | at most 50 | ss_cold | extracted core |
 | Ringing of the reference after that step | 9.07e-05 | 0.00012337 to 0.010573 | 0.017049 | % | at most 10 | ff_cold | extracted core |
 | Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | 0.00024681 | 0.00024681 to 1.0512 | 1.1534 | mV | at most 1.5 | ff_hot sample 19 | extracted core |
@@ -279,8 +280,9 @@ BiCMOS Low Power Operational Amplifier, Chapter III, and 10 ps rise and
 Extraction returns capacitance only, so no charge sharing appears in the
 netlist, and the rows credit none. The split strike of the stretch row
 (403.6 fC shared 60/40 between the pair's drains) is an assumed sharing,
-labelled an estimate. It holds the output error to about a fifth of the
-single-drain error with the 9 ns pulse, but not with the 200 ps pulse,
+labelled an estimate. In run s3-ci it holds the output error to
+about a fifth of the single-drain error with the 9 ns pulse, but not with
+the 200 ps pulse,
 which drives both folding nodes into their junction clamps (section 10).
 
 The recovery and peak error of each struck junction at 201.8 fC, worst over
@@ -310,8 +312,8 @@ cascode bias) is drawn in Magic from the kit's device generators. The pair's
 sixteen 8.5/0.5 um fingers sit in four rows of four, ABAB and BABA, inside a
 ring of dummies and in their own n-well tied to the tail. In every row each
 drain of one half faces a drain of the other half at the minimum diffusion
-spacing. The core measures 27018 um^2 and passes DRC, LVS and extraction
-(signoff/navarch_core.toml). The reference, the output stage and the DAC are
+spacing. In run s3-ci the core measures 27018 um^2 and passes DRC,
+LVS and extraction (signoff/navarch_core.toml). The reference, the output stage and the DAC are
 not drawn yet.
 
 ![Core layout](core_layout.png)
@@ -322,7 +324,8 @@ The items below are open in signoff/pending.
 
 - The stretch row dcc_split is missed with the 200 ps pulse. The split
   strike's common-mode charge drives both folding nodes into their junction
-  clamps, and the mirror side answers about 20 ns after the o1 side.
+  clamps, and the mirror side answers later than the o1 side (design
+  review, row 15).
 - The reference, the output stage and the DAC have no layout, so every row
   is judged with those three blocks as schematics with estimated wire loads
   on the routes between blocks.
