@@ -7,43 +7,91 @@
 * -----------------------------------------------------------------------------
 * Reference terminations and pbias
 * -----------------------------------------------------------------------------
-xbias_n       ibias_n   ibias_n   vss       vss   sky130_fd_pr__nfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58   $ ibias_n diode, 10 uA
-xbias_p       ibias_p   ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58   $ ibias_p diode, 10 uA
-xpgen_n       pbias     ibias_n   vss       vss   sky130_fd_pr__nfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58   $ copy of ibias_n
-xpgen_p       pbias     pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58   $ 0.25 uA/um at L = 1
+xbias_n_1     ibias_n   ibias_n   vss       vss   sky130_fd_pr__nfet_01v8  w=5     l=1    ad=1.45   as=1.45   pd=10.58  ps=10.58   $ ibias_n diode, 10 uA
+xbias_n_2     ibias_n   ibias_n   vss       vss   sky130_fd_pr__nfet_01v8  w=5     l=1    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xbias_p_1     ibias_p   ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58   $ ibias_p diode, 10 uA
+xbias_p_2     ibias_p   ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xbias_p_3     ibias_p   ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xbias_p_4     ibias_p   ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xpgen_n_1     pbias     ibias_n   vss       vss   sky130_fd_pr__nfet_01v8  w=5     l=1    ad=1.45   as=1.45   pd=10.58  ps=10.58   $ copy of ibias_n
+xpgen_n_2     pbias     ibias_n   vss       vss   sky130_fd_pr__nfet_01v8  w=5     l=1    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xpgen_p_1     pbias     pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58   $ 0.25 uA/um at L = 1, the pbias finger
+xpgen_p_2     pbias     pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xpgen_p_3     pbias     pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xpgen_p_4     pbias     pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * -----------------------------------------------------------------------------
 * Sink and cascode bias
 * -----------------------------------------------------------------------------
 * The sinks are long for matching, so they get a diode of their own length
 * instead of a copy of the L = 1 ibias_n diode.
-xsgen_p       sink_gate ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58   $ 10 uA from ibias_p
-xsgen_n       sink_gate sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58   $ one sink finger, 1/12 of a sink
+xsgen_p_1     sink_gate ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58   $ 10 uA from ibias_p
+xsgen_p_2     sink_gate ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xsgen_p_3     sink_gate ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xsgen_p_4     sink_gate ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xsgen_n_1     sink_gate sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58   $ two sink fingers, 1/12 of a sink
+xsgen_n_2     sink_gate sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
 
-xngen_p       ncas_gate ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58   $ 10 uA from ibias_p
+xngen_p_1     ncas_gate ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58   $ 10 uA from ibias_p
+xngen_p_2     ncas_gate ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xngen_p_3     ncas_gate ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xngen_p_4     ncas_gate ibias_p   vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+
 xngen_top     ncas_gate ncas_gate ncas_foot vss   sky130_fd_pr__nfet_01v8  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ cascode current density
 xngen_foot    ncas_foot ncas_gate vss       vss   sky130_fd_pr__nfet_01v8  w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ triode, folds at 0.16 to 0.23 V
 
 * At ss_cold pcas_gate sits only about 0.14 V above vss, so the feed device is
 * close to triode there. The mirror stays saturated because the head device
 * then takes less V_SD.
-xpgen_feed    pcas_gate ibias_n   vss       vss   sky130_fd_pr__nfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58   $ copy of ibias_n
+xpgen_feed_1  pcas_gate ibias_n   vss       vss   sky130_fd_pr__nfet_01v8  w=5     l=1    ad=1.45   as=1.45   pd=10.58  ps=10.58   $ copy of ibias_n
+xpgen_feed_2  pcas_gate ibias_n   vss       vss   sky130_fd_pr__nfet_01v8  w=5     l=1    ad=1.45   as=1.45   pd=10.58  ps=10.58
+
 xpgen_head    pcas_head pcas_gate vdd       vdd   sky130_fd_pr__pfet_01v8  w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58    $ triode, mirror V_SD 0.22 to 0.33 V
 xpgen_bot     pcas_gate pcas_gate pcas_head vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ cascode current density
 
 * -----------------------------------------------------------------------------
 * Tail source
 * -----------------------------------------------------------------------------
-xtail_1       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58   $ 10 pbias units, 100 uA
-xtail_2       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xtail_3       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xtail_4       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xtail_5       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xtail_6       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xtail_7       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xtail_8       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xtail_9       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xtail_10      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=40    l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58
+xtail_1       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58   $ 40 pbias fingers, 100 uA
+xtail_2       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_3       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_4       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_5       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_6       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_7       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_8       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_9       tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_10      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_11      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_12      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_13      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_14      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_15      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_16      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_17      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_18      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_19      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_20      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_21      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_22      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_23      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_24      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_25      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_26      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_27      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_28      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_29      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_30      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_31      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_32      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_33      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_34      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_35      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_36      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_37      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_38      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_39      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtail_40      tail      pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * -----------------------------------------------------------------------------
 * DCC input pair (A = inp on fold_p, B = inm on fold_m)
@@ -96,88 +144,158 @@ xdummy_r5c5   tail      tail      tail      tail  sky130_fd_pr__pfet_01v8  w=8.5
 * -----------------------------------------------------------------------------
 * Folding sinks
 * -----------------------------------------------------------------------------
-xsink_p1      fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58   $ 120 uA a side, area for matching
-xsink_p2      fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_p3      fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_p4      fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_p5      fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_p6      fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_p7      fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_p8      fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_p9      fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_p10     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_p11     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_p12     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
+xsink_p_1     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58   $ 120 uA a side, area for matching
+xsink_p_2     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_3     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_4     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_5     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_6     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_7     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_8     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_9     fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_10    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_11    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_12    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_13    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_14    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_15    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_16    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_17    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_18    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_19    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_20    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_21    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_22    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_23    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_p_24    fold_p    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
 
-xsink_m1      fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_m2      fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_m3      fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_m4      fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_m5      fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_m6      fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_m7      fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_m8      fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_m9      fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_m10     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_m11     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
-xsink_m12     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=40    l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
+xsink_m_1     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_2     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_3     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_4     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_5     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_6     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_7     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_8     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_9     fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_10    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_11    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_12    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_13    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_14    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_15    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_16    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_17    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_18    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_19    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_20    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_21    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_22    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_23    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xsink_m_24    fold_m    sink_gate vss       vss   sky130_fd_pr__nfet_01v8  w=20    l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
 
 * -----------------------------------------------------------------------------
 * NMOS cascodes
 * -----------------------------------------------------------------------------
-xncas_p1      o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58   $ 64 uA a side, short for the fold pole
-xncas_p2      o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
-xncas_p3      o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
-xncas_p4      o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
+xncas_p_1     o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58   $ 64 uA a side, short for the fold pole
+xncas_p_2     o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_p_3     o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_p_4     o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_p_5     o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_p_6     o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_p_7     o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_p_8     o1        ncas_gate fold_p    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
 
-xncas_m1      mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
-xncas_m2      mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
-xncas_m3      mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
-xncas_m4      mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
+xncas_m_1     mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_m_2     mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_m_3     mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_m_4     mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_m_5     mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_m_6     mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_m_7     mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xncas_m_8     mir       ncas_gate fold_m    vss   sky130_fd_pr__nfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
 
 * -----------------------------------------------------------------------------
 * Wide-swing PMOS cascode mirror
 * -----------------------------------------------------------------------------
-xmir1_1       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58   $ wide for V_SG, area for matching
-xmir1_2       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_3       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_4       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_5       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_6       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_7       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_8       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_9       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_10      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_11      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_12      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_13      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_14      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir1_15      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xmir1_1       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58   $ wide for V_SG, area for matching
+xmir1_2       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_3       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_4       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_5       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_6       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_7       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_8       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_9       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_10      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_11      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_12      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_13      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_14      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_15      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_16      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_17      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_18      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_19      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_20      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_21      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_22      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_23      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_24      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_25      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_26      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_27      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_28      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_29      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_30      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
 
-xmir2_1       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_2       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_3       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_4       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_5       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_6       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_7       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_8       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_9       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_10      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_11      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_12      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_13      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_14      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmir2_15      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=20    l=3    ad=5.8    as=5.8    pd=40.58  ps=40.58
+xmir2_1       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_2       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_3       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_4       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_5       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_6       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_7       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_8       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_9       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_10      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_11      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_12      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_13      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_14      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_15      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_16      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_17      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_18      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_19      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_20      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_21      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_22      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_23      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_24      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_25      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_26      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_27      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_28      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_29      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_30      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=3    ad=2.9    as=2.9    pd=20.58  ps=20.58
 
-xpcas1_1      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58   $ short and wide for low V_DSAT
-xpcas1_2      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
-xpcas1_3      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
-xpcas1_4      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
+xpcas1_1      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58   $ short and wide for low V_DSAT
+xpcas1_2      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas1_3      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas1_4      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas1_5      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas1_6      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas1_7      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas1_8      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
 
-xpcas2_1      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
-xpcas2_2      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
-xpcas2_3      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
-xpcas2_4      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=14    l=0.5  ad=4.06   as=4.06   pd=28.58  ps=28.58
+xpcas2_1      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas2_2      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas2_3      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas2_4      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas2_5      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas2_6      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas2_7      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
+xpcas2_8      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
 
 .ends core

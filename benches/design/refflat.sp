@@ -24,14 +24,16 @@ xsample  vdd vss out hold                      sampler
 * start-up bench's target run.
 .nodeset v(xdut.xamp.xref.ngate)=0.6 v(xdut.xamp.xref.pgate)={vdd-1.1}
 
-* The ten tail fingers carry the tail current, read from their drains by
+* The forty tail fingers carry the tail current, read from their drains by
 * instance name, so make design runs this deck on the schematic core.
 .control
 foreach temperature -40 27 125
   option temp = $temperature
   op
-  let tail_amps = @m.xdut.xamp.xcore.xtail_1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xamp.xcore.xtail_2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xamp.xcore.xtail_3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xamp.xcore.xtail_4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xamp.xcore.xtail_5.msky130_fd_pr__pfet_01v8[id]
-  let tail_amps = tail_amps + @m.xdut.xamp.xcore.xtail_6.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xamp.xcore.xtail_7.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xamp.xcore.xtail_8.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xamp.xcore.xtail_9.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xamp.xcore.xtail_10.msky130_fd_pr__pfet_01v8[id]
+  let tail_amps = 0
+  foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+    let tail_amps = tail_amps + @m.xdut.xamp.xcore.xtail_{$finger}.msky130_fd_pr__pfet_01v8[id]
+  end
   let tail_ua = tail_amps * 1e6
   print tail_ua
   destroy all
