@@ -60,13 +60,13 @@ benches: layout model
 # -----------------------------------------------------------------------------
 # Each block's shortest bench at the crossings that the ranges allow, with
 # the trim bench on its nominal sample.
-crossings:
+crossings: layout model
 	$(SIGNOFF) sim $(RECORDS) settle loop startup supply trim --corner $(CROSSINGS) \
 	    --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
 
 # Design decks behind the figures of doc/notes and doc/design_review.rst.
-design:
+design: layout model
 	$(SIGNOFF) sim $(RECORDS) headroom --corner $(CORNERS) --at vhold=0.5,1.3 --out build/design/headroom
 	$(SIGNOFF) sim $(RECORDS) devices --corner $(CORNERS) --out build/design/devices
 	$(SIGNOFF) sim $(RECORDS) refflat --corner $(CORNERS) --schematic --out build/design/refflat
@@ -148,7 +148,7 @@ test: layout model unit signoff pending
 
 # The unit tests' own ngspice runs read the start-up file that signoff
 # writes, which a short bench at tt leaves behind.
-$(SPICEINIT): build/layout/core.gds
+$(SPICEINIT): build/layout/core.gds build/model/navarch_buffer.osdi
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt --out build/spiceinit > build/spiceinit.log 2>&1 || \
 	    { tail -20 build/spiceinit.log; exit 1; }
@@ -157,7 +157,7 @@ $(SPICEINIT): build/layout/core.gds
 unit: $(SPICEINIT) layout build/dcc_cases/row_pass.gds
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit/spice PYTHON_EXE=$(PYTHON) tclsh tests/all.tcl
 
-signoff:
+signoff: layout model
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

@@ -34,29 +34,38 @@ xsample  vdd vss out hold                      sampler
 * Junctions
 * -----------------------------------------------------------------------------
 * A p+ drain collects from its n-well into the drain, an n+ drain from the
-* drain into the substrate. Junction k is on while which = k; ngspice 45
-* mis-evaluates (which == k ? a : b) after alterparam, hence the sgn form.
+* drain into the substrate. Each run strikes one node with one polarity, so
+* every junction of that kind on the node shares it:
+*   pair_p, pair_m   p+ drains of the pair half, in the pair's well on tail
+*   fold_p, fold_m   n+ drains of the sinks, sources of the NMOS cascodes and
+*                    drains of the five trim switches on that fold
+*   tail             p+ drains of the tail source, well on vdd
+*   mirror_1/2       p+ drains of the mirror and sources of its cascodes
+*   mir_p, mir_n     p+ drains of the diode-side PMOS cascodes, n+ drains of
+*                    the fold_m NMOS cascodes
+*   o1_p, o1_n       the same on the output side
+*   out_p, out_n     p+ drains of the output load, n+ drains of the driver
+*   tail_well        the pair's n-well to the substrate, from tail into vss
+*   bit5_p, bit5_n   p+ splitter drains (well on common) and n+ switch
+*                    drains of bit 5's steered node
+* Junction k is on while which = k; ngspice 45 mis-evaluates
+* (which == k ? a : b) after alterparam, hence the sgn form.
 ipair_p    xdut.xamp.xcore.tail  xdut.xamp.fold_p        dc 0  exp(0 {peak*(1-abs(sgn(which-1)))}  {strike_at} {rise} {strike_at} {tfall})
-isink_p    xdut.xamp.fold_p      vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-2)))}  {strike_at} {rise} {strike_at} {tfall})
-idac_p     xdut.xamp.fold_p      vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-3)))}  {strike_at} {rise} {strike_at} {tfall})
-ipair_m    xdut.xamp.xcore.tail  xdut.xamp.fold_m        dc 0  exp(0 {peak*(1-abs(sgn(which-4)))}  {strike_at} {rise} {strike_at} {tfall})
-isink_m    xdut.xamp.fold_m      vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-5)))}  {strike_at} {rise} {strike_at} {tfall})
-idac_m     xdut.xamp.fold_m      vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-6)))}  {strike_at} {rise} {strike_at} {tfall})
-itail      vdd                   xdut.xamp.xcore.tail    dc 0  exp(0 {peak*(1-abs(sgn(which-7)))}  {strike_at} {rise} {strike_at} {tfall})
-imirror_1  vdd                   xdut.xamp.xcore.pmir1   dc 0  exp(0 {peak*(1-abs(sgn(which-8)))}  {strike_at} {rise} {strike_at} {tfall})
-imirror_2  vdd                   xdut.xamp.xcore.pmir2   dc 0  exp(0 {peak*(1-abs(sgn(which-9)))}  {strike_at} {rise} {strike_at} {tfall})
-imir_p     vdd                   xdut.xamp.xcore.mir     dc 0  exp(0 {peak*(1-abs(sgn(which-10)))} {strike_at} {rise} {strike_at} {tfall})
-imir_n     xdut.xamp.xcore.mir   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-11)))} {strike_at} {rise} {strike_at} {tfall})
-io1_p      vdd                   xdut.xamp.o1            dc 0  exp(0 {peak*(1-abs(sgn(which-12)))} {strike_at} {rise} {strike_at} {tfall})
-io1_n      xdut.xamp.o1          vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-13)))} {strike_at} {rise} {strike_at} {tfall})
-iout_p     vdd                   out                     dc 0  exp(0 {peak*(1-abs(sgn(which-14)))} {strike_at} {rise} {strike_at} {tfall})
-iout_n     out                   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-15)))} {strike_at} {rise} {strike_at} {tfall})
-* The pair's n-well sits on tail, so its junction to the substrate collects
-* from tail into vss. Bit 5's steered node has the splitter's p+ drains (well
-* on common) and the switches' n+ drains, and reaches a fold through its switch.
-itail_well xdut.xamp.xcore.tail  vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-16)))} {strike_at} {rise} {strike_at} {tfall})
-ibit5_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit5     dc 0  exp(0 {peak*(1-abs(sgn(which-17)))} {strike_at} {rise} {strike_at} {tfall})
-ibit5_n    xdut.xamp.xdac.bit5   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-18)))} {strike_at} {rise} {strike_at} {tfall})
+ifold_p    xdut.xamp.fold_p      vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-2)))}  {strike_at} {rise} {strike_at} {tfall})
+ipair_m    xdut.xamp.xcore.tail  xdut.xamp.fold_m        dc 0  exp(0 {peak*(1-abs(sgn(which-3)))}  {strike_at} {rise} {strike_at} {tfall})
+ifold_m    xdut.xamp.fold_m      vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-4)))}  {strike_at} {rise} {strike_at} {tfall})
+itail      vdd                   xdut.xamp.xcore.tail    dc 0  exp(0 {peak*(1-abs(sgn(which-5)))}  {strike_at} {rise} {strike_at} {tfall})
+imirror_1  vdd                   xdut.xamp.xcore.pmir1   dc 0  exp(0 {peak*(1-abs(sgn(which-6)))}  {strike_at} {rise} {strike_at} {tfall})
+imirror_2  vdd                   xdut.xamp.xcore.pmir2   dc 0  exp(0 {peak*(1-abs(sgn(which-7)))}  {strike_at} {rise} {strike_at} {tfall})
+imir_p     vdd                   xdut.xamp.xcore.mir     dc 0  exp(0 {peak*(1-abs(sgn(which-8)))}  {strike_at} {rise} {strike_at} {tfall})
+imir_n     xdut.xamp.xcore.mir   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-9)))}  {strike_at} {rise} {strike_at} {tfall})
+io1_p      vdd                   xdut.xamp.o1            dc 0  exp(0 {peak*(1-abs(sgn(which-10)))} {strike_at} {rise} {strike_at} {tfall})
+io1_n      xdut.xamp.o1          vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-11)))} {strike_at} {rise} {strike_at} {tfall})
+iout_p     vdd                   out                     dc 0  exp(0 {peak*(1-abs(sgn(which-12)))} {strike_at} {rise} {strike_at} {tfall})
+iout_n     out                   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-13)))} {strike_at} {rise} {strike_at} {tfall})
+itail_well xdut.xamp.xcore.tail  vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-14)))} {strike_at} {rise} {strike_at} {tfall})
+ibit5_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit5     dc 0  exp(0 {peak*(1-abs(sgn(which-15)))} {strike_at} {rise} {strike_at} {tfall})
+ibit5_n    xdut.xamp.xdac.bit5   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-16)))} {strike_at} {rise} {strike_at} {tfall})
 
 * Every run's plot is dropped once written, so a transient that fails
 * leaves nothing for the next wrdata but an error.
@@ -66,7 +75,7 @@ set wr_vecnames
 save v(out)
 echo "strike_at $&strike_at" > strike.params
 echo "stop $&stop" >> strike.params
-set junctions = ( pair_p sink_p dac_p pair_m sink_m dac_m tail mirror_1 mirror_2 mir_p mir_n o1_p o1_n out_p out_n tail_well bit5_p bit5_n )
+set junctions = ( pair_p fold_p pair_m fold_m tail mirror_1 mirror_2 mir_p mir_n o1_p o1_n out_p out_n tail_well bit5_p bit5_n )
 let index = 1
 foreach junction $junctions
   alterparam which = $&index
