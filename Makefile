@@ -69,6 +69,7 @@ crossings: layout model
 design: layout model
 	$(SIGNOFF) sim $(RECORDS) headroom --corner $(CORNERS) --at vhold=0.5,1.3 --out build/design/headroom
 	$(SIGNOFF) sim $(RECORDS) devices --corner $(CORNERS) --out build/design/devices
+	$(SIGNOFF) sim $(RECORDS) fingers --corner $(CORNERS) --out build/design/fingers
 	$(SIGNOFF) sim $(RECORDS) refflat --corner $(CORNERS) --schematic --out build/design/refflat
 	$(SIGNOFF) sim $(RECORDS) bitstrike --corner tt --at vhold=0.5,1.3 --at tfall=2e-10,9e-9 \
 	    --out build/design/bitstrike

@@ -228,5 +228,34 @@ test fill-unknown-table {a table of an unknown kind fails} -body {
     datasheet::fill $template [dict create signoff {s9-test /nowhere}]
 } -returnCodes error -match glob -result {no table kind noise}
 
+test fill-value-order {a row's least and greatest come from its values, in either order} -body {
+    set first [fake_run ordered {time tt 400 ns time ss_hot 520.5 ns}]
+    set second [fake_run reversed {time ss_hot 520.5 ns time tt 400 ns}]
+    set template [file join $::scratch template.md]
+    write $template "Settles in @value signoff time least@ to @value signoff time greatest@ ns.\n"
+    list [datasheet::fill $template [dict create signoff [list s9-test $first]]] \
+         [datasheet::fill $template [dict create signoff [list s9-test $second]]]
+} -result {{Settles in 400 to 520.5 ns.
+} {Settles in 400 to 520.5 ns.
+}}
+
+test fill-value-missing {a row that the run never measured fails} -body {
+    set run [fake_run short {time tt 400 ns}]
+    set template [file join $::scratch template.md]
+    write $template "Gain @value signoff gain least@.\n"
+    datasheet::fill $template [dict create signoff [list s9-test $run]]
+} -returnCodes error -match glob -result {*has no values of row gain}
+
+test fill-figure {a report figure is written as printed, and a missing one fails} -body {
+    set run [fake_run area {time tt 400 ns}]
+    write [file join $run report.json] {{"verdict": "PASS", "figures": {"core.area_um2": 19876.5, "core.wiring_fF": 2200}}}
+    set template [file join $::scratch template.md]
+    write $template "Area @figure core core.area_um2@ um^2.\n"
+    set found [datasheet::fill $template [dict create core [list s9-core $run]]]
+    write $template "Area @figure core core.height_um@ um.\n"
+    list $found [catch {datasheet::fill $template [dict create core [list s9-core $run]]} message] $message
+} -result {{Area 19876 um^2.
+} 1 {the report of * holds no figure core.height_um}} -match glob
+
 removeDirectory datasheet
 cleanupTests

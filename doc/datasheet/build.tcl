@@ -7,7 +7,9 @@
 # Roles: signoff (a run of signoff/navarch_buffer.toml) and the records
 # transfer, settling, startup and strike (signoff sim of
 # records/navarch_records.toml). A line "@table KIND@" of the template
-# becomes a table, and "@run ROLE@" the run's name.
+# becomes a table, "@run ROLE@" the run's name, "@value ROLE ROW least@" or
+# "greatest@" a row's extreme over the run, and "@figure ROLE NAME@" a
+# figure of the run's report.
 
 package require Tcl 8.6
 package require json
@@ -470,8 +472,41 @@ proc datasheet::strike {run} {
 }
 
 # -----------------------------------------------------------------------------
+# Figures in the text
+# -----------------------------------------------------------------------------
+# Least or greatest value of a row over a run
+proc datasheet::value {run row which} {
+    set values [values $run]
+    if {![dict exists $values $row]} {
+        error "run $run has no values of row $row"
+    }
+    switch -- $which {
+        least    {return [show [lowest [dict get $values $row]]]}
+        greatest {return [show [highest [dict get $values $row]]]}
+        default  {error "no statistic $which, only least or greatest"}
+    }
+}
+
+# A figure of the run's report, such as core.area_um2
+proc datasheet::figure {run name} {
+    set report [json::json2dict [text [file join $run report.json]]]
+    if {![dict exists $report figures $name]} {
+        error "the report of $run holds no figure $name"
+    }
+    set figure [dict get $report figures $name]
+    return [show [number $figure "$run report ($name)"]]
+}
+
+# -----------------------------------------------------------------------------
 # Template
 # -----------------------------------------------------------------------------
+proc datasheet::folder {roles role} {
+    if {![dict exists $roles $role]} {
+        error "the template names run $role, which was not given"
+    }
+    return [lindex [dict get $roles $role] 1]
+}
+
 proc datasheet::fill {template roles} {
     set lines {}
     foreach line [split [text $template] \n] {
@@ -480,6 +515,12 @@ proc datasheet::fill {template roles} {
                 error "the template names run $role, which was not given"
             }
             set line [string map [list "@run $role@" [lindex [dict get $roles $role] 0]] $line]
+        }
+        while {[regexp {@value ([a-z]+) ([a-z_]+) ([a-z]+)@} $line whole role row which]} {
+            set line [string map [list $whole [value [folder $roles $role] $row $which]] $line]
+        }
+        while {[regexp {@figure ([a-z]+) ([A-Za-z0-9_.]+)@} $line whole role name]} {
+            set line [string map [list $whole [figure [folder $roles $role] $name]] $line]
         }
         if {[regexp {^@table ([a-z_]+) ([a-z]+)@$} $line -> kind role]} {
             if {![dict exists $roles $role]} {

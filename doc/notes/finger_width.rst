@@ -1,20 +1,26 @@
 .. ===========================================================================
-.. finger_width.rst  Drawn fingers against the schematic's devices
+.. finger_width.rst  One finger size for every copy of pbias
 .. ===========================================================================
 
-Finger width after extraction
-=============================
+Finger width of the pbias family
+================================
 
-The core's schematic gives each tail, bias, sink, cascode and mirror device
-as one wide instance (40/1, 40/4, 14/0.5, 20/3 um), while layout/core.tcl
-draws each as two to eight parallel fingers (5/1, 20/4, 7/0.5, 10/3 um).
-signoff's lvs merges parallel devices, so the two match, but the kit's
-models are binned by finger width, and a 5 um finger has another threshold
-and mobility than a 40 um device. On the extraction at tt and 1.8 V, pbias
-sits 15 mV higher and o1 17 mV lower than on the schematic, and the supply
-current falls from 0.494 mA to 0.453 mA (operating points of the supply
-bench's deck on the two netlists, runs s2-schematic and s2-ci). Every row
-still holds on the extraction, which is the netlist that the rows judge.
+The kit's models are binned by finger width, so a pfet of 40/1 um and one
+of eight 5/1 um fingers carry different currents at the same V_SG. The
+first drawn core made its pbias diode of eight 5/1 fingers, while the
+output stage's load (twenty 40/1 devices) and the DAC's source (10/1
+fingers) copied it from schematics. With 10 uA in that diode and each copy
+held at 0.9 V, a 40/1 copy carried 7.87 uA at tt and a copy of four 10/1
+fingers 8.40 uA (7.47 to 8.26 uA and 8.14 to 8.68 uA over the five
+corners, run s4-fingers). Twenty load devices losing about 2.1 uA each
+account for the fall of the idle supply current from 0.494 mA on the
+schematic to 0.453 mA on the first extraction (runs s2-schematic and s2-ci),
+and the DAC's unit current, and with it the trim step, fell by about 16 %.
 
-Fix, not yet made: give the schematic the drawn fingers, so that the two
-netlists differ only by wiring capacitance.
+Every copy of pbias is now a 10/1 finger: the diode is four of them, the
+tail forty, the output load eighty and the DAC's source two. With the four
+finger diode a copy of four 10/1 fingers carries 9.84 to 10.06 uA over the
+five corners at 0.9 V (run s4-fingers). The schematic gives every finger
+that the layout draws as an instance of its own, so the schematic and the
+extraction simulate the same devices and differ by wiring capacitance
+alone.

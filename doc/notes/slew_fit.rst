@@ -9,16 +9,15 @@ The model bench first failed at ss_hot with "the first stage gives more
 than gm1 times vid at the steepest point". The fit takes the steepest slope
 of out on each edge of the large step and finds the current limit of
 limit tanh(gm1 vid / limit) that gives Cc times that slope. On the falling
-edge at ss_hot the Miller current peaked at 79.5 uA with 136 mV across the
-pair, 586 uS against a fitted gm1 of 472 uS (run s3-slew: the slew deck
-that the model bench wrote at ss_hot, with v(xdut.xamp.o1) added to its
-save and wrdata lines and the run cut at 4.5 us, against the model bench's
-own fit at ss_hot in run s3-ci). The edge never slews: the pair stays in
-its linear range, and a short peak of current above gm1 times vid rides on
-top, which a first stage of one transconductance cannot give.
+edge at ss_hot the Miller current that this slope implies is more than gm1
+times the pair's input at that instant, so the edge is not slew limited:
+the pair stays in its linear range, and a short peak of current rides on
+top, which a first stage of one transconductance cannot give. A deck that
+saved o1 through that edge was run once by hand and not kept, so its
+figures are not given here.
 
-No finite limit reproduces such an edge, so the fit now marks it as not
-slew limited and sets its limit to ten times the largest linear current of
-the step, where the tanh takes off less than 0.4 %. The bench prints a line
-for each such edge, and tests/fit.test holds the case. With it the bench
-fits every corner, and settle_error_pct at ss_hot reads 3.8 % (run s3-ci).
+No finite limit reproduces such an edge, so the fit marks it as not slew
+limited and sets its limit to ten times the largest linear current of the
+step, where the tanh takes off less than 0.4 %. The bench prints a line for
+each such edge, and tests/fit.test holds the case. With it the bench fits
+every corner, and settle_error_pct at ss_hot reads 3.8 % (run s3-ci).
