@@ -1,102 +1,65 @@
 # =============================================================================
-# core.tcl  DCC core assembled from its three parts
+# core.tcl  DCC core assembled from its parts
 # =============================================================================
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here draw.tcl]
 source [file join $here core_pair.tcl]
 source [file join $here core_fold.tcl]
 source [file join $here core_mirror.tcl]
 
 namespace eval core {
-    # Placement: the NMOS part below, the pair and the mirror above a
-    # channel of metal3 tracks. The pair's outline starts 9.98 um left of
-    # and 3 um below its own origin.
-    variable fold_x      24.0
-    variable channel     21.0
-    variable pair_x      9.98
-    variable pair_y      3.0
-    variable mirror_x    55.46
+    # NMOS group: its vss ring is the fold cell's edge, and the vdd n+ ring
+    # runs round it at this distance
+    variable fold_x      1.6
+    variable fold_y      1.6
+    variable fold_width  128.38
+    variable fold_height 57.10
+    variable ring_out    1.26
 
-    # Stub x positions in each part's own coordinates
-    variable pair_stubs {
-        vdd    {-8.48 40.98}
-        inp    {-1.70}
-        inm    {11.75}
-        fold_p {14.75}
-        fold_m {17.75}
-        tail   {20.75}
-        pbias  {36.98}
-    }
-    variable fold_stubs {
-        sink_gate {2.20}
-        fold_p    {5.30}
-        pbias     {44.00}
-        ibias_n   {47.15}
-        pcas_gate {50.30}
-        o1        {54.53}
-        vss       {60.19 68.19}
-        mir       {73.85}
-        ncas_gate {77.605}
-        fold_m    {123.08}
-    }
-    variable mirror_stubs {
-        o1        {4.0}
-        pmir2     {7.5}
-        pmir1     {11.0}
-        mir       {14.5}
-        vdd       {28.0 95.0}
-        pcas_gate {45.0}
-        ibias_p   {71.0}
-        sink_gate {74.5}
-        ncas_gate {78.0}
-    }
+    # Parts above the channel, left to right, with the gap between them
+    variable gap         1.0
 
-    # Channel tracks from the top down: net and width. fold_p and fold_m are
-    # neighbours of equal width and length, and so are o1 and mir.
+    # Channel tracks from the top down, net and width.  fold_p and fold_m
+    # share one track and leave on opposite edges, so do ibias_n and ibias_p.
     variable tracks {
         vdd       3.0
-        pbias     1.0
-        fold_p    1.0
-        fold_m    1.0
         o1        1.0
+        fold      1.0
+        pbias     1.0
         mir       1.0
         pcas_gate 1.0
         sink_gate 1.0
         ncas_gate 1.0
+        ibias     1.0
     }
     variable spacing     0.8
     variable margin      1.2
 
-    # Ports in the subcircuit's order, then the inner nets that the benches
-    # probe or strike
-    variable ports  {vdd vss inp inm ibias_n ibias_p o1 fold_p fold_m pbias}
-    variable probes {tail mir pmir1 pmir2}
+    # Ports in the subcircuit's order, and the edge that each leaves by
+    variable ports {
+        vdd     bottom
+        vss     bottom
+        inp     top
+        inm     top
+        ibias_n left
+        ibias_p right
+        o1      left
+        fold_p  left
+        fold_m  right
+        pbias   right
+    }
 }
 
-# -----------------------------------------------------------------------------
-# Drawing helpers
-# -----------------------------------------------------------------------------
-proc core::um {value} {
-    return [format %.3fum $value]
+proc core::rect {args} {
+    draw::rect {*}$args
 }
 
-proc core::rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-# via2 between a vertical metal2 stub and a horizontal metal3 track
-proc core::via2 {x y width} {
-    set half [expr {$width / 2.0 - ($width > 1.0 ? 0.1 : 0.05)}]
-    rect m2 [expr {$x - $width / 2.0}] [expr {$y - $half - 0.1}] [expr {$x + $width / 2.0}] [expr {$y + $half + 0.1}]
-    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc core::label_at {net layer x0 y0 x1 y1 {port ""}} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $net c $layer
-    if {$port ne ""} {
-        port make $port
+proc core::track_of {net} {
+    switch $net {
+        fold_p - fold_m {return fold}
+        ibias_n - ibias_p {return ibias}
+        default {return $net}
     }
 }
 
@@ -105,107 +68,183 @@ proc core::label_at {net layer x0 y0 x1 y1 {port ""}} {
 # -----------------------------------------------------------------------------
 proc core::draw {} {
     variable fold_x
-    variable channel
-    variable pair_x
-    variable pair_y
-    variable mirror_x
-    variable pair_stubs
-    variable fold_stubs
-    variable mirror_stubs
+    variable fold_y
+    variable fold_width
+    variable fold_height
+    variable ring_out
+    variable gap
     variable tracks
     variable spacing
     variable margin
     variable ports
-    variable probes
 
-    core_pair::draw core_pair
-    core_fold::draw core_fold
-    core_mirror::draw core_mirror
+    set pair   [core_pair::draw core_pair]
+    set fold   [core_fold::draw core_fold]
+    set mirror [core_mirror::draw core_mirror]
+    set bias   [core_mirror::bias core_bias]
 
-    load core -silent
+    draw::fresh core
     snap internal
-    set bottom 57.10
+
+    # Channel height from its tracks
+    set channel [expr {2 * $margin - $spacing}]
+    foreach {net width} $tracks {
+        set channel [expr {$channel + $width + $spacing}]
+    }
+    set width [expr {2 * $fold_x + $fold_width}]
+    set axis [expr {$fold_x + $fold_width / 2.0}]
+    set bottom [expr {$fold_y + $fold_height + $ring_out + 0.5}]
     set top [expr {$bottom + $channel}]
 
+    # Parts: the pair on the fold cell's axis, the mirror left of it and the
+    # bias right of it
+    set pair_x [expr {$axis - [dict get $pair axis]}]
+    set pair_y [expr {$top + 3.0}]
+    set pair_left [expr {$pair_x + [dict get $pair left]}]
+    set mirror_x [expr {$pair_left - $gap - [dict get $mirror width]}]
+    set bias_x [expr {$pair_x + [dict get $pair right] + $gap}]
+    if {$mirror_x < 0 || $bias_x + [dict get $bias width] > $width} {
+        error "core: the parts above the channel do not fit in [format %.2f $width] um"
+    }
     box values 0 0 0 0
-    getcell core_fold child 0 0 parent [um $fold_x] 0um
-    select clear
-    getcell core_pair child 0 0 parent [um $pair_x] [um [expr {$top + $pair_y}]]
-    select clear
-    getcell core_mirror child 0 0 parent [um $mirror_x] [um $top]
-    select clear
+    foreach {cell x y} [list core_fold $fold_x $fold_y core_pair $pair_x $pair_y \
+                             core_mirror $mirror_x $top core_bias $bias_x $top] {
+        getcell $cell child 0 0 parent [draw::um $x] [draw::um $y]
+        select clear
+    }
 
-    # stubs in core coordinates: net -> list of {x width edge}
+    # vdd n+ ring round the NMOS group
+    set ring [list [expr {$fold_x - $ring_out}] [expr {$fold_y - $ring_out}] \
+        [expr {$fold_x + $fold_width + $ring_out}] [expr {$fold_y + $fold_height + $ring_out}]]
+    draw::ring n {*}$ring
+
+    # Stubs: net -> list of {x width edge}
     set stubs [dict create]
-    foreach {part offset edge} [list $pair_stubs $pair_x top $fold_stubs $fold_x bottom \
-                                     $mirror_stubs $mirror_x top] {
-        foreach {net places} $part {
-            foreach x $places {
-                set width [expr {$net in {vdd vss} ? 3.0 : 1.0}]
-                dict lappend stubs $net [list [expr {$x + $offset}] $width $edge]
-            }
+    foreach {part x0} [list $pair $pair_x $mirror $mirror_x $bias $bias_x] {
+        foreach {net x} [dict get $part stubs] {
+            if {$net in {pmir1 pmir2}} continue
+            set stub_width [expr {$net eq "vdd" ? 3.0 : 1.0}]
+            dict lappend stubs $net [list [expr {$x0 + $x}] $stub_width top]
         }
     }
+    foreach {net x} {sink_gate 2.20 fold_p 5.30 pbias 44.00 ibias_n 47.15 pcas_gate 50.30
+                     o1 54.53 mir 73.85 ncas_gate 77.605 fold_m 123.08} {
+        dict lappend stubs $net [list [expr {$fold_x + $x}] 1.0 bottom]
+    }
+    dict lappend stubs vdd [list 33.0 3.0 ring]
 
-    # Tracks, each from its leftmost to its rightmost stub; fold_p runs on
-    # to the end of fold_m so that both folds carry the same metal.
+    # Track centres
     set y [expr {$top - $margin}]
-    set centres [dict create]
-    foreach {net width} $tracks {
-        set centre [expr {$y - $width / 2.0}]
-        dict set centres $net $centre
-        set xs [lmap stub [dict get $stubs $net] {lindex $stub 0}]
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-        if {$net in {fold_p fold_m}} {
-            set folds [concat [lmap stub [dict get $stubs fold_p] {lindex $stub 0}] \
-                              [lmap stub [dict get $stubs fold_m] {lindex $stub 0}]]
-            set x0 [expr {[tcl::mathfunc::min {*}$folds] - 0.5}]
-            set x1 [expr {[tcl::mathfunc::max {*}$folds] + 0.5}]
-        }
-        rect m3 $x0 [expr {$centre - $width / 2.0}] $x1 [expr {$centre + $width / 2.0}]
-        set y [expr {$y - $width - $spacing}]
-    }
-    if {$y < $bottom + $margin - $spacing} {
-        error "core: the tracks do not fit in the channel"
+    foreach {name track_width} $tracks {
+        dict set centre $name [expr {$y - $track_width / 2.0}]
+        dict set thick $name $track_width
+        set y [expr {$y - $track_width - $spacing}]
     }
 
-    # Stubs into the channel, down from the top parts and up from the fold
-    foreach {net width} $tracks {
-        set centre [dict get $centres $net]
-        foreach stub [dict get $stubs $net] {
-            lassign $stub x stubWidth edge
-            set x0 [expr {$x - $stubWidth / 2.0}]
-            set x1 [expr {$x + $stubWidth / 2.0}]
-            if {$edge eq "top"} {
-                rect m2 $x0 [expr {$centre - $width / 2.0}] $x1 $top
-            } else {
-                rect m2 $x0 $bottom $x1 [expr {$centre + $width / 2.0}]
+    # A stub from above must end above any stub from below that it overlaps
+    foreach {net list} $stubs {
+        foreach stub $list {
+            lassign $stub x w edge
+            if {$edge ne "top"} continue
+            foreach {other others} $stubs {
+                if {$other eq $net} continue
+                foreach below $others {
+                    lassign $below bx bw bedge
+                    if {$bedge eq "top"} continue
+                    if {abs($x - $bx) >= ($w + $bw) / 2.0 + 0.3} continue
+                    set low [expr {[dict get $centre [track_of $net]] - [dict get $thick [track_of $net]] / 2.0}]
+                    set high [expr {[dict get $centre [track_of $other]] + [dict get $thick [track_of $other]] / 2.0}]
+                    if {$low - $high < 0.5} {
+                        error "core: stubs of $net and $other meet at x = $x"
+                    }
+                }
             }
-            via2 $x $centre $stubWidth
         }
     }
 
-    # Labels: ports in order on their tracks or stubs, then the probed nets
-    set index 1
-    foreach net [concat $ports $probes] {
-        if {[dict exists $centres $net]} {
-            set centre [dict get $centres $net]
-            set x [lindex [dict get $stubs $net] 0 0]
-            label_at $net m3 [expr {$x - 0.5}] [expr {$centre - 0.4}] [expr {$x + 0.5}] [expr {$centre + 0.4}] \
-                [expr {$net in $ports ? $index : ""}]
-        } else {
-            lassign [lindex [dict get $stubs $net] 0] x stubWidth edge
-            set y0 [expr {$edge eq "top" ? $top : $bottom - 1.0}]
-            set x0 [expr {$x - $stubWidth / 2.0}]
-            set x1 [expr {$x + $stubWidth / 2.0}]
-            rect m2 $x0 $y0 $x1 [expr {$y0 + 1.0}]
-            label_at $net m2 $x0 $y0 $x1 [expr {$y0 + 1.0}] [expr {$net in $ports ? $index : ""}]
-        }
-        if {$net in $ports} {
-            incr index
+    # Stubs, vias and tracks
+    set extent [dict create]
+    foreach {net list} $stubs {
+        set name [track_of $net]
+        set c [dict get $centre $name]
+        set t [dict get $thick $name]
+        foreach stub $list {
+            lassign $stub x w edge
+            set x0 [expr {$x - $w / 2.0}]
+            set x1 [expr {$x + $w / 2.0}]
+            switch $edge {
+                top    {rect m2 $x0 [expr {$c - $t / 2.0}] $x1 $top}
+                bottom {rect m2 $x0 [expr {$fold_y + $fold_height}] $x1 [expr {$c + $t / 2.0}]}
+                ring {
+                    set ring_top [lindex $ring 3]
+                    rect m2 $x0 [expr {$ring_top - 0.41}] $x1 [expr {$c + $t / 2.0}]
+                    draw::via1 $x0 [expr {$ring_top - 0.41}] $x1 $ring_top
+                }
+            }
+            draw::via2 $x0 [expr {$c - $t / 2.0 + 0.05}] $x1 [expr {$c + $t / 2.0 - 0.05}]
+            dict lappend extent $net $x0 $x1
         }
     }
+
+    # Ports that leave by a side run their track out to that edge
+    foreach {net edge} $ports {
+        if {$edge eq "left"} {dict lappend extent $net 0.0}
+        if {$edge eq "right"} {dict lappend extent $net $width}
+    }
+    foreach {net xs} $extent {
+        set name [track_of $net]
+        set c [dict get $centre $name]
+        set t [dict get $thick $name]
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+        rect m3 $x0 [expr {$c - $t / 2.0}] $x1 [expr {$c + $t / 2.0}]
+        dict set span $net [list $x0 $x1]
+    }
+
+    # Ports in order, each on the cell's edge
+    set cell_top [expr {$pair_y + [dict get $pair top]}]
+    set index 1
+    foreach {net edge} $ports {
+        switch $edge {
+            left - right {
+                set c [dict get $centre [track_of $net]]
+                set t [dict get $thick [track_of $net]]
+                set x0 [expr {$edge eq "left" ? 0.0 : $width - 1.0}]
+                draw::pin $net m3 $x0 [expr {$c - $t / 2.0}] [expr {$x0 + 1.0}] [expr {$c + $t / 2.0}] $index
+            }
+            top {
+                set x [expr {$pair_x + [dict get $pair $net]}]
+                draw::pin $net m1 $x [expr {$cell_top - 1.0}] [expr {$x + 1.0}] $cell_top $index
+            }
+            bottom {
+                # vdd from the lower side of its ring, vss from the fold
+                # cell's ring across it
+                set x [expr {$net eq "vdd" ? 20.0 : 40.0}]
+                set reach [expr {$net eq "vdd" ? [lindex $ring 1] : $fold_y}]
+                rect m2 $x 0 [expr {$x + 3.0}] [expr {$reach + 0.41}]
+                draw::via1 $x $reach [expr {$x + 3.0}] [expr {$reach + 0.41}]
+                draw::pin $net m2 $x 0 [expr {$x + 3.0}] 1.0 $index
+            }
+        }
+        incr index
+    }
+
+    # Inner nets for the benches' probes and strikes
+    foreach net {mir sink_gate ncas_gate pcas_gate} {
+        set c [dict get $centre $net]
+        set x0 [lindex [dict get $span $net] 0]
+        draw::pin $net m3 $x0 [expr {$c - 0.4}] [expr {$x0 + 1.0}] [expr {$c + 0.4}]
+    }
+    foreach net {pmir1 pmir2} {
+        set x [expr {$mirror_x + [dict get $mirror stubs $net]}]
+        draw::pin $net m2 [expr {$x - 0.5}] $top [expr {$x + 0.5}] [expr {$top + 1.0}]
+    }
+    lassign [dict get $pair tail] x0 y0 x1 y1
+    draw::pin tail m1 [expr {$pair_x + $x0}] [expr {$pair_y + $y0}] [expr {$pair_x + $x1}] [expr {$pair_y + $y1}]
+    lassign [dict get $mirror pcas_head] x0 y0 x1 y1
+    draw::pin pcas_head m1 [expr {$mirror_x + $x0}] [expr {$top + $y0}] [expr {$mirror_x + $x1}] [expr {$top + $y1}]
+    lassign [dict get $fold ncas_foot] x0 y0 x1 y1
+    draw::pin ncas_foot m1 [expr {$fold_x + $x0}] [expr {$fold_y + $y0}] [expr {$fold_x + $x1}] [expr {$fold_y + $y1}]
     select clear
 }
 

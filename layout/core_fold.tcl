@@ -275,7 +275,7 @@ proc core_fold::draw {{cell core_fold}} {
     variable sink_gate_x
     variable fold_x
 
-    load $cell -silent
+    draw::fresh $cell
     set centre   [expr {$width / 2.0}]
     set top_ring [expr {$height - $ring}]
 
@@ -338,8 +338,9 @@ proc core_fold::draw {{cell core_fold}} {
     lassign [dict get $head pad] pad_low pad_high
     set bottom [dict get $foot bottom]
     extend $gate_drain $pad_high $bottom
-    rect metal1 [expr {$head_source - 0.115}] [expr {$bottom + 0.6}] \
-        [expr {$foot_drain + 0.115}] [expr {$bottom + 1.4}]
+    set foot_node [list [expr {$head_source - 0.115}] [expr {$bottom + 0.6}] \
+        [expr {$foot_drain + 0.115}] [expr {$bottom + 1.4}]]
+    rect metal1 {*}$foot_node
     extend $foot_source [dict get $foot top] $top_ring
     via $gate_drain [expr {$bottom + 4.43}]
     stub ncas_gate $gate_drain [expr {$bottom + 4.13}]
@@ -354,5 +355,5 @@ proc core_fold::draw {{cell core_fold}} {
     }
 
     box values 0 0 0 0
-    return $cell
+    return [dict create ncas_foot $foot_node]
 }

@@ -2,17 +2,25 @@
 # core_pair.tcl  DCC input pair, tail source and pbias diode
 # =============================================================================
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 namespace eval core_pair {
     # Pair finger, one device and one diffusion island each
     variable finger_w      8.5
     variable finger_l      0.5
     variable gap_min       0.27
 
-    # Tail finger, 8 to a 40/1 device, so that 11 devices stack to about the
-    # height of the array
-    variable tail_w        5.0
+    # Tail rows of eleven 10/1 fingers, the pbias finger of the whole family.
+    # Each row lists its stripes, left to right: v on vdd, t on tail, p on
+    # pbias.  The two pairs of pbias fingers sit at the rows' common centre.
+    variable tail_w        10.0
     variable tail_l        1.0
-    variable tail_nf       8
+    variable tail_rows {
+        {v t v t v t v t v t v t}
+        {v t v t v p v t v t v t}
+        {t v t v t v p v t v t v}
+        {t v t v t v t v t v t v}
+    }
 
     # Tap ring and its clearance to the devices inside.  The ring is 0.41 um
     # wide for 0.12 um of tap on both sides of its contacts (licon.7).
@@ -22,7 +30,7 @@ namespace eval core_pair {
 
     # Gaps between stacked rows, diffusion top to diffusion bottom
     variable row_gap       1.4
-    variable tail_gap      1.2
+    variable tail_gap      1.6
     variable top_room      1.5
 
     # Vertical m1 trunks and the m2 stubs below them
@@ -190,15 +198,19 @@ proc core_pair::array {cell rows {gap ""}} {
     set well_x0 [expr {-$well_over}]
     set well_x1 [expr {$ring_x1 + $well_over}]
 
-    set trunk(inp) [expr {$well_x0 - 1.0 - $trunk_w}]
+    # Trunks as mirror images about the array's centre: each input next to
+    # the well, then tail, then its own half's fold line
     set index 0
-    foreach net {inm fold_p fold_m tail} {
-        set trunk($net) [expr {$well_x1 + 1.0 + $index * $trunk_pitch}]
+    foreach left {inp tail_l fold_p} right {inm tail_r fold_m} {
+        set trunk($left)  [expr {$well_x0 - 1.2 - $trunk_w - $index * $trunk_pitch}]
+        set trunk($right) [expr {$well_x1 + 1.2 + $index * $trunk_pitch}]
         incr index
     }
+    foreach net [::array names trunk] {
+        set trunk_low($net) ""
+        set trunk_top($net) ""
+    }
     set tail_low ""
-    set trunk_top(inp) $trunk_bottom
-    foreach net {inm fold_p fold_m tail} {set trunk_top($net) $trunk_bottom}
 
     # Fingers and their straps
     for {set r 0} {$r < [llength $rows]} {incr r} {
@@ -258,38 +270,64 @@ proc core_pair::array {cell rows {gap ""}} {
             }
         }
 
-        # Lines out to their trunks
+        # Lines out to their trunks, inp and fold_p to the left, inm and
+        # fold_m to the right, tail to both sides
         set span_x0 [expr {$edge - 0.1}]
         set span_x1 [expr {$inner_x1 + 0.1}]
         foreach net [dict keys $used] {
-            lassign $lines($net) y0 y1
-            if {$net eq "inp"} {
-                line $trunk(inp) $span_x1 $lines($net)
-            } else {
-                line $span_x0 [expr {$trunk($net) + $trunk_w}] $lines($net)
+            switch $net {
+                inp - fold_p {
+                    set ends [list $net]
+                    line $trunk($net) $span_x1 $lines($net)
+                }
+                inm - fold_m {
+                    set ends [list $net]
+                    line $span_x0 [expr {$trunk($net) + $trunk_w}] $lines($net)
+                }
+                tail {
+                    set ends {tail_l tail_r}
+                    line $trunk(tail_l) [expr {$trunk(tail_r) + $trunk_w}] $lines($net)
+                }
             }
-            via $trunk($net) $y0 [expr {$trunk($net) + $trunk_w}] $y1
-            if {$y1 > $trunk_top($net)} {set trunk_top($net) $y1}
+            lassign $lines($net) y0 y1
+            foreach end $ends {
+                via $trunk($end) $y0 [expr {$trunk($end) + $trunk_w}] $y1
+                if {$trunk_low($end) eq "" || $y0 < $trunk_low($end)} {set trunk_low($end) $y0}
+                if {$trunk_top($end) eq "" || $y1 > $trunk_top($end)} {set trunk_top($end) $y1}
+            }
         }
+        ring_tie 0 $lines(tail)
         ring_tie [expr {$ring_x1 - $ring_w}] $lines(tail)
         if {$tail_low eq ""} {set tail_low [lindex $lines(tail) 0]}
     }
 
-    # Well, ring and trunks
+    # Well, its tail ring inside and its vss ring outside, and trunks.  The
+    # fold trunks run down to the cell's lower edge, the others only span
+    # their lines.
     ring 0 0 $ring_x1 $ring_y1
-    rect nwell $well_x0 [expr {-$well_over}] $well_x1 [expr {$ring_y1 + $well_over}]
-    foreach net {inp inm fold_p fold_m tail} {
-        if {$trunk_top($net) > $trunk_bottom} {
-            rect m1 $trunk($net) $trunk_bottom [expr {$trunk($net) + $trunk_w}] $trunk_top($net)
-            label_on $net m1 $trunk($net) $trunk_bottom [expr {$trunk($net) + $trunk_w}] \
-                [expr {$trunk_bottom + 1.0}]
-        }
+    set well [list $well_x0 [expr {-$well_over}] $well_x1 [expr {$ring_y1 + $well_over}]]
+    rect nwell {*}$well
+    guard $well
+    foreach net [::array names trunk] {
+        if {$trunk_top($net) eq ""} continue
+        set low [expr {$net in {fold_p fold_m} ? $trunk_bottom : $trunk_low($net)}]
+        rect m1 $trunk($net) $low [expr {$trunk($net) + $trunk_w}] $trunk_top($net)
+        if {$net eq "tail_l"} continue
+        set name [expr {$net eq "tail_r" ? "tail" : $net}]
+        label_on $name m1 $trunk($net) $low [expr {$trunk($net) + $trunk_w}] [expr {$low + 1.0}]
     }
 
     select clear
-    return [dict create ring [list 0 0 $ring_x1 $ring_y1] \
-        well [list $well_x0 [expr {-$well_over}] $well_x1 [expr {$ring_y1 + $well_over}]] \
+    return [dict create ring [list 0 0 $ring_x1 $ring_y1] well $well \
         trunk [::array get trunk] trunk_top [::array get trunk_top] tail_low $tail_low]
+}
+
+# vss p+ ring round an n-well, 0.3 um outside it, li only so that the
+# trunks can cross it
+proc core_pair::guard {well} {
+    lassign $well x0 y0 x1 y1
+    set out 0.71
+    draw::ring p [expr {$x0 - $out}] [expr {$y0 - $out}] [expr {$x1 + $out}] [expr {$y1 + $out}] 0
 }
 
 # -----------------------------------------------------------------------------
@@ -298,7 +336,7 @@ proc core_pair::array {cell rows {gap ""}} {
 proc core_pair::draw {{cell core_pair}} {
     variable tail_w
     variable tail_l
-    variable tail_nf
+    variable tail_rows
     variable ring_w
     variable ring_clear
     variable well_over
@@ -325,114 +363,91 @@ proc core_pair::draw {{cell core_pair}} {
     identify pair
     select clear
 
-    # Tail column, pbias diode in the middle for matching
-    lassign [device $tail_w $tail_l $tail_nf] def diff
+    # Tail rows right of the fold_m trunk
+    set nf [expr {[llength [lindex $tail_rows 0]] - 1}]
+    lassign [device $tail_w $tail_l $nf] def diff
     lassign $diff diff_x0 diff_y0 diff_x1 diff_y1
     set edge [expr {$ring_w + $ring_clear}]
-    set tail_trunk [dict get $trunk tail]
-    set well_x0 [expr {$tail_trunk + $trunk_w + 1.0}]
+    set tail_trunk [expr {[dict get $trunk fold_m] + $trunk_w + 1.0}]
+    set well_x0 [expr {$tail_trunk + $trunk_w + 1.2}]
     set ring_x0 [expr {$well_x0 + $well_over}]
     set ring_x1 [expr {$ring_x0 + 2 * $edge + $diff_x1 - $diff_x0}]
     set well_x1 [expr {$ring_x1 + $well_over}]
-    set centre_x [expr {$ring_x0 + $edge - $diff_x0}]
+    set origin_x [expr {$ring_x0 + $edge - $diff_x0}]
     set height [expr {$diff_y1 - $diff_y0}]
-    set pitch [expr {($diff_x1 - $diff_x0 - 0.29) / $tail_nf}]
-    set first [expr {$centre_x + $diff_x0 + 0.145}]
+    set pitch [expr {$tail_l + 0.29}]
+    set first [expr {$origin_x + $diff_x0 + 0.145}]
+    set last [expr {$first + $nf * $pitch}]
+    set pbias_trunk [expr {$well_x1 + 1.2}]
+    set vdd_trunk [expr {$pbias_trunk + $trunk_w + 1.0}]
+    set right [expr {$vdd_trunk + $power_w}]
 
-    set pbias_trunk [expr {$well_x1 + 1.0}]
-    set vdd_right [expr {$pbias_trunk + $trunk_w + 2.0}]
-
-    set order {}
-    for {set k 1} {$k <= 5} {incr k} {lappend order tail_$k}
-    lappend order pgen_p
-    for {set k 6} {$k <= 10} {incr k} {lappend order tail_$k}
-
-    set joint_x0 [expr {$tail_trunk + $trunk_w}]
-    set joint_x1 [expr {$joint_x0 + 0.7}]
-    set joint_y0 [dict get $geometry tail_low]
-    set joint_y1 $joint_y0
-    set pbias_top $trunk_bottom
     set vdd_lines {}
-    for {set slot 0} {$slot < [llength $order]} {incr slot} {
-        set name [lindex $order $slot]
-        set bottom [expr {$edge + $slot * ($height + $tail_gap)}]
+    set tail_top ""
+    set pbias_top ""
+    for {set r 0} {$r < [llength $tail_rows]} {incr r} {
+        set bottom [expr {$edge + $r * ($height + $tail_gap)}]
         set top [expr {$bottom + $height}]
-        place $def $name 0 $centre_x [expr {$bottom - $diff_y0}]
+        place $def tail_row$r 0 $origin_x [expr {$bottom - $diff_y0}]
 
-        set vdd_line   [list [expr {$bottom + 0.5}] [expr {$bottom + 1.8}]]
-        set drain_line [list [expr {$bottom + 3.2}] [expr {$bottom + 4.5}]]
-        lappend vdd_lines $vdd_line
+        set lines(v) [list [expr {$bottom + 1.0}] [expr {$bottom + 2.3}]]
+        set lines(t) [list [expr {$bottom + 4.3}] [expr {$bottom + 5.6}]]
+        set lines(p) [list [expr {$bottom + 7.6}] [expr {$bottom + 8.9}]]
+        lappend vdd_lines $lines(v)
 
-        # Drains on the four inner contacts, to keep the tail node small
-        for {set k 0} {$k <= $tail_nf} {incr k} {
-            set x [expr {$first + $k * $pitch}]
-            if {$k % 2} {
-                stripe_via $x $drain_line
-            } else {
-                stripe_via $x $vdd_line
-            }
+        set stripes [lindex $tail_rows $r]
+        for {set k 0} {$k <= $nf} {incr k} {
+            stripe_via [expr {$first + $k * $pitch}] $lines([lindex $stripes $k])
         }
-        line [expr {$ring_x0 - 0.1}] [expr {$vdd_right + $power_w}] $vdd_line
-        lassign $vdd_line y0 y1
-        via $vdd_right $y0 [expr {$vdd_right + $power_w}] $y1
+        line [expr {$ring_x0 - 0.1}] $right $lines(v)
+        via $vdd_trunk [lindex $lines(v) 0] [expr {$vdd_trunk + $power_w}] [lindex $lines(v) 1]
+        line $tail_trunk [expr {$last + 0.2}] $lines(t)
+        via $tail_trunk [lindex $lines(t) 0] [expr {$tail_trunk + $trunk_w}] [lindex $lines(t) 1]
+        set tail_top [lindex $lines(t) 1]
+        if {"p" in $stripes} {
+            line [expr {$first - 0.2}] [expr {$pbias_trunk + $trunk_w}] $lines(p)
+            via $pbias_trunk [lindex $lines(p) 0] [expr {$pbias_trunk + $trunk_w}] [lindex $lines(p) 1]
+        }
 
         # Gate bar over the top contacts, out to pbias
         set gate_x0 [expr {$first + $pitch / 2.0 - 0.45}]
         rect m1 $gate_x0 [expr {$top + 0.205}] [expr {$pbias_trunk + $trunk_w}] [expr {$top + 0.435}]
         set pbias_top [expr {$top + 0.435}]
-
-        lassign $drain_line y0 y1
-        if {$name eq "pgen_p"} {
-            line [expr {$first - 0.2}] [expr {$pbias_trunk + $trunk_w}] $drain_line
-            via $pbias_trunk $y0 [expr {$pbias_trunk + $trunk_w}] $y1
-        } else {
-            line $joint_x0 [expr {$first + $tail_nf * $pitch + 0.2}] $drain_line
-            set joint_y0 [expr {min($joint_y0, $y0)}]
-            set joint_y1 $y1
-        }
     }
-    set ring_y1 [expr {$edge + ([llength $order] - 1) * ($height + $tail_gap) + $height + $top_room + $ring_w}]
+    set ring_y1 [expr {$edge + ([llength $tail_rows] - 1) * ($height + $tail_gap) + $height + $top_room + $ring_w}]
 
-    # Tail well and its ring on vdd
+    # Tail well, its vdd ring and its vss ring
     ring $ring_x0 0 $ring_x1 $ring_y1
-    rect nwell $well_x0 [expr {-$well_over}] $well_x1 [expr {$ring_y1 + $well_over}]
+    set well [list $well_x0 [expr {-$well_over}] $well_x1 [expr {$ring_y1 + $well_over}]]
+    rect nwell {*}$well
+    guard $well
     foreach vdd_line $vdd_lines {
         ring_tie $ring_x0 $vdd_line
         ring_tie [expr {$ring_x1 - $ring_w}] $vdd_line
     }
 
-    # Cell outline.  The left vdd trunk is placed so that the cell's centre
-    # line falls midway between the fold_p and fold_m trunks.
-    set fold_mid [expr {([dict get $trunk fold_p] + [dict get $trunk fold_m] + $trunk_w) / 2.0}]
-    set right [expr {$vdd_right + $power_w}]
-    set left [expr {2 * $fold_mid - $right}]
-    set limit [expr {[dict get $trunk inp] - 2.0 - $power_w}]
-    if {$left > $limit} {
-        error "core_pair::draw: no room for the left vdd trunk"
-    }
-    set vdd_left $left
-    set well_top [expr {max([lindex $pair_well 3], $ring_y1 + $well_over)}]
-    set bar [list [expr {$well_top + 0.6}] [expr {$well_top + 2.1}]]
+    # The array's lowest tail line runs on across the fold_m trunk to the
+    # tail column's trunk.
+    set joint_y0 [dict get $geometry tail_low]
+    set joint [list $joint_y0 [expr {$joint_y0 + 1.2}]]
+    line [dict get $trunk tail_r] [expr {$tail_trunk + $trunk_w}] $joint
+    via $tail_trunk [lindex $joint 0] [expr {$tail_trunk + $trunk_w}] [lindex $joint 1]
+    rect m1 $tail_trunk $joint_y0 [expr {$tail_trunk + $trunk_w}] $tail_top
 
-    # vdd trunks joined by a bar over the top
-    line $vdd_left $right $bar
-    foreach x [list $vdd_left $vdd_right] {
-        rect m1 $x $trunk_bottom [expr {$x + $power_w}] [lindex $bar 1]
-        via $x [lindex $bar 0] [expr {$x + $power_w}] [lindex $bar 1]
-    }
-
-    # The tail column meets the ends of the array's tail lines in m2, so that
-    # no via1 of this cell lands beside one of the array's on the tail trunk.
-    rect m2 $joint_x0 $joint_y0 $joint_x1 $joint_y1
-
-    # pbias trunk
+    # pbias and vdd trunks
     rect m1 $pbias_trunk $trunk_bottom [expr {$pbias_trunk + $trunk_w}] $pbias_top
+    rect m1 $vdd_trunk $trunk_bottom $right [lindex $vdd_lines end 1]
+
+    # Inputs up to the top edge, mirror images about the array
+    set top_edge [expr {max([lindex $pair_well 3], [lindex $well 3]) + 1.5}]
+    foreach net {inp inm} {
+        set x [dict get $trunk $net]
+        rect m1 $x [dict get [dict get $geometry trunk_top] $net] [expr {$x + $trunk_w}] $top_edge
+    }
 
     # Stubs on the bottom edge
-    set stubs [list vdd $vdd_left $power_w vdd $vdd_right $power_w pbias $pbias_trunk $trunk_w]
-    foreach net {inp inm fold_p fold_m tail} {
-        lappend stubs $net [dict get $trunk $net] $trunk_w
-    }
+    set stubs [list vdd $vdd_trunk $power_w pbias $pbias_trunk $trunk_w \
+        fold_p [dict get $trunk fold_p] $trunk_w fold_m [dict get $trunk fold_m] $trunk_w]
     foreach {net x width} $stubs {
         set x1 [expr {$x + $width}]
         rect m2 $x $cell_bottom $x1 $stub_top
@@ -441,5 +456,13 @@ proc core_pair::draw {{cell core_pair}} {
     }
 
     select clear
-    return $cell
+    set axis [expr {[lindex [dict get $geometry ring] 2] / 2.0}]
+    return [dict create axis $axis top $top_edge right $right \
+        left [expr {[dict get $trunk fold_p] - 1.0}] \
+        inp [dict get $trunk inp] inm [dict get $trunk inm] \
+        tail [list $tail_trunk $joint_y0 [expr {$tail_trunk + $trunk_w}] [expr {$joint_y0 + 1.2}]] \
+        stubs [dict create vdd [expr {$vdd_trunk + $power_w / 2.0}] \
+            pbias [expr {$pbias_trunk + $trunk_w / 2.0}] \
+            fold_p [expr {[dict get $trunk fold_p] + $trunk_w / 2.0}] \
+            fold_m [expr {[dict get $trunk fold_m] + $trunk_w / 2.0}]]]
 }
