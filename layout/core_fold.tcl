@@ -171,28 +171,75 @@ proc core_fold::sink_row {order gate y buses names} {
     gate_row [expr {$sink_gate_x - 0.18}] [expr {$x - $spacing}] $device
     via $sink_gate_x [expr {($pad_low + $pad_high) / 2.0}]
 
-    # Drain buses
+    # Drain buses, split at the diode: see cross
+    lassign $buses low high hop
+    set centre [expr {$width / 2.0}]
+    set outer [dict create p [expr {$fold_x - 0.5}] m [expr {$width - $fold_x + 0.5}]]
+    cross $drains $low $high $centre $hop {0.25 1.25 0.5 1.5 1.75 2.75} $outer
     foreach side {p m} {
-        lassign [dict get $buses $side] low high
-        set xs [lsort -real [dict get $drains $side]]
-        if {$side eq "p"} {
-            rect metal2 [expr {$fold_x - 0.5}] $low [expr {[lindex $xs end] + 0.3}] $high
-        } else {
-            rect metal2 [expr {[lindex $xs 0] - 0.3}] $low [expr {$width - $fold_x + 0.5}] $high
-        }
-        foreach drain $xs {
-            via $drain [expr {$low + 0.35}]
-            via $drain [expr {$high - 0.35}]
+        foreach drain [dict get $drains $side] {
+            set bus [bus_of $side $drain $centre $low $high]
+            via $drain [expr {[lindex $bus 0] + 0.35}]
+            via $drain [expr {[lindex $bus 1] - 0.35}]
         }
     }
     return $names
 }
 
 # -----------------------------------------------------------------------------
+# Fold buses
+# -----------------------------------------------------------------------------
+# Left of the centre p runs on the low bus and m on the high one, right of it
+# the other way round, so that the fold_p and fold_m routes are mirror images
+# and both flank risers end on the same low bus.  At the centre the hop net
+# crosses the other on a short run of m3.  The offsets, from the centre
+# outwards, are the other net's jog (a0, a1), the hop's via on the high bus
+# (b0, b1) and its via on the low bus (d0, d1).
+proc core_fold::bus_of {side x centre low high} {
+    if {($side eq "p") == ($x < $centre)} {
+        return $low
+    }
+    return $high
+}
+
+proc core_fold::hrect {layer xa xb y0 y1} {
+    rect $layer [expr {min($xa, $xb)}] $y0 [expr {max($xa, $xb)}] $y1
+}
+
+proc core_fold::cross {drains low high centre hop offsets outer} {
+    lassign $offsets a0 a1 b0 b1 d0 d1
+    lassign $low low0 low1
+    lassign $high high0 high1
+    set stay [expr {$hop eq "m" ? "p" : "m"}]
+    set sign [expr {$stay eq "p" ? 1.0 : -1.0}]
+    set far [dict create \
+        p [expr {[tcl::mathfunc::max {*}[dict get $drains p]] + 0.3}] \
+        m [expr {[tcl::mathfunc::min {*}[dict get $drains m]] - 0.3}]]
+
+    # The net that stays on m2 jogs from the low bus to the high one
+    hrect metal2 [dict get $outer $stay] [expr {$centre + $sign * $a1}] $low0 $low1
+    hrect metal2 [expr {$centre + $sign * $a0}] [expr {$centre + $sign * $a1}] $low0 $high1
+    hrect metal2 [expr {$centre + $sign * $a0}] [dict get $far $stay] $high0 $high1
+
+    # The hop net goes from its high bus up to m3 and down onto its low bus
+    hrect metal2 [dict get $far $hop] [expr {$centre - $sign * $b0}] $high0 $high1
+    set x0 [expr {min($centre - $sign * $b0, $centre - $sign * $b1)}]
+    set x1 [expr {max($centre - $sign * $b0, $centre - $sign * $b1)}]
+    draw::via2 $x0 $high0 $x1 $high1
+    rect metal3 $x0 $low0 $x1 $high1
+    set x2 [expr {min($centre + $sign * $d0, $centre + $sign * $d1)}]
+    set x3 [expr {max($centre + $sign * $d0, $centre + $sign * $d1)}]
+    draw::via2 $x2 $low0 $x3 $low1
+    hrect metal3 [expr {$centre - $sign * $b1}] [expr {$centre + $sign * $d1}] $low0 $low1
+    hrect metal2 [expr {$centre + $sign * $d0}] [dict get $outer $hop] $low0 $low1
+}
+
+# -----------------------------------------------------------------------------
 # Cascode row
 # -----------------------------------------------------------------------------
 # Eight 14/0.5 cascodes, each two 7/0.5 fingers with the drains outside. The
-# order has a common centroid, and o1 faces mir at six of the seven gaps.
+# order has a common centroid and maps onto itself under mirroring with p and
+# m exchanged, and o1 faces mir at five of the seven gaps.
 proc core_fold::cascode_row {left} {
     variable spacing
     variable top_row
@@ -208,7 +255,7 @@ proc core_fold::cascode_row {left} {
     set names   [dict create p 1 m 1]
     set sources [dict create p {} m {}]
     set drains  [dict create p {} m {}]
-    foreach side {p m p m m p m p} {
+    foreach side {p m m p m p p m} {
         set device [fet xncas_$side[dict get $names $side] 7 0.5 2 bottom $x $top_row]
         dict incr names $side
         lassign [dict get $device stripes] left_drain centre right_drain
@@ -220,16 +267,13 @@ proc core_fold::cascode_row {left} {
     set jog_p [expr {$left - 1.2}]
     set jog_m [expr {$x - $spacing + 1.2}]
 
-    # Sources
-    foreach side {p m} track [list $fold_p_track $fold_m_track] {
-        lassign $track low high
-        set xs [lsort -real [dict get $sources $side]]
-        if {$side eq "p"} {
-            rect metal2 [expr {$jog_p - 0.5}] $low [expr {[lindex $xs end] + 0.3}] $high
-        } else {
-            rect metal2 [expr {[lindex $xs 0] - 0.3}] $low [expr {$jog_m + 0.5}] $high
-        }
-        foreach source $xs {
+    # Sources on split tracks, as the sinks' drains
+    set centre [expr {$width / 2.0}]
+    set outer [dict create p [expr {$jog_p - 0.5}] m [expr {$jog_m + 0.5}]]
+    cross $sources $fold_p_track $fold_m_track $centre m {0.0 0.4 0.3 1.0 0.6 1.3} $outer
+    foreach side {p m} {
+        foreach source [dict get $sources $side] {
+            lassign [bus_of $side $source $centre $fold_p_track $fold_m_track] low high
             via $source [expr {($low + $high) / 2.0}]
         }
     }
@@ -238,8 +282,9 @@ proc core_fold::cascode_row {left} {
     set channel [expr {$upper_tap + 0.8}]
     rect metal2 [expr {$fold_x - 0.5}] $upper_tap [expr {$jog_p + 0.5}] $channel
     rect metal2 [expr {$jog_m - 0.5}] $upper_tap [expr {$width - $fold_x + 0.5}] $channel
-    rect metal2 [expr {$jog_p - 0.5}] $upper_tap [expr {$jog_p + 0.5}] [lindex $fold_p_track 1]
-    rect metal2 [expr {$jog_m - 0.5}] $upper_tap [expr {$jog_m + 0.5}] [lindex $fold_m_track 1]
+    foreach jog [list $jog_p $jog_m] {
+        rect metal2 [expr {$jog - 0.5}] $upper_tap [expr {$jog + 0.5}] [lindex $fold_p_track 1]
+    }
 
     # Drains, lifted over the diffusion
     foreach side {p m} track [list $o1_track $mir_track] {
@@ -291,15 +336,16 @@ proc core_fold::draw {{cell core_fold}} {
 
     # Sinks
     # The rows exchange p and m, so the pair has a common centroid in both
-    # directions and each fold node has one bus near the middle tap.
+    # directions.  They cross their buses in opposite senses, so that each
+    # fold net takes one hop on m3.
     set names [dict create p 1 m 1 d 1]
     set names [sink_row {p m p m p m d p m p m p m} bottom $lower_sinks \
-        {p {6.00 7.50} m {14.00 15.50}} $names]
+        {{6.00 7.50} {14.00 15.50} m} $names]
     set names [sink_row {m p m p m p d m p m p m p} top $upper_sinks \
-        {p {29.48 30.98} m {37.48 38.98}} $names]
+        {{29.48 30.98} {37.48 38.98} p} $names]
     stub sink_gate $sink_gate_x $lower_sinks
     stub fold_p    $fold_x 6.00
-    stub fold_m    [expr {$width - $fold_x}] 14.00
+    stub fold_m    [expr {$width - $fold_x}] 6.00
 
     # Cascodes
     set row [expr {8 * 1.87 + 7 * $spacing}]
