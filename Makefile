@@ -29,7 +29,7 @@ build/layout/core.gds: $(wildcard layout/*.tcl)
 	test -s $@
 
 # Small arrays that break the facing-drain rule, for tests/dcc.test
-build/dcc_cases/row_pass.gds: tests/cases/dcc_cases.tcl layout/core_pair.tcl
+build/dcc_cases/row_pass.gds: tests/cases/dcc_cases.tcl layout/core_pair.tcl layout/draw.tcl
 	mkdir -p build/dcc_cases
 	cd build/dcc_cases && $(MAGIC) ../../tests/cases/dcc_cases.tcl > cases.log 2>&1 || { tail -20 cases.log; exit 1; }
 	! grep -n "Error parsing" build/dcc_cases/cases.log

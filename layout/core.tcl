@@ -9,6 +9,8 @@ source [file join $here core_fold.tcl]
 source [file join $here core_mirror.tcl]
 
 namespace eval core {
+    namespace import ::draw::*
+
     # NMOS group: its vss ring is the fold cell's edge, and the vdd n+ ring
     # runs round it at this distance
     variable fold_x      1.6
@@ -24,6 +26,7 @@ namespace eval core {
     # share one track and leave on opposite edges, so do ibias_n and ibias_p.
     variable tracks {
         vdd       3.0
+        vss       1.0
         o1        1.0
         fold      1.0
         pbias     1.0
@@ -49,10 +52,6 @@ namespace eval core {
         fold_m  right
         pbias   right
     }
-}
-
-proc core::rect {args} {
-    draw::rect {*}$args
 }
 
 proc core::track_of {net} {
@@ -83,7 +82,7 @@ proc core::draw {} {
     set mirror [core_mirror::draw core_mirror]
     set bias   [core_mirror::bias core_bias]
 
-    draw::fresh core
+    fresh core
     snap internal
 
     # Channel height from its tracks
@@ -109,14 +108,14 @@ proc core::draw {} {
     box values 0 0 0 0
     foreach {cell x y} [list core_fold $fold_x $fold_y core_pair $pair_x $pair_y \
                              core_mirror $mirror_x $top core_bias $bias_x $top] {
-        getcell $cell child 0 0 parent [draw::um $x] [draw::um $y]
+        getcell $cell child 0 0 parent [um $x] [um $y]
         select clear
     }
 
     # vdd n+ ring round the NMOS group
     set ring [list [expr {$fold_x - $ring_out}] [expr {$fold_y - $ring_out}] \
         [expr {$fold_x + $fold_width + $ring_out}] [expr {$fold_y + $fold_height + $ring_out}]]
-    draw::ring n {*}$ring
+    ring n {*}$ring
 
     # Stubs: net -> list of {x width edge}
     set stubs [dict create]
@@ -131,7 +130,10 @@ proc core::draw {} {
                      o1 54.53 mir 73.85 ncas_gate 77.605 fold_m 123.08} {
         dict lappend stubs $net [list [expr {$fold_x + $x}] 1.0 bottom]
     }
-    dict lappend stubs vdd [list 33.0 3.0 ring]
+    foreach x {60.19 68.19} {
+        dict lappend stubs vss [list [expr {$fold_x + $x}] 1.5 bottom]
+    }
+    dict lappend stubs vdd [list 95.0 3.0 ring]
 
     # Track centres
     set y [expr {$top - $margin}]
@@ -178,10 +180,10 @@ proc core::draw {} {
                 ring {
                     set ring_top [lindex $ring 3]
                     rect m2 $x0 [expr {$ring_top - 0.41}] $x1 [expr {$c + $t / 2.0}]
-                    draw::via1 $x0 [expr {$ring_top - 0.41}] $x1 $ring_top
+                    via1 $x0 [expr {$ring_top - 0.41}] $x1 $ring_top
                 }
             }
-            draw::via2 $x0 [expr {$c - $t / 2.0 + 0.05}] $x1 [expr {$c + $t / 2.0 - 0.05}]
+            via2 $x0 [expr {$c - $t / 2.0 + 0.05}] $x1 [expr {$c + $t / 2.0 - 0.05}]
             dict lappend extent $net $x0 $x1
         }
     }
@@ -210,11 +212,11 @@ proc core::draw {} {
                 set c [dict get $centre [track_of $net]]
                 set t [dict get $thick [track_of $net]]
                 set x0 [expr {$edge eq "left" ? 0.0 : $width - 1.0}]
-                draw::pin $net m3 $x0 [expr {$c - $t / 2.0}] [expr {$x0 + 1.0}] [expr {$c + $t / 2.0}] $index
+                pin $net m3 $x0 [expr {$c - $t / 2.0}] [expr {$x0 + 1.0}] [expr {$c + $t / 2.0}] $index
             }
             top {
                 set x [expr {$pair_x + [dict get $pair $net]}]
-                draw::pin $net m1 $x [expr {$cell_top - 1.0}] [expr {$x + 1.0}] $cell_top $index
+                pin $net m1 $x [expr {$cell_top - 1.0}] [expr {$x + 1.0}] $cell_top $index
             }
             bottom {
                 # vdd from the lower side of its ring, vss from the fold
@@ -222,8 +224,8 @@ proc core::draw {} {
                 set x [expr {$net eq "vdd" ? 20.0 : 40.0}]
                 set reach [expr {$net eq "vdd" ? [lindex $ring 1] : $fold_y}]
                 rect m2 $x 0 [expr {$x + 3.0}] [expr {$reach + 0.41}]
-                draw::via1 $x $reach [expr {$x + 3.0}] [expr {$reach + 0.41}]
-                draw::pin $net m2 $x 0 [expr {$x + 3.0}] 1.0 $index
+                via1 $x $reach [expr {$x + 3.0}] [expr {$reach + 0.41}]
+                pin $net m2 $x 0 [expr {$x + 3.0}] 1.0 $index
             }
         }
         incr index
@@ -233,18 +235,18 @@ proc core::draw {} {
     foreach net {mir sink_gate ncas_gate pcas_gate} {
         set c [dict get $centre $net]
         set x0 [lindex [dict get $span $net] 0]
-        draw::pin $net m3 $x0 [expr {$c - 0.4}] [expr {$x0 + 1.0}] [expr {$c + 0.4}]
+        pin $net m3 $x0 [expr {$c - 0.4}] [expr {$x0 + 1.0}] [expr {$c + 0.4}]
     }
     foreach net {pmir1 pmir2} {
         set x [expr {$mirror_x + [dict get $mirror stubs $net]}]
-        draw::pin $net m2 [expr {$x - 0.5}] $top [expr {$x + 0.5}] [expr {$top + 1.0}]
+        pin $net m2 [expr {$x - 0.5}] $top [expr {$x + 0.5}] [expr {$top + 1.0}]
     }
     lassign [dict get $pair tail] x0 y0 x1 y1
-    draw::pin tail m1 [expr {$pair_x + $x0}] [expr {$pair_y + $y0}] [expr {$pair_x + $x1}] [expr {$pair_y + $y1}]
+    pin tail m1 [expr {$pair_x + $x0}] [expr {$pair_y + $y0}] [expr {$pair_x + $x1}] [expr {$pair_y + $y1}]
     lassign [dict get $mirror pcas_head] x0 y0 x1 y1
-    draw::pin pcas_head m1 [expr {$mirror_x + $x0}] [expr {$top + $y0}] [expr {$mirror_x + $x1}] [expr {$top + $y1}]
+    pin pcas_head m1 [expr {$mirror_x + $x0}] [expr {$top + $y0}] [expr {$mirror_x + $x1}] [expr {$top + $y1}]
     lassign [dict get $fold ncas_foot] x0 y0 x1 y1
-    draw::pin ncas_foot m1 [expr {$fold_x + $x0}] [expr {$fold_y + $y0}] [expr {$fold_x + $x1}] [expr {$fold_y + $y1}]
+    pin ncas_foot m1 [expr {$fold_x + $x0}] [expr {$fold_y + $y0}] [expr {$fold_x + $x1}] [expr {$fold_y + $y1}]
     select clear
 }
 

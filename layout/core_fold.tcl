@@ -3,6 +3,8 @@
 # =============================================================================
 
 namespace eval core_fold {
+    namespace import ::draw::*
+
     # Outline, in um from the ring's lower-left corner
     variable ring         0.80
     variable width        128.38
@@ -31,15 +33,6 @@ namespace eval core_fold {
 # -----------------------------------------------------------------------------
 # Drawing helpers
 # -----------------------------------------------------------------------------
-proc core_fold::um {value} {
-    return "[format %.3f [expr {round($value / 0.005) * 0.005}]]um"
-}
-
-proc core_fold::rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
 proc core_fold::via {x y} {
     foreach layer {metal1 metal2} {
         rect $layer [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]

@@ -5,6 +5,8 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 namespace eval core_mirror {
+    namespace import ::draw::*
+
     # Mirror fingers a side, and their size
     variable mirror_fingers 10
     variable mirror_w       10.0
@@ -48,20 +50,16 @@ namespace eval core_mirror {
 # -----------------------------------------------------------------------------
 # Helpers
 # -----------------------------------------------------------------------------
-proc core_mirror::rect {args} {
-    draw::rect {*}$args
-}
-
 # via1 on one 0.23 um stripe, inside a strap
 proc core_mirror::stripe_via {x strap} {
     lassign $strap y0 y1
-    draw::via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
+    via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
 }
 
 # via1 from a 1 um line onto a strap that crosses it
 proc core_mirror::line_via {x strap} {
     lassign $strap y0 y1
-    draw::via1 [expr {$x - 0.4}] [expr {$y0 + 0.1}] [expr {$x + 0.4}] [expr {$y1 - 0.1}]
+    via1 [expr {$x - 0.4}] [expr {$y0 + 0.1}] [expr {$x + 0.4}] [expr {$y1 - 0.1}]
 }
 
 proc core_mirror::strap {x0 x1 strap} {
@@ -88,7 +86,7 @@ proc core_mirror::pfet {name w l nf x y {gates both}} {
     dict set p botc  [expr {$gates ne "top"}]
     set x0 [expr {$x - 0.18}]
     set y0 [expr {$y - ($gates eq "top" ? 0.31 : 0.5)}]
-    box values [draw::um $x0] [draw::um $y0] [draw::um $x0] [draw::um $y0]
+    box values [um $x0] [um $y0] [um $x0] [um $y0]
     magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name {*}$p
     set stripes {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -101,23 +99,29 @@ proc core_mirror::stub {net x width top} {
     set x0 [expr {$x - $width / 2.0}]
     set x1 [expr {$x + $width / 2.0}]
     rect m2 $x0 0 $x1 $top
-    draw::pin $net m2 $x0 0 $x1 1.0
+    pin $net m2 $x0 0 $x1 [expr {min($top, 1.0)}]
 }
 
 # Rings and well of a PMOS cell of the given size
 proc core_mirror::frame {width height} {
     variable well_in
     variable tap_in
-    draw::ring p 0 0 $width $height 0
+    ring p 0 0 $width $height
     rect nwell $well_in $well_in [expr {$width - $well_in}] [expr {$height - $well_in}]
-    draw::ring n $tap_in $tap_in [expr {$width - $tap_in}] [expr {$height - $tap_in}]
+    ring n $tap_in $tap_in [expr {$width - $tap_in}] [expr {$height - $tap_in}]
+}
+
+# vss stub on the lower side of the p+ ring
+proc core_mirror::vss_stub {x} {
+    stub vss $x 1.0 0.41
+    via1 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 0.41
 }
 
 # vdd strap tied to the n+ ring where it crosses it
 proc core_mirror::ring_tie {x strap} {
     variable tap_in
     lassign $strap y0 y1
-    draw::via1 $x [expr {$y0 + 0.1}] [expr {$x + 0.41}] [expr {$y1 - 0.1}]
+    via1 $x [expr {$y0 + 0.1}] [expr {$x + 0.41}] [expr {$y1 - 0.1}]
 }
 
 # -----------------------------------------------------------------------------
@@ -182,8 +186,8 @@ proc core_mirror::mirror {width} {
     set mir [dict get $lines mir]
     set link [list [expr {$top + 0.205}] [expr {$top + 0.9}]]
     rect m1 [expr {$main_x + 0.3}] [expr {$top + 0.205}] [expr {[lindex $stripes end] - 0.6}] [expr {$top + 0.435}]
-    draw::via1 [expr {$main_x + 0.3}] [lindex $link 0] [expr {$main_x + 1.1}] [lindex $link 1]
-    draw::via1 [expr {$mir - 0.4}] [lindex $link 0] [expr {$mir + 0.4}] [lindex $link 1]
+    via1 [expr {$main_x + 0.3}] [lindex $link 0] [expr {$main_x + 1.1}] [lindex $link 1]
+    via1 [expr {$mir - 0.4}] [lindex $link 0] [expr {$mir + 0.4}] [lindex $link 1]
     strap [expr {$mir - 0.4}] [expr {$main_x + 1.1}] $link
     return [list $right [lindex $link 1]]
 }
@@ -260,7 +264,7 @@ proc core_mirror::draw {{cell core_mirror}} {
     variable mirror_straps
     variable tap_in
 
-    draw::fresh $cell
+    fresh $cell
     snap internal
 
     # Width from the longer of the two rows
@@ -288,14 +292,16 @@ proc core_mirror::draw {{cell core_mirror}} {
     dict set stubs pcas_gate $drop
     foreach {net x} $stubs {
         stub $net $x 1.0 [expr {$line_bottom + 1.0}]
-        draw::via1 [expr {$x - 0.4}] [expr {$line_bottom + 0.1}] [expr {$x + 0.4}] [expr {$line_bottom + 0.9}]
+        via1 [expr {$x - 0.4}] [expr {$line_bottom + 0.1}] [expr {$x + 0.4}] [expr {$line_bottom + 0.9}]
     }
 
     # vdd stub onto the lower side of the n+ ring
     set x 20.0
     stub vdd $x 3.0 [expr {$tap_in + 0.41}]
-    draw::via1 [expr {$x - 1.4}] $tap_in [expr {$x + 1.4}] [expr {$tap_in + 0.41}]
+    via1 [expr {$x - 1.4}] $tap_in [expr {$x + 1.4}] [expr {$tap_in + 0.41}]
     dict set stubs vdd $x
+    vss_stub 25.0
+    dict set stubs vss 25.0
 
     select clear
     return [dict create width $width height $height stubs $stubs pcas_head $head]
@@ -310,7 +316,7 @@ proc core_mirror::bias {{cell core_bias}} {
     variable line_bottom
     variable tap_in
 
-    draw::fresh $cell
+    fresh $cell
     snap internal
     set x 3.6
     set y 5.0
@@ -358,12 +364,14 @@ proc core_mirror::bias {{cell core_bias}} {
 
     foreach {net x} $drops {
         stub $net $x 1.0 [expr {$line_bottom + 1.0}]
-        draw::via1 [expr {$x - 0.4}] [expr {$line_bottom + 0.1}] [expr {$x + 0.4}] [expr {$line_bottom + 0.9}]
+        via1 [expr {$x - 0.4}] [expr {$line_bottom + 0.1}] [expr {$x + 0.4}] [expr {$line_bottom + 0.9}]
     }
     set x 12.0
     stub vdd $x 3.0 [expr {$tap_in + 0.41}]
-    draw::via1 [expr {$x - 1.4}] $tap_in [expr {$x + 1.4}] [expr {$tap_in + 0.41}]
+    via1 [expr {$x - 1.4}] $tap_in [expr {$x + 1.4}] [expr {$tap_in + 0.41}]
     dict set drops vdd $x
+    vss_stub 16.0
+    dict set drops vss 16.0
 
     select clear
     return [dict create width $width height $height stubs $drops]

@@ -5,6 +5,8 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 namespace eval core_pair {
+    namespace import ::draw::*
+
     # Pair finger, one device and one diffusion island each
     variable finger_w      8.5
     variable finger_l      0.5
@@ -45,22 +47,6 @@ namespace eval core_pair {
 # -----------------------------------------------------------------------------
 # Drawing helpers
 # -----------------------------------------------------------------------------
-proc core_pair::um {value} {
-    return [format %.3fum $value]
-}
-
-proc core_pair::rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-# via1 drawn 0.03 um inside the m1 and m2 overlap on every side
-proc core_pair::via {x0 y0 x1 y1} {
-    rect m1 $x0 $y0 $x1 $y1
-    rect m2 $x0 $y0 $x1 $y1
-    rect via1 [expr {$x0 + 0.03}] [expr {$y0 + 0.03}] [expr {$x1 - 0.03}] [expr {$y1 - 0.03}]
-}
-
 # via1 from a 0.23 um stripe onto a line crossing it.  The via takes the
 # minimum width, so the 0.03 um enclosure is met along the stripe only.
 proc core_pair::stripe_via {x line} {
@@ -111,15 +97,6 @@ proc core_pair::device {w l nf} {
     return [list $def $diff_um]
 }
 
-# Loads a cell and clears it, so that a second call draws it afresh
-proc core_pair::fresh {cell} {
-    load $cell
-    box values -1000000 -1000000 1000000 1000000
-    select area
-    delete
-    select clear
-}
-
 proc core_pair::place {def name flip x y} {
     select clear
     if {$flip} {
@@ -155,7 +132,7 @@ proc core_pair::ring_tie {x0 line} {
     lassign $line y0 y1
     set x1 [expr {$x0 + $ring_w}]
     rect mcon [expr {$x0 + 0.12}] [expr {$y0 + 0.1}] [expr {$x1 - 0.12}] [expr {$y1 - 0.1}]
-    via $x0 $y0 $x1 $y1
+    via1 $x0 $y0 $x1 $y1
 }
 
 # -----------------------------------------------------------------------------
@@ -291,7 +268,7 @@ proc core_pair::array {cell rows {gap ""}} {
             }
             lassign $lines($net) y0 y1
             foreach end $ends {
-                via $trunk($end) $y0 [expr {$trunk($end) + $trunk_w}] $y1
+                via1 $trunk($end) $y0 [expr {$trunk($end) + $trunk_w}] $y1
                 if {$trunk_low($end) eq "" || $y0 < $trunk_low($end)} {set trunk_low($end) $y0}
                 if {$trunk_top($end) eq "" || $y1 > $trunk_top($end)} {set trunk_top($end) $y1}
             }
@@ -322,12 +299,17 @@ proc core_pair::array {cell rows {gap ""}} {
         trunk [::array get trunk] trunk_top [::array get trunk_top] tail_low $tail_low]
 }
 
-# vss p+ ring round an n-well, 0.3 um outside it, li only so that the
-# trunks can cross it
+# vss p+ ring round an n-well, 0.3 um outside it.  It is li only so that
+# the trunks can cross it, except along its lower side, which no trunk
+# crosses and which takes the stub to vss.
 proc core_pair::guard {well} {
     lassign $well x0 y0 x1 y1
     set out 0.71
-    draw::ring p [expr {$x0 - $out}] [expr {$y0 - $out}] [expr {$x1 + $out}] [expr {$y1 + $out}] 0
+    set x0 [expr {$x0 - $out}]
+    set y0 [expr {$y0 - $out}]
+    draw::ring p $x0 $y0 [expr {$x1 + $out}] [expr {$y1 + $out}] 0
+    rect m1 $x0 $y0 [expr {$x1 + $out}] [expr {$y0 + 0.41}]
+    rect viali [expr {$x0 + 0.6}] [expr {$y0 + 0.12}] [expr {$x1 + $out - 0.6}] [expr {$y0 + 0.29}]
 }
 
 # -----------------------------------------------------------------------------
@@ -400,13 +382,13 @@ proc core_pair::draw {{cell core_pair}} {
             stripe_via [expr {$first + $k * $pitch}] $lines([lindex $stripes $k])
         }
         line [expr {$ring_x0 - 0.1}] $right $lines(v)
-        via $vdd_trunk [lindex $lines(v) 0] [expr {$vdd_trunk + $power_w}] [lindex $lines(v) 1]
+        via1 $vdd_trunk [lindex $lines(v) 0] [expr {$vdd_trunk + $power_w}] [lindex $lines(v) 1]
         line $tail_trunk [expr {$last + 0.2}] $lines(t)
-        via $tail_trunk [lindex $lines(t) 0] [expr {$tail_trunk + $trunk_w}] [lindex $lines(t) 1]
+        via1 $tail_trunk [lindex $lines(t) 0] [expr {$tail_trunk + $trunk_w}] [lindex $lines(t) 1]
         set tail_top [lindex $lines(t) 1]
         if {"p" in $stripes} {
             line [expr {$first - 0.2}] [expr {$pbias_trunk + $trunk_w}] $lines(p)
-            via $pbias_trunk [lindex $lines(p) 0] [expr {$pbias_trunk + $trunk_w}] [lindex $lines(p) 1]
+            via1 $pbias_trunk [lindex $lines(p) 0] [expr {$pbias_trunk + $trunk_w}] [lindex $lines(p) 1]
         }
 
         # Gate bar over the top contacts, out to pbias
@@ -431,7 +413,7 @@ proc core_pair::draw {{cell core_pair}} {
     set joint_y0 [dict get $geometry tail_low]
     set joint [list $joint_y0 [expr {$joint_y0 + 1.2}]]
     line [dict get $trunk tail_r] [expr {$tail_trunk + $trunk_w}] $joint
-    via $tail_trunk [lindex $joint 0] [expr {$tail_trunk + $trunk_w}] [lindex $joint 1]
+    via1 $tail_trunk [lindex $joint 0] [expr {$tail_trunk + $trunk_w}] [lindex $joint 1]
     rect m1 $tail_trunk $joint_y0 [expr {$tail_trunk + $trunk_w}] $tail_top
 
     # pbias and vdd trunks
@@ -445,14 +427,21 @@ proc core_pair::draw {{cell core_pair}} {
         rect m1 $x [dict get [dict get $geometry trunk_top] $net] [expr {$x + $trunk_w}] $top_edge
     }
 
-    # Stubs on the bottom edge
+    # Stubs on the bottom edge, the vss ones from the guard rings
     set stubs [list vdd $vdd_trunk $power_w pbias $pbias_trunk $trunk_w \
         fold_p [dict get $trunk fold_p] $trunk_w fold_m [dict get $trunk fold_m] $trunk_w]
     foreach {net x width} $stubs {
         set x1 [expr {$x + $width}]
         rect m2 $x $cell_bottom $x1 $stub_top
-        via $x $trunk_bottom $x1 $stub_top
+        via1 $x $trunk_bottom $x1 $stub_top
         label_on $net m2 $x $cell_bottom $x1 [expr {$cell_bottom + 1.0}]
+    }
+    set ring_low [expr {-$well_over - 0.71}]
+    foreach ring_well [list $pair_well $well] {
+        set x [expr {([lindex $ring_well 0] + [lindex $ring_well 2]) / 2.0 - 0.5}]
+        rect m2 $x $cell_bottom [expr {$x + 1.0}] [expr {$ring_low + 0.41}]
+        via1 $x $ring_low [expr {$x + 1.0}] [expr {$ring_low + 0.41}]
+        lappend stubs vss $x 1.0
     }
 
     select clear
@@ -461,8 +450,5 @@ proc core_pair::draw {{cell core_pair}} {
         left [expr {[dict get $trunk fold_p] - 1.0}] \
         inp [dict get $trunk inp] inm [dict get $trunk inm] \
         tail [list $tail_trunk $joint_y0 [expr {$tail_trunk + $trunk_w}] [expr {$joint_y0 + 1.2}]] \
-        stubs [dict create vdd [expr {$vdd_trunk + $power_w / 2.0}] \
-            pbias [expr {$pbias_trunk + $trunk_w / 2.0}] \
-            fold_p [expr {[dict get $trunk fold_p] + $trunk_w / 2.0}] \
-            fold_m [expr {[dict get $trunk fold_m] + $trunk_w / 2.0}]]]
+        stubs [concat {*}[lmap {net x width} $stubs {list $net [expr {$x + $width / 2.0}]}]]]
 }

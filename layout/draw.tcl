@@ -2,7 +2,9 @@
 # draw.tcl  Rectangles, vias, rings and labels for the core
 # =============================================================================
 
-namespace eval draw {}
+namespace eval draw {
+    namespace export um rect via1 via2 ring pin fresh
+}
 
 proc draw::um {value} {
     return "[format %.3f [expr {round($value / 0.005) * 0.005}]]um"
