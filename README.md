@@ -83,6 +83,9 @@ Further figures of the same runs are given in the table below.
 | Peak output error of a 201.8 fC strike (mV) | 5.8 to 1122 | 6.9 to 1141 (o1, 200 ps fall) |
 | Correction ratio r(T) of the trim, -40 C and 125 C against 27 C | 0.74 to 1.31 | 0.78 to 1.28 |
 
+The extracted columns above are those of the core as drawn before the
+redraw of section 3, whose own figures are given there.
+
 The supply current moves with extraction because the layout draws every
 wide device as fingers of 5 to 20 um, which the kit's models bin
 differently from the schematic's single devices (doc/notes/finger_width.rst).
@@ -91,14 +94,26 @@ capacitance together, and the two causes were not separated.
 
 ## 3 Layout
 
-The core (the DCC pair with its dummies and tail, the NMOS sinks and
-cascodes, the PMOS mirror and the cascode bias) is drawn by layout/core.tcl
-in Magic from the kit's device generators, and `make layout` builds it
-into build/layout. The other three blocks are schematics for now, and the
-estimated wire loads that stay in navarch_amp are those of the routes
-between blocks, each with its reason in cells/navarch_buffer.spice.
+The core is drawn in Magic from the kit's device generators by
+layout/core.tcl, which places three part cells and routes them, and
+`make layout` builds it into build/layout. layout/core_pair.tcl draws the
+pair, the tail and the pbias diode, layout/core_fold.tcl the NMOS sinks,
+cascodes and their bias, and layout/core_mirror.tcl the PMOS mirror with its
+cascodes and bias, and the ibias_p diode with its copies in a cell of their
+own. layout/draw.tcl holds the drawing helpers that they share. The other
+three blocks are schematics for now, and the estimated wire loads that stay
+in navarch_amp are those of the routes between blocks, each with its reason
+in cells/navarch_buffer.spice.
 
 ![Drawn core](doc/core_layout.png)
+
+### 3.1 Floorplan
+
+The NMOS group lies at the bottom inside its own vss p+ ring, with a vdd n+
+ring round it. Above it a channel of metal3 tracks joins the parts. The pair
+is placed on the NMOS group's vertical axis, with the mirror to its left and
+the ibias_p diode to its right. Every n-well (pair, tail, mirror, ibias_p
+diode) is surrounded by a vss p+ ring, which is strapped to a vss track.
 
 The pair's sixteen 8.5/0.5 um fingers sit in four rows of four, ABAB and
 BABA, inside a ring of dummies, in their own n-well tied to the tail. In
@@ -106,17 +121,70 @@ every row each drain of one half faces a drain of the other half at the
 kit's minimum diffusion spacing, which tests/dcc.test checks on the built
 layout. The same test fails a common-centroid array with the drains apart,
 same-half drains facing, drains of the other half at twice the spacing, a
-flipped finger, and a missing, unreadable or pair-less layout. The figures of the
-drawn core, from run s2-ci (signoff/navarch_core.toml), are given below.
+flipped finger, and a missing, unreadable or pair-less layout.
+
+The tail is drawn as four rows of eleven 10/1 um fingers, the finger of
+every pbias copy. The pbias diode's four fingers sit in pairs in the two
+middle rows, at the common centre of the tail.
+
+The mirror is one diffusion of twenty 10/1 um fingers between two
+single-finger dummies whose terminals are all on vdd. Its drains alternate
+between pmir1 and pmir2 and begin with pmir1 at both ends, so that each side
+has ten fingers with the same centroid. The finger count a side, the width
+and the length are set at the top of layout/core_mirror.tcl. Twelve fingers
+a side were also built and passed drc and lvs against a schematic changed to
+match, which was not kept.
+
+The inp and inm trunks are mirror images about the pair's centre, and each
+is crossed by the lines of its own half only. The fold_p and fold_m routes
+are mirror images about the NMOS group's axis. In every sink and cascode row
+the two fold buses change height at the centre, so that both flank risers
+end on the same bus. There one net crosses the other on a short run of
+metal3, fold_m in the lower sink row and the cascode row and fold_p in the
+upper sink row.
+
+### 3.2 Ports and inner nets
+
+Every port lies on the cell's edge, numbered in the subcircuit's order, as
+listed below.
+
+| # | Port | Edge | Layer |
+|---|---|---|---|
+| 1 | vdd | bottom, on the NMOS group's n+ ring | metal2 |
+| 2 | vss | bottom, on the NMOS group's p+ ring | metal2 |
+| 3 | inp | top | metal1 |
+| 4 | inm | top | metal1 |
+| 5 | ibias_n | left | metal3 |
+| 6 | ibias_p | right | metal3 |
+| 7 | o1 | left | metal3 |
+| 8 | fold_p | left | metal3 |
+| 9 | fold_m | right | metal3 |
+| 10 | pbias | right | metal3 |
+
+The inner nets tail, mir, pmir1, pmir2, sink_gate, ncas_gate, pcas_gate,
+pcas_head and ncas_foot are labelled in the cell, so that the benches can
+probe and strike them on the extraction.
+
+### 3.3 Figures
+
+The figures of the drawn core are given below. They come from run s4-layout
+(signoff/navarch_core.toml), and the capacitances of single nets are the sums
+of each net's capacitors in the extraction that `signoff extract` writes at
+the same commit.
 
 | Figure | Value |
 |---|---|
-| Area | 27018 um^2 |
-| Wiring capacitance in the extraction | 2163.6 fF in 93 capacitors |
-| Devices in the extraction | 288, each matched finger a device of its own |
+| Area | 19445 um^2 |
+| Wiring capacitance in the extraction | 1508.2 fF in 92 capacitors |
+| Devices in the extraction | 206 (184 of the schematic and 22 dummies), each matched finger a device of its own |
+| inp, inm | 23.06 fF, 22.64 fF |
+| fold_p, fold_m | 237.43 fF, 238.32 fF |
 | drc, lvs, pex | pass |
-| core_settling, extracted core in the whole amplifier | 473.83 ns worst (ss_hot), 210.65 ns least |
+| core_settling, extracted core in the whole amplifier | 503.72 ns worst (ss_hot), 223.76 ns least |
 | Planted layout fault (one pair finger's drain strapped to the other half) | caught by lvs |
+
+inp carries 0.42 fF more than inm because, in every row of the pair, the
+fold_p line runs nearer the gate lines than the fold_m line does.
 
 ## 4 Use
 
@@ -158,6 +226,7 @@ folder.
 | s2-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted | 539edb2 | 14 min 41 s | navarch_buffer SIGNOFF OPEN (model_settling pending), navarch_core SIGNOFF PASS |
 | s3-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted, model fitted at each corner | 1a983c1 | 12 min 31 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s3-ci2 | `.ci/run` in a fresh clone of the commit that added the generated datasheet, 8 cores, 2026-12-24; every figure identical to s3-ci | 502b672 | 13 min 39 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
+| s4-layout | `signoff run signoff/navarch_core.toml` in the working copy, 2026-12-24, the redrawn core | 3f23151 | about 1 min | navarch_core SIGNOFF PASS |
 | s2-schematic | `signoff sim signoff/navarch_buffer.toml` with `--schematic` at the five corners: settle, loop, strike, dcc, supply, startup and refstep, then trim at tt, ss_cold and ff_hot | 539edb2 | 7 min 50 s and 3 min 15 s, beside other runs | every binding row met |
 | s2-crossings | `make crossings`, all four blocks as schematics | ed0411e | not recorded | every row met (doc/crossings.rst) |
 | s2-design | `make design` | 539edb2 | 1 min 21 s | records only |
