@@ -126,6 +126,7 @@ proc core::draw {} {
             dict lappend stubs $net [list [expr {$x0 + $x}] $stub_width top]
         }
     }
+    # Stubs of the fold cell, in its own coordinates
     foreach {net x} {sink_gate 2.20 fold_p 5.30 pbias 44.00 ibias_n 47.15 pcas_gate 50.30
                      o1 54.53 mir 73.85 ncas_gate 77.605 fold_m 123.08} {
         dict lappend stubs $net [list [expr {$fold_x + $x}] 1.0 bottom]
@@ -133,6 +134,7 @@ proc core::draw {} {
     foreach x {60.19 68.19} {
         dict lappend stubs vss [list [expr {$fold_x + $x}] 1.5 bottom]
     }
+    # vdd onto the NMOS group's ring where no stub comes down from above
     dict lappend stubs vdd [list 95.0 3.0 ring]
 
     # Track centres

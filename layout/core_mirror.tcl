@@ -119,7 +119,6 @@ proc core_mirror::vss_stub {x} {
 
 # vdd strap tied to the n+ ring where it crosses it
 proc core_mirror::ring_tie {x strap} {
-    variable tap_in
     lassign $strap y0 y1
     via1 $x [expr {$y0 + 0.1}] [expr {$x + 0.41}] [expr {$y1 - 0.1}]
 }
@@ -267,7 +266,8 @@ proc core_mirror::draw {{cell core_mirror}} {
     fresh $cell
     snap internal
 
-    # Width from the longer of the two rows
+    # Width from the longer of the two rows, the cascodes with the pcas_gate
+    # generator beside them
     set mirror_right [expr {$row_x + 2 * ($mirror_l + 0.85) + 2 * $mirror_fingers * ($mirror_l + 0.29) + 0.29}]
     set cascode_right [expr {$row_x + 7 * $cascode_step + 2.3 + 0.8 + 1.08 + 1.2 + 2.87}]
     set width [expr {max($mirror_right, $cascode_right) + 1.2 + $tap_in + 0.41}]
@@ -295,7 +295,7 @@ proc core_mirror::draw {{cell core_mirror}} {
         via1 [expr {$x - 0.4}] [expr {$line_bottom + 0.1}] [expr {$x + 0.4}] [expr {$line_bottom + 0.9}]
     }
 
-    # vdd stub onto the lower side of the n+ ring
+    # Supply stubs onto the lower sides of the rings
     set x 20.0
     stub vdd $x 3.0 [expr {$tap_in + 0.41}]
     via1 [expr {$x - 1.4}] $tap_in [expr {$x + 1.4}] [expr {$tap_in + 0.41}]
