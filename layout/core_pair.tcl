@@ -108,24 +108,6 @@ proc core_pair::place {def name flip x y} {
     select clear
 }
 
-# n+ tap ring, outer box given.  Contacts stop short of the corners.
-proc core_pair::ring {x0 y0 x1 y1} {
-    variable ring_w
-    set w $ring_w
-    foreach layer {nsd li} {
-        rect $layer $x0 $y0 $x1 [expr {$y0 + $w}]
-        rect $layer $x0 [expr {$y1 - $w}] $x1 $y1
-        rect $layer $x0 $y0 [expr {$x0 + $w}] $y1
-        rect $layer [expr {$x1 - $w}] $y0 $x1 $y1
-    }
-    set inset [expr {($w - 0.17) / 2.0}]
-    set end 0.8
-    rect nsc [expr {$x0 + $end}] [expr {$y0 + $inset}] [expr {$x1 - $end}] [expr {$y0 + $w - $inset}]
-    rect nsc [expr {$x0 + $end}] [expr {$y1 - $w + $inset}] [expr {$x1 - $end}] [expr {$y1 - $inset}]
-    rect nsc [expr {$x0 + $inset}] [expr {$y0 + $end}] [expr {$x0 + $w - $inset}] [expr {$y1 - $end}]
-    rect nsc [expr {$x1 - $w + $inset}] [expr {$y0 + $end}] [expr {$x1 - $inset}] [expr {$y1 - $end}]
-}
-
 # Ring tie where an m2 line crosses a vertical side of the ring at x0
 proc core_pair::ring_tie {x0 line} {
     variable ring_w
@@ -281,7 +263,7 @@ proc core_pair::array {cell rows {gap ""}} {
     # Well, its tail ring inside and its vss ring outside, and trunks.  The
     # fold trunks run down to the cell's lower edge, the others only span
     # their lines.
-    ring 0 0 $ring_x1 $ring_y1
+    ring n 0 0 $ring_x1 $ring_y1 0
     set well [list $well_x0 [expr {-$well_over}] $well_x1 [expr {$ring_y1 + $well_over}]]
     rect nwell {*}$well
     guard $well
@@ -307,7 +289,7 @@ proc core_pair::guard {well} {
     set out 0.71
     set x0 [expr {$x0 - $out}]
     set y0 [expr {$y0 - $out}]
-    draw::ring p $x0 $y0 [expr {$x1 + $out}] [expr {$y1 + $out}] 0
+    ring p $x0 $y0 [expr {$x1 + $out}] [expr {$y1 + $out}] 0
     rect m1 $x0 $y0 [expr {$x1 + $out}] [expr {$y0 + 0.41}]
     rect viali [expr {$x0 + 0.6}] [expr {$y0 + 0.12}] [expr {$x1 + $out - 0.6}] [expr {$y0 + 0.29}]
 }
@@ -399,7 +381,7 @@ proc core_pair::draw {{cell core_pair}} {
     set ring_y1 [expr {$edge + ([llength $tail_rows] - 1) * ($height + $tail_gap) + $height + $top_room + $ring_w}]
 
     # Tail well, its vdd ring and its vss ring
-    ring $ring_x0 0 $ring_x1 $ring_y1
+    ring n $ring_x0 0 $ring_x1 $ring_y1 0
     set well [list $well_x0 [expr {-$well_over}] $well_x1 [expr {$ring_y1 + $well_over}]]
     rect nwell {*}$well
     guard $well
