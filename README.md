@@ -84,7 +84,10 @@ Further figures of the same runs are given in the table below.
 | Correction ratio r(T) of the trim, -40 C and 125 C against 27 C | 0.74 to 1.31 | 0.78 to 1.28 |
 
 The extracted columns above are those of the core as drawn before the
-redraw of section 3, whose own figures are given there.
+redraw of section 3, whose own figures are given there. On the redrawn core,
+with the mirror at ten 10/1 um fingers a side, the split strike at ss_hot
+reads 50.9 % with the 200 ps fall and 25.5 % with the 9 ns fall (run
+s4-dcc), against 112.4 % and 21.4 % before.
 
 The supply current moves with extraction because the layout draws every
 wide device as fingers of 5 to 20 um, which the kit's models bin
@@ -175,12 +178,12 @@ the same commit.
 | Figure | Value |
 |---|---|
 | Area | 19445 um^2 |
-| Wiring capacitance in the extraction | 1508.2 fF in 92 capacitors |
+| Wiring capacitance in the extraction | 1509.8 fF in 92 capacitors |
 | Devices in the extraction | 206 (184 of the schematic and 22 dummies), each matched finger a device of its own |
 | inp, inm | 23.06 fF, 22.64 fF |
 | fold_p, fold_m | 237.43 fF, 238.32 fF |
 | drc, lvs, pex | pass |
-| core_settling, extracted core in the whole amplifier | 503.72 ns worst (ss_hot), 223.76 ns least |
+| core_settling, extracted core in the whole amplifier | 503.72 ns worst (ss_hot), 223.77 ns least |
 | Planted layout fault (one pair finger's drain strapped to the other half) | caught by lvs |
 
 inp carries 0.42 fF more than inm because, in every row of the pair, the
@@ -226,7 +229,8 @@ folder.
 | s2-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted | 539edb2 | 14 min 41 s | navarch_buffer SIGNOFF OPEN (model_settling pending), navarch_core SIGNOFF PASS |
 | s3-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted, model fitted at each corner | 1a983c1 | 12 min 31 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s3-ci2 | `.ci/run` in a fresh clone of the commit that added the generated datasheet, 8 cores, 2026-12-24; every figure identical to s3-ci | 502b672 | 13 min 39 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
-| s4-layout | `signoff run signoff/navarch_core.toml` in the working copy, 2026-12-24, the redrawn core | 3f23151 | about 1 min | navarch_core SIGNOFF PASS |
+| s4-layout | `signoff run signoff/navarch_core.toml` in the working copy, 2026-12-24, the redrawn core | 5978483 | 38 s | navarch_core SIGNOFF PASS |
+| s4-dcc | `signoff sim signoff/navarch_buffer.toml dcc --corner ss_hot -j 2`, the redrawn core | a55276d | 49 s | dcc_split missed (stretch) |
 | s2-schematic | `signoff sim signoff/navarch_buffer.toml` with `--schematic` at the five corners: settle, loop, strike, dcc, supply, startup and refstep, then trim at tt, ss_cold and ff_hot | 539edb2 | 7 min 50 s and 3 min 15 s, beside other runs | every binding row met |
 | s2-crossings | `make crossings`, all four blocks as schematics | ed0411e | not recorded | every row met (doc/crossings.rst) |
 | s2-design | `make design` | 539edb2 | 1 min 21 s | records only |
