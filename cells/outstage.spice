@@ -101,7 +101,7 @@ xload_80      out       pbias     vdd       vdd   sky130_fd_pr__pfet_01v8  w=10 
 * Miller compensation
 * -----------------------------------------------------------------------------
 xnull         o1        miller    vss             sky130_fd_pr__res_high_po  w=1.41  l=7.5    $ 2 kohm, at least 4/gm2
-xmiller       miller    out                       sky130_fd_pr__cap_mim_m3_1 w=40.6  l=40.6   $ 3.3 pF, crossover above 2 MHz
+xmiller       miller    out                       sky130_fd_pr__cap_mim_m3_1 w=36    l=36     $ 2.6 pF, crossover 2.7 MHz at ss_hot
 
 * -----------------------------------------------------------------------------
 * Feedback divider, 90k over 10k
