@@ -4,6 +4,7 @@ strike  Single-event strikes on every signal-path drain
 * =============================================================================
 .include ../cells/navarch_buffer.spice
 .include lib/fixture.spice
+.include lib/pulse.spice
 
 * double exponential of fall time tfall, rise 1.9 ns with the 9 ns fall and
 * 10 ps with the 200 ps fall
@@ -11,6 +12,7 @@ strike  Single-event strikes on every signal-path drain
 .param rise={tfall > 1n ? 1.9n : 10p}
 .param peak={charge/(tfall-rise)}
 .param which=0
+.csparam charge = {charge}
 .csparam strike_at = {strike_at}
 .csparam stop = {stop}
 
@@ -72,7 +74,7 @@ ibit5_n    xdut.xamp.xdac.bit5   vss                     dc 0  exp(0 {peak*(1-ab
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) v(check)
 echo "strike_at $&strike_at" > strike.params
 echo "stop $&stop" >> strike.params
 set junctions = ( pair_p fold_p pair_m fold_m tail mirror_1 mirror_2 mir_p mir_n o1_p o1_n out_p out_n tail_well bit5_p bit5_n )
@@ -82,6 +84,11 @@ foreach junction $junctions
   reset
   tran 0.1n $&stop 0 2n
   wrdata strike_{$junction}.txt v(out)
+  let delivered = v(check)[length(v(check)) - 1] * 1p
+  if abs(delivered - charge) > 0.02 * charge
+    echo "strike: run {$junction} delivered $&delivered C, not $&charge C"
+    quit 1
+  end
   destroy all
   echo "{$junction} $&index" >> strike.params
   let index = index + 1

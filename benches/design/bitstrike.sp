@@ -4,6 +4,7 @@ bitstrike  Single-event strikes on the smaller trim DAC nodes
 * =============================================================================
 .include ../../cells/navarch_buffer.spice
 .include ../lib/fixture.spice
+.include ../lib/pulse.spice
 
 * double exponential of fall time tfall, rise 1.9 ns with the 9 ns fall and
 * 10 ps with the 200 ps fall
@@ -11,6 +12,7 @@ bitstrike  Single-event strikes on the smaller trim DAC nodes
 .param rise={tfall > 1n ? 1.9n : 10p}
 .param peak={charge/(tfall-rise)}
 .param which=0
+.csparam charge = {charge}
 .csparam strike_at = {strike_at}
 .csparam stop = {stop}
 
@@ -51,7 +53,7 @@ ibit4_n    xdut.xamp.xdac.bit4   vss                     dc 0  exp(0 {peak*(1-ab
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) v(check)
 echo "strike_at $&strike_at" > strike.params
 echo "stop $&stop" >> strike.params
 set junctions = ( bit0_p bit0_n bit1_p bit1_n bit2_p bit2_n bit3_p bit3_n bit4_p bit4_n )
@@ -61,6 +63,11 @@ foreach junction $junctions
   reset
   tran 0.1n $&stop 0 2n
   wrdata strike_{$junction}.txt v(out)
+  let delivered = v(check)[length(v(check)) - 1] * 1p
+  if abs(delivered - charge) > 0.02 * charge
+    echo "bitstrike: run {$junction} delivered $&delivered C, not $&charge C"
+    quit 1
+  end
   destroy all
   echo "{$junction} $&index" >> strike.params
   let index = index + 1

@@ -4,6 +4,7 @@ strike_sweep  Strike charge from 14.1 fC to 538.2 fC on three drains
 * =============================================================================
 .include ../../cells/navarch_buffer.spice
 .include ../lib/fixture.spice
+.include ../lib/pulse.spice
 
 * Double exponential of fall time tfall, rise 1.9 ns with the 9 ns fall and
 * 10 ps with the 200 ps fall. The rise is picked by sgn and not by a ternary,
@@ -12,6 +13,7 @@ strike_sweep  Strike charge from 14.1 fC to 538.2 fC on three drains
 .param rise={10p + (1.9n - 10p) * (1 + sgn(tfall - 1n)) / 2}
 .param peak={charge/(tfall-rise)}
 .param which=0
+.csparam charge = {charge}
 .csparam strike_at = {strike_at}
 .csparam stop = {stop}
 
@@ -49,7 +51,7 @@ io1_n      xdut.xamp.o1          vss                     dc 0  exp(0 {peak*(1-ab
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) v(check)
 echo "strike_at $&strike_at" > strike_sweep.params
 echo "stop $&stop" >> strike_sweep.params
 set junctions = ( mir_p mirror_1 o1_n )
@@ -62,6 +64,11 @@ foreach junction $junctions
     reset
     tran 0.1n $&stop 0 2n
     wrdata strike_sweep_{$junction}_{$charge}.txt v(out)
+    let delivered = v(check)[length(v(check)) - 1] * 1p
+    if abs(delivered - $charge) > 0.02 * $charge
+      echo "strike_sweep: run {$junction}_{$charge} delivered $&delivered C, not $charge C"
+      quit 1
+    end
     destroy all
     echo "{$junction}_{$charge} $charge" >> strike_sweep.params
   end
