@@ -36,6 +36,10 @@ xreplica4 replica3  0         0  sky130_fd_pr__res_high_po  w=1  l=55
 * resistor (rtop) and V_GS/R across the 1 Mohm resistor (ctat, to vss). Each
 * part is judged against its own 1 % band, which bounds the output to 1 %.
 
+* The core's bias is judged on pbias and sink_gate against the same
+* operating point. pbias is read as its drive below vdd, because it follows
+* the supply up the 1 ms ramp.
+
 * The target operating point starts from the reference's on state, because
 * with the start-up broken the zero-current state is a solution too.
 .nodeset v(xdut.xamp.xref.ngate)=0.6 v(xdut.xamp.xref.pgate)={vdd-1.1}
@@ -48,18 +52,24 @@ set wr_vecnames
 op
 let target = v(xdut.xamp.xref.rtop)
 let target_ctat = v(xdut.xamp.xref.ctat)
+let target_pbias = v(vdd) - v(xdut.xamp.pbias)
+let target_sink = v(xdut.xamp.xcore.sink_gate)
 let replica_amps = -i(vreplica)
 echo "target $&target" > startup.params
 echo "target_ctat $&target_ctat" >> startup.params
+echo "target_pbias $&target_pbias" >> startup.params
+echo "target_sink $&target_sink" >> startup.params
 echo "replica_amps $&replica_amps" >> startup.params
 echo "replica_volts 0.08" >> startup.params
 echo "tramp $&tramp" >> startup.params
 
-save v(vdd) v(xdut.xamp.xref.rtop) v(xdut.xamp.xref.ctat)
+save v(vdd) v(xdut.xamp.xref.rtop) v(xdut.xamp.xref.ctat) v(xdut.xamp.pbias) v(xdut.xamp.xcore.sink_gate)
 let step_max = stop / 2000
 tran 10n $&stop 0 $&step_max uic
 let reference = v(xdut.xamp.xref.rtop)
 let ctat = v(xdut.xamp.xref.ctat)
-wrdata startup.txt v(vdd) reference ctat
+let pbias = v(vdd) - v(xdut.xamp.pbias)
+let sink_gate = v(xdut.xamp.xcore.sink_gate)
+wrdata startup.txt v(vdd) reference ctat pbias sink_gate
 .endc
 .end
