@@ -5,7 +5,7 @@
 CONFIG    := signoff/navarch_buffer.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS   := records/navarch_records.toml
-BENCHES   := settle loop trim strike dcc startup supply refstep model
+BENCHES   := settle loop trim strike biasstrike dcc startup supply refstep model
 CORNERS   := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_low,ss_hot_high,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh
 SIGNOFF   ?= signoff

@@ -141,6 +141,21 @@ ipcas_head_p  vdd                          xdut.xamp.xcore.pcas_head    dc 0  ex
 .control
 set wr_singlescale
 set wr_vecnames
+
+* A net that the core's extraction does not label becomes a new, floating
+* node under its flat name, and its strike would reach nothing. Each inner
+* core node struck here must sit above 50 mV at the operating point.
+op
+foreach node sink_gate ncas_gate ncas_foot pcas_gate pcas_head
+  let level = 0
+  let level = v(xdut.xamp.xcore.$node)
+  if level < 0.05
+    echo "biasstrike: xdut.xamp.xcore.$node reads $&level V at the operating point, it is not a net of the core"
+    quit 1
+  end
+end
+destroy all
+
 save v(out) v(check)
 echo "strike_at $&strike_at" > strike.params
 echo "stop $&stop" >> strike.params
