@@ -44,6 +44,16 @@ xrref4    rtap3   vss     vss  sky130_fd_pr__res_high_po  w=1     l=55
 xpcascode        ncascode    pgate     vdd         vdd  sky130_fd_pr__pfet_01v8  w=10    l=4   ad=2.9     as=2.9     pd=20.58  ps=20.58  $ I/2
 xncascode_diode  ncascode    ncascode  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=8   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ narrow, so 0.2 to 0.3 V above ngate
 
+* Without these gates a strike of 201.8 fC pulls ncascode down by 0.6 V,
+* which cuts off every cascode and switches the reference off until the
+* start-up brings it back. Four 10/10 gates in inversion (about 3.3 pF) hold
+* the swing to about 60 mV. Their diffusions sit on vss, so ncascode gains
+* no junction.
+xncascode_cap1   vss         ncascode  vss         vss  sky130_fd_pr__nfet_01v8  w=10    l=10  ad=2.9     as=2.9     pd=20.58  ps=20.58
+xncascode_cap2   vss         ncascode  vss         vss  sky130_fd_pr__nfet_01v8  w=10    l=10  ad=2.9     as=2.9     pd=20.58  ps=20.58
+xncascode_cap3   vss         ncascode  vss         vss  sky130_fd_pr__nfet_01v8  w=10    l=10  ad=2.9     as=2.9     pd=20.58  ps=20.58
+xncascode_cap4   vss         ncascode  vss         vss  sky130_fd_pr__nfet_01v8  w=10    l=10  ad=2.9     as=2.9     pd=20.58  ps=20.58
+
 * -----------------------------------------------------------------------------
 * Temperature compensation
 * -----------------------------------------------------------------------------
