@@ -5,7 +5,7 @@ biasstrike  Single-event strikes on the reference and the core's bias
 .include ../cells/navarch_buffer.spice
 .include lib/fixture.spice
 
-* same pulses as the strike bench
+* same pulses as the strike bench, 3.5 us left after the strike
 .param charge=201.8f strike_at=0.5u stop=4u
 .param rise={tfall > 1n ? 1.9n : 10p}
 .param peak={charge/(tfall-rise)}

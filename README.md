@@ -72,6 +72,22 @@ below for the same runs.
 | Ringing of the reference current after that step | at most 10 % | 0.018 % | 0.017 % | ff_cold |
 | Weight of each trim bit in the fitted model against the next lower bit (tt) | 1.5 to 2.5 | | 1.9992 to 1.9999, run s3-ci | tt |
 
+The two rows of the bias network were added later and are given below from
+their own runs on the extracted core (section 5, doc/notes/bias_strike.rst).
+The same work put four MOS capacitors on the reference's ncascode node, so
+that one strike no longer switches the reference off. Its start-up
+therefore now takes about 10 us, and the start-up rows read 10.49 us
+(startup, ss_cold, 10 us ramp) and 12.95 us (startup_mismatch, sample 2) in
+run s5-startup, and the reference current is back within 1 % 0.015 us after
+the supply step (ss_cold, run s5-refstep2), in place of the figures of the
+tables above. The operating points are unchanged, and settle, loop, supply
+and trim were run again on the change (runs s5-settle, s5-refstep, s5-trim).
+
+| Row of the project | Limit | Extracted core | Where | Run |
+|---|---|---|---|---|
+| Output back within 2 mV after 201.8 fC on any junction of the reference or the core's bias, out at 0.9 V | at most 3000 ns | 1325.9 ns | ss_cold, ngate n+ junction, 200 ps fall | s5-biasstrike |
+| pbias and sink_gate within 1 % of their on-state values after the supply reaches 1.62 V, 10 us and 1 ms ramps | at most 50 us | 10.90 us | ss_cold, 10 us ramp | s5-startup |
+
 Further figures of the same runs are given in the table below.
 
 | Figure | Schematic, run s2-schematic | Extracted core, run s2-ci |
@@ -163,6 +179,18 @@ folder.
 | s2-design | `make design` | 539edb2 | 1 min 21 s | records only |
 | s2-strike-time | one strike run of the strike bench on the extracted core at ss_hot, timed, with the machine half loaded, while the core was drawn | before e57b6e5 | 5.1 min (3.0 min on the schematic) | |
 | s3-slew | the slew deck of the model bench at ss_hot, with v(xdut.xamp.o1) saved, cut at 4.5 us (doc/notes/slew_fit.rst) | 539edb2 with the model files of 1a983c1 | 13 s | record only |
+| s4-pulse | copies of the bias strike deck at tt, ncascode n+ junction, with the strike bench's 2 ns step, with and without breakpoints through the pulse, charge delivered by a copy of the pulse into 1 pF | 352bfd9 with a draft of the bias strike deck | 6.5 s to 13.8 s a run | record only (doc/notes/bias_strike.rst) |
+| s4-biasstrike | `signoff sim signoff/navarch_buffer.toml biasstrike --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at tfall=2e-10,9e-9 -j 2`, reference without the ncascode capacitors | a9e225f | 9 min 35 s on 2 cores, 18.9 CPU-min | bias_strike_recovery met, 2361.9 ns |
+| s4-startup | `signoff sim signoff/navarch_buffer.toml startup -j 2` (every start-up row at its own corners, mismatch included) | a9e225f | 3 min 53 s on 2 cores | startup, startup_mismatch and core_bias_startup met |
+| s4-strike-charge | a copy of the strike bench with a copy of its pulse into 1 pF, at tt, out at 0.5 V, 200 ps fall (the 9 ns fall stopped after four runs) | 03361b3 | about 3 min | record only (doc/notes/bias_strike.rst) |
+| s4-mech | the ncascode run of the bias strike deck at ss_cold, 9 ns fall, with ncascode, the reference resistor and the bias lines saved | 03361b3 | 15 s | record only |
+| s5-two-gates | s4-mech and the start-up deck at ss_cold (10 us ramp) with two of the four ncascode capacitors | ccd0253 less two capacitors | 15 s each | record only |
+| s5-biasstrike | as s4-biasstrike | ccd0253 | 10 min 32 s on 2 cores, 20.9 CPU-min | bias_strike_recovery met, 1325.9 ns |
+| s5-startup | as s4-startup | ccd0253 | 4 min 5 s on 2 cores | startup, startup_mismatch and core_bias_startup met |
+| s5-settle | `signoff sim signoff/navarch_buffer.toml settle loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` | ccd0253 | 1 min 18 s on 2 cores | gain 9.9992 to 9.9996, settling 474.9 ns (ss_hot), phase margin 80.8 deg (ff_cold, 1.3 V) |
+| s5-refstep | `signoff sim signoff/navarch_buffer.toml refstep supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` | ccd0253 | 1 min 43 s on 2 cores | supply current 0.463 mA at tt; reference_step_recovery not judged, its 0.0145 us taken for a missing prefix |
+| s5-refstep2 | `signoff sim signoff/navarch_buffer.toml refstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, refstep's recovery_us listed in as_printed | ccd0253 and that change | 1 min 42 s on 2 cores | reference_step_recovery 0.0145 us, ringing 0.014 % |
+| s5-trim | `signoff sim signoff/navarch_buffer.toml trim --corner tt --samples 0 -j 2` | ccd0253 | 31 s | nominal sample: code 32, residual 0.002 mV to 0.246 mV, step ratio 0.79 to 1.26 |
 | s3-rec-settling, s3-rec-startup, s3-rec-strike, s3-rec-transfer | `make records-settling`, `make records-startup`, `make records-strike` and `make records-transfer` (doc/records.rst) | 539edb2 with the model and record files of 1a983c1 | not recorded | records only; the hold capacitor misses 1 us at ss_cold on steps that end near 0.9 V |
 
 ## 6 Layout of the repository
