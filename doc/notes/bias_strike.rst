@@ -181,3 +181,7 @@ reference and the core. The start-up rows read as given in the table below
      - 0.135 us
      - 10.90 us
      - ss_cold, 10 us ramp
+
+At the crossing corners of the records the slowest start-up is 11.57 us for
+the reference and 11.88 us for the core's bias (ss_cold_rclow, 10 us ramp,
+run s5-startup-crossings).
