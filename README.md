@@ -187,10 +187,10 @@ folder.
 | s5-two-gates | s4-mech and the start-up deck at ss_cold (10 us ramp) with two of the four ncascode capacitors | ccd0253 less two capacitors | 15 s each | record only |
 | s5-biasstrike | as s4-biasstrike | ccd0253 | 10 min 32 s on 2 cores, 20.9 CPU-min | bias_strike_recovery met, 1325.9 ns |
 | s5-startup | as s4-startup | ccd0253 | 4 min 5 s on 2 cores | startup, startup_mismatch and core_bias_startup met |
-| s5-startup-crossings | `signoff sim records/navarch_records.toml startup --corner` the eight crossings, tt_cold and tt_hot `--samples 0 -j 2` | ccd0253 | 2 min 37 s on 2 cores | startup 11.57 us and core_bias_startup 11.88 us at worst (ss_cold_rclow, 10 us ramp) |
+| s5-startup-crossings | `signoff sim records/navarch_records.toml startup --corner` the eight crossings, tt_cold and tt_hot `--samples 0 -j 2` | 9a3b013 | 2 min 37 s on 2 cores | startup 11.57 us and core_bias_startup 11.88 us at worst (ss_cold_rclow, 10 us ramp) |
 | s5-settle | `signoff sim signoff/navarch_buffer.toml settle loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` | ccd0253 | 1 min 18 s on 2 cores | gain 9.9992 to 9.9996, settling 474.9 ns (ss_hot), phase margin 80.8 deg (ff_cold, 1.3 V) |
 | s5-refstep | `signoff sim signoff/navarch_buffer.toml refstep supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` | ccd0253 | 1 min 43 s on 2 cores | supply current 0.463 mA at tt; reference_step_recovery not judged, its 0.0145 us taken for a missing prefix |
-| s5-refstep2 | `signoff sim signoff/navarch_buffer.toml refstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, refstep's recovery_us listed in as_printed | ccd0253 and that change | 1 min 42 s on 2 cores | reference_step_recovery 0.0145 us, ringing 0.014 % |
+| s5-refstep2 | `signoff sim signoff/navarch_buffer.toml refstep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, refstep's recovery_us listed in as_printed | 9a3b013 | 1 min 42 s on 2 cores | reference_step_recovery 0.0145 us, ringing 0.014 % |
 | s5-trim | `signoff sim signoff/navarch_buffer.toml trim --corner tt --samples 0 -j 2` | ccd0253 | 31 s | nominal sample: code 32, residual 0.002 mV to 0.246 mV, step ratio 0.79 to 1.26 |
 | s3-rec-settling, s3-rec-startup, s3-rec-strike, s3-rec-transfer | `make records-settling`, `make records-startup`, `make records-strike` and `make records-transfer` (doc/records.rst) | 539edb2 with the model and record files of 1a983c1 | not recorded | records only; the hold capacitor misses 1 us at ss_cold on steps that end near 0.9 V |
 
