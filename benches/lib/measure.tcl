@@ -134,6 +134,21 @@ proc measure::peak {times values level start} {
     return $result
 }
 
+# Signed largest distance from level at or after start, and its time.
+proc measure::excursion {times values level start} {
+    check $times $values
+    set result {}
+    foreach time $times value $values {
+        if {$time >= $start && ($result eq "" || abs($value - $level) > abs([lindex $result 0]))} {
+            set result [list [expr {$value - $level}] $time]
+        }
+    }
+    if {$result eq ""} {
+        error "measure: no sample at or after $start"
+    }
+    return $result
+}
+
 # -----------------------------------------------------------------------------
 # Settling and recovery
 # -----------------------------------------------------------------------------
