@@ -58,6 +58,7 @@ etailcap   tailcap_foot  vdd  xdut.xamp.xcore.tail  vdd  {tailcap > 0 ? 0 : 1}
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.xamp.xcore.tail) v(xdut.xamp.fold_p) v(xdut.xamp.fold_m) v(xdut.xamp.xcore.mir) v(xdut.xamp.o1)
++ v(inp) v(xdut.fb)
 echo "strike_at $&strike_at" > dccnodes.params
 echo "tailcap $&tailcap" >> dccnodes.params
 set runs = ( single_p split_p single_m split_m )
@@ -72,7 +73,9 @@ foreach run $runs
   let fold_m = v(xdut.xamp.fold_m)
   let mir = v(xdut.xamp.xcore.mir)
   let o1 = v(xdut.xamp.o1)
-  wrdata dccnodes_{$run}.txt out tail fold_p fold_m mir o1
+  let inp = v(inp)
+  let fb = v(xdut.fb)
+  wrdata dccnodes_{$run}.txt out tail fold_p fold_m mir o1 inp fb
   destroy all
   let index = index + 1
 end

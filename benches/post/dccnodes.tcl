@@ -9,7 +9,7 @@ source [file join $root benches lib measure.tcl]
 set folder $::env(SIGNOFF_DIR)
 set params [waveform::params [file join $folder dccnodes.params] strike_at tailcap]
 set strikeAt [dict get $params strike_at]
-set nodes {out tail fold_p fold_m mir o1}
+set nodes {out tail fold_p fold_m mir o1 inp fb}
 set window 200e-9
 set guard 1e-9
 
