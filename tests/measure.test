@@ -234,6 +234,56 @@ test recovery-small {an excursion inside the tolerance recovers at once} -body {
 } -result 0.0
 
 # -----------------------------------------------------------------------------
+# Signed excursion
+# -----------------------------------------------------------------------------
+# A dip of 30 mV at 3 ns and a rise of 50 mV at 8 ns after a strike at 1 us,
+# each a triangle 2 ns wide at its base, in either order.
+proc two_bumps {first second} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {0.99e-6 + $index * 10e-12}]
+        set value 0.9
+        foreach {center height} [list 1.003e-6 $first 1.008e-6 $second] {
+            set distance [expr {abs($time - $center)}]
+            if {$distance < 1e-9} {
+                set value [expr {$value + $height * (1 - $distance / 1e-9)}]
+            }
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test excursion-rise {the larger bump wins with its sign and time} -body {
+    lassign [two_bumps -0.03 0.05] times values
+    lassign [measure::excursion $times $values 0.9 1e-6] peak when
+    list [near $peak 0.05 1e-6] [near $when 1.008e-6 1e-12]
+} -result {1 1}
+
+test excursion-dip {with the heights swapped the dip wins, negative} -body {
+    lassign [two_bumps -0.05 0.03] times values
+    lassign [measure::excursion $times $values 0.9 1e-6] peak when
+    list [near $peak -0.05 1e-6] [near $when 1.003e-6 1e-12]
+} -result {1 1}
+
+test excursion-start {a bump before start is not counted} -body {
+    lassign [two_bumps 0.05 -0.03] times values
+    lassign [measure::excursion $times $values 0.9 1.005e-6] peak when
+    list [near $peak -0.03 1e-6] [near $when 1.008e-6 1e-12]
+} -result {1 1}
+
+test excursion-late {a start after the last sample fails} -body {
+    lassign [two_bumps 0.05 -0.03] times values
+    measure::excursion $times $values 0.9 2e-6
+} -returnCodes error -match glob -result {*no sample at or after*}
+
+test excursion-garbled {waveforms of unequal length fail} -body {
+    measure::excursion {0 1 2} {1 1} 1.0 0.5
+} -returnCodes error -match glob -result {*equal lengths*}
+
+# -----------------------------------------------------------------------------
 # Loop gain
 # -----------------------------------------------------------------------------
 # Amplifier -k from v(b) behind Ro into node a, input resistance Ri at b:

@@ -222,4 +222,74 @@ test sweep-arguments {a post without the deck's counts fails} -body {
     post strike_sweep.tcl [sweep_folder bare $sweep]
 } -returnCodes error -match glob -result {*give the number*}
 
+# -----------------------------------------------------------------------------
+# Inner nodes under the dcc strikes
+# -----------------------------------------------------------------------------
+# Every node flat at its level, and a triangle 2 ns wide at its base on out
+# and on the tail, of the given heights and delays after the strike at 1 us.
+set nodeLevels {out 0.9 tail 1.0 fold_p 0.22 fold_m 0.22 mir 0.6 o1 0.68 inp 0.09 fb 0.09}
+
+proc nodes_folder {name runs {params "strike_at 1e-06\ntailcap 2e-12\n"}} {
+    set folder [makeDirectory $name]
+    foreach {run outHeight outDelay tailHeight} $runs {
+        set lines [list " time [dict keys $::nodeLevels]"]
+        for {set index 0} {$index <= 3500} {incr index} {
+            set time [expr {0.7e-6 + $index * 0.1e-9}]
+            set row [list [format %.10e $time]]
+            dict for {node level} $::nodeLevels {
+                set value $level
+                set bump [dict create out [list $outHeight $outDelay] tail [list $tailHeight 1e-9]]
+                if {[dict exists $bump $node]} {
+                    lassign [dict get $bump $node] height delay
+                    set distance [expr {abs($time - 1e-6 - $delay)}]
+                    if {$distance < 1e-9} {
+                        set value [expr {$level + $height * (1 - $distance / 1e-9)}]
+                    }
+                }
+                lappend row [format %.9e $value]
+            }
+            lappend lines [join $row " "]
+        }
+        write [file join $folder dccnodes_$run.txt] [join $lines \n]\n
+    }
+    write [file join $folder dccnodes.params] $params
+    return $folder
+}
+
+set nodeRuns {single_p -0.1 3e-9 -1.0  split_p -0.03 1.5e-9 -1.2  single_m 0.05 3e-9 -1.0  split_m -0.04 2e-9 -1.2}
+
+test nodes-ratio {the split peak over the single peak on each side} -body {
+    set found [dict get [figures [post dccnodes.tcl [nodes_folder ratio $nodeRuns]]] peak_ratio_pct]
+    list [near [lindex $found 0] 30 0.01] [near [lindex $found 1] 80 0.01]
+} -result {1 1}
+
+test nodes-swapped {the sides' figures follow their own runs} -body {
+    set runs {single_p 0.05 3e-9 -1.0  split_p -0.04 2e-9 -1.2  single_m -0.1 3e-9 -1.0  split_m -0.03 2e-9 -1.2}
+    set found [dict get [figures [post dccnodes.tcl [nodes_folder swapped $runs]]] peak_ratio_pct]
+    list [near [lindex $found 0] 80 0.01] [near [lindex $found 1] 30 0.01]
+} -result {1 1}
+
+test nodes-excursion {a node's peak is printed with its sign, time and value at out's peak} -body {
+    set text [post dccnodes.tcl [nodes_folder excursion $nodeRuns]]
+    set lines [regexp -all -inline -line {^  tail .*$} $text]
+    list [llength $lines] \
+        [string match {*peak  -1000.00 mV at     1.00 ns  at the peak of out     +0.00 mV} [lindex $lines 0]] \
+        [string match {*peak  -1200.00 mV at     1.00 ns  at the peak of out   -600.00 mV} [lindex $lines 1]] \
+        [string match {*tail capacitor 2 pF*} $text]
+} -result {4 1 1 1}
+
+test nodes-still {a single strike that moves nothing fails} -body {
+    post dccnodes.tcl [nodes_folder still {single_p 0 3e-9 -1.0  split_p -0.03 2e-9 -1.2  single_m 0.05 3e-9 -1.0  split_m -0.04 2e-9 -1.2}]
+} -returnCodes error -match glob -result {*single strike on fold_p moved out by less than 0.1 mV*}
+
+test nodes-missing {a run without its waveform fails} -body {
+    set folder [nodes_folder lost $nodeRuns]
+    file delete [file join $folder dccnodes_split_m.txt]
+    post dccnodes.tcl $folder
+} -returnCodes error -match glob -result {*no file*}
+
+test nodes-garbled {a parameter file without the tail capacitor fails} -body {
+    post dccnodes.tcl [nodes_folder garbled $nodeRuns "strike_at 1e-06\n"]
+} -returnCodes error -match glob -result {*does not give tailcap*}
+
 cleanupTests

@@ -44,8 +44,8 @@ proc excursions {folder run strikeAt nodes window guard} {
 foreach side {p m} {
     set single [excursions $folder single_$side $strikeAt $nodes $window $guard]
     set split [excursions $folder split_$side $strikeAt $nodes $window $guard]
-    if {$single <= 0} {
-        error "dccnodes: the single strike on fold_$side moved nothing"
+    if {$single < 1e-4} {
+        error "dccnodes: the single strike on fold_$side moved out by less than 0.1 mV"
     }
     puts [format "side %s  single %.2f mV  split %.2f mV (estimate)" $side [expr {$single * 1e3}] [expr {$split * 1e3}]]
     measure::figure peak_ratio_pct [expr {100.0 * $split / $single}]
