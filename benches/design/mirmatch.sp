@@ -26,27 +26,27 @@ xpgen_bot     pcas_gate pcas_gate pcas_head vdd   sky130_fd_pr__pfet_01v8  w=8  
 iin           mir       vss       {imirror}
 vout          o1        vss       {vo1}
 
-xmir1_1       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir1_2       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir1_3       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir1_4       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir1_5       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir1_6       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir1_7       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir1_8       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir1_9       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir1_10      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xmir1_1       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_2       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_3       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_4       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_5       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_6       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_7       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_8       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_9       pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir1_10      pmir1     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
 
-xmir2_1       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir2_2       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir2_3       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir2_4       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir2_5       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir2_6       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir2_7       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir2_8       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir2_9       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmir2_10      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xmir2_1       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_2       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_3       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_4       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_5       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_6       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_7       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_8       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_9       pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmir2_10      pmir2     mir       vdd       vdd   sky130_fd_pr__pfet_01v8  w=10    l=2    ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 xpcas1_1      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
 xpcas1_2      mir       pcas_gate pmir1     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
