@@ -66,12 +66,18 @@ crossings:
 	cat build/crossings/spec/table.md
 
 # Design decks behind the figures of doc/notes and doc/design_review.rst.
+# dccnodes runs on the schematic because the drawn core still holds the
+# mirror of thirty 10/3 fingers.
 design:
 	$(SIGNOFF) sim $(RECORDS) headroom --corner $(CORNERS) --at vhold=0.5,1.3 --out build/design/headroom
 	$(SIGNOFF) sim $(RECORDS) devices --corner $(CORNERS) --out build/design/devices
 	$(SIGNOFF) sim $(RECORDS) refflat --corner $(CORNERS) --schematic --out build/design/refflat
 	$(SIGNOFF) sim $(RECORDS) bitstrike --corner tt --at vhold=0.5,1.3 --at tfall=2e-10,9e-9 \
 	    --out build/design/bitstrike
+	$(SIGNOFF) sim $(RECORDS) dccnodes --corner ss_hot,tt --schematic --at tfall=2e-10 \
+	    --at tailcap=0,2e-12,1e-11 -j $(RECORD_JOBS) --out build/design/dccnodes
+	$(SIGNOFF) sim $(RECORDS) mirmatch --corner tt,ss_cold,ff_hot --samples 100 -j $(RECORD_JOBS) \
+	    --out build/design/mirmatch
 
 # Settling across the output range, start-up against the supply's ramp time
 # and strikes against charge. Three runs at a time leave the machine's other
