@@ -41,10 +41,11 @@ idrain_m  xdut.xamp.xcore.tail  xdut.xamp.fold_m  dc 0  exp(0 {unit*share_m} {st
 * -----------------------------------------------------------------------------
 * Optional tail capacitor
 * -----------------------------------------------------------------------------
-* One MIM square of tailcap farads at 2 fF/um^2 with the kit's 0.15 um edge
-* growth, from the tail to vdd, kept out of the core's cell. With tailcap 0
-* its foot follows the tail, so the 2 pF square there carries no current;
-* an .if around the instance breaks the kit's parameters in ngspice 45.
+* One MIM square of tailcap farads at the kit's nominal 2 fF/um^2 and edge
+* term (11 % more at cap high), from the tail to vdd, kept out of the core's
+* cell. With tailcap 0 its foot follows the tail, so the 2 pF square there
+* carries no current; an .if around the instance breaks the kit's
+* parameters in ngspice 45.
 .param tailcap_side={sqrt(max(tailcap, 2e-12) / 2e-15) - 0.15}
 xtailcap   xdut.xamp.xcore.tail  tailcap_foot  sky130_fd_pr__cap_mim_m3_1  w={tailcap_side}  l={tailcap_side}
 etailcap   tailcap_foot  vdd  xdut.xamp.xcore.tail  vdd  {tailcap > 0 ? 0 : 1}

@@ -9,12 +9,12 @@ DCC split strike, attempt 1
 --------
 
 The PMOS mirror of the folded cascode was thirty 10/3 um fingers a side.
-Its gate node (mir) carries about 9 pF and follows o1 with a time constant
-of about 10 ns, so under the split strike o1 moves while mir hardly does
-(section 4 of the note on the dcc node deck). Attempt 1 keeps the mirror's
-W/L of 100 a side and its cascodes, and draws it as ten 10/1 um fingers a
-side, a ninth of the gate area (commit 33a02ed). The mirror deck reads
-1.00 pF on mir and a time constant of 1.2 ns at tt.
+Its gates put 8.8 pF on the mirror node (mir), whose time constant is
+10.6 ns at tt, so under the split strike o1 moves while mir hardly does
+(note Inner nodes under the DCC strikes, section 2). Attempt 1 keeps the
+mirror's W/L of 100 a side and its cascodes, and draws it as ten 10/1 um
+fingers a side, a ninth of the gate area (commit 33a02ed). The mirror deck
+reads 1.00 pF of gates on mir and a time constant of 1.2 ns at tt.
 
 2 Runs
 ------
@@ -39,7 +39,8 @@ The runs below are on the schematics of all four blocks, commit 33a02ed.
 ---------
 
 The figures of attempt 1 are given below against the present mirror on the
-same schematic (run d0-dcc of the note on the dcc node deck).
+same schematic (run d0-dcc, note Inner nodes under the DCC strikes,
+section 5).
 
 .. list-table::
    :header-rows: 1
