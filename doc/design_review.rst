@@ -160,12 +160,14 @@ of the plan for the drawn core, with their status after the core was drawn
    * - 15
      - A split strike of 403.6 fC with the 200 ps fall drives both folding
        nodes into their junction clamps, and the mirror side answers the
-       common-mode charge later than the o1 side. The delay was estimated in
-       the review and has not been timed by a deck of the project.
+       common-mode charge later than the o1 side. The dcc node deck times
+       it: mir moved by 17 mV to 24 mV while o1 rose by 51 mV to 61 mV.
      - stretch row missed
-     - After the specification is built: a faster mirror or a common-mode path
-       as fast as o1, weighed against the offset budget.
-     - stretch row dcc_split in every run; signoff/pending
+     - Mirror of ten 10/2 um fingers a side, at most 0.6 mV sigma at the
+       input: 63.6 % on the schematic (90.3 % before). The rest comes from
+       the inputs, where fb sits behind 9 kohm and inp behind 1 kohm.
+     - stretch row dcc_split in every run; dcc node deck and notes on the
+       three split-strike attempts; signoff/pending
      - open (stretch)
    * - 16
      - An analog configuration listing all four blocks, three without
