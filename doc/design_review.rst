@@ -164,8 +164,9 @@ of the plan for the drawn core, with their status after the core was drawn
        it: mir moved by 17 mV to 24 mV while o1 rose by 51 mV to 61 mV.
      - stretch row missed
      - Mirror of ten 10/2 um fingers a side, at most 0.6 mV sigma at the
-       input: 63.6 % on the schematic (90.3 % before). The rest comes from
-       the inputs, where fb sits behind 9 kohm and inp behind 1 kohm.
+       input: 63.6 % on the schematic (90.3 % before). The rest no longer
+       follows the mirror. The likely path is the inputs, where fb sits
+       behind 9 kohm and inp behind 1 kohm.
      - stretch row dcc_split in every run; dcc node deck and notes on the
        three split-strike attempts; signoff/pending
      - open (stretch)
