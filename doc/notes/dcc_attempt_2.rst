@@ -69,6 +69,8 @@ The runs below are on the schematics of all four blocks, commit 4d927e0
      - ``signoff sim records/navarch_records.toml mirmatch --corner tt,ss_cold,ff_hot --samples 100 -j 1``, through a copy of the deck of this commit
    * - t2-trim
      - ``signoff sim signoff/navarch_buffer.toml trim --schematic -j 3`` (tt, ss_cold, ff_hot, 30 samples)
+   * - t0-trim
+     - the same, on the core of commit 352bfd9 (mirror of thirty 10/3 fingers) in this tree
 
 3 Results
 ---------
@@ -141,6 +143,32 @@ The figures of attempt 2 are given below.
 
 The gain margin reads 24.9 dB to 28.0 dB and the loop gain 80.3 dB to
 86.6 dB.
+
+The trim figures of the same schematic with the present mirror (run
+t0-trim, same seeds) are given below. The new mirror adds 0.25 mV to the
+worst residual and widens the untrimmed spread by about 0.5 mV sigma in
+quadrature, close to the mirror deck's 0.51 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Thirty 10/3 fingers, t0-trim
+     - Ten 10/2 fingers, t2-trim
+   * - Trimmed offset, worst (ss_cold sample 3 in both)
+     - 0.846 mV
+     - 1.091 mV
+   * - Untrimmed offset
+     - -2.10 to 2.42 mV, sigma 1.20 to 1.21 mV
+     - -1.89 to 3.18 mV, sigma 1.30 to 1.32 mV
+   * - Correction ratio r(T)
+     - 0.77 to 1.28
+     - 0.80 to 1.24
+
+The extracted core read 1.153 mV with the present mirror (run s3-ci). If
+the new mirror adds the same 0.25 mV there, the extraction would read about
+1.40 mV, inside 1.5 mV but with a tenth of the limit to spare. That figure
+is an estimate, and the trim must be run on the redrawn core.
 
 4 Nodes under the split strike
 ------------------------------
@@ -220,7 +248,7 @@ amplifies that difference when it turns on again.
 ---------
 
 Kept. Every binding row is met on the schematic, the trimmed offset with
-0.41 mV to spare, and the mirror's input-referred offset stays at 0.49 mV
+0.41 mV to spare (section 3 gives the estimate for the extraction), and the mirror's input-referred offset stays at 0.49 mV
 to 0.54 mV sigma. The stretch row improves from 90.3 % to 63.6 % at the
 worst corner on the dcc bench (74.3 % to 52.5 % with the 50 ps step) and
 stays missed: the split strike's error does not follow the mirror any more,
