@@ -61,7 +61,7 @@ The runs below are on the schematics of all four blocks, commit 4d927e0
      - Command
    * - d2-dcc
      - ``signoff sim signoff/navarch_buffer.toml dcc --schematic -j 2``
-   * - d2-nodes, d2-fine
+   * - d2-nodes, d2-fine, d2-fine-tt
      - the dcc node deck (note Inner nodes under the DCC strikes, section 5)
    * - d2-benches
      - settle, loop and supply at the five corners, strike at ss_hot, headroom at the five corners with vhold 0.5 V and 1.3 V, each ``signoff sim ... --schematic -j 2``
@@ -96,6 +96,10 @@ The figures of attempt 2 are given below.
      -
      - 52.5 % (fold_p side), 41.9 % (fold_m side)
      - d2-fine
+   * - dcc_split, 200 ps fall, tt, 50 ps step
+     -
+     - 47.1 % (fold_p side), 44.7 % (fold_m side)
+     - d2-fine-tt
    * - dcc_split, 9 ns fall, worst (ss_cold)
      - at most 35 % (stretch)
      - 26.4 %

@@ -128,6 +128,11 @@ ss_hot (``--at maxstep=5e-11 --at stop=1.3e-6``, one run of 6.6 min).
      - 63.6 %
      - 52.5 %
      - 41.9 %
+   * - ten 10/2 fingers at tt (commit 1221bf4, same core), d2-nodes and d2-fine-tt
+     - 37.4 %
+     - 58.1 %
+     - 47.1 %
+     - 44.7 %
    * - ten 5/2 fingers (commit 0313683), d3-nodes and d3-fine
      - 39.7 %
      - 53.5 %
@@ -137,7 +142,9 @@ ss_hot (``--at maxstep=5e-11 --at stop=1.3e-6``, one run of 6.6 min).
 With the fine step the tail falls by 0.79 V to 0.86 V, not 1.25 V, and the
 worst side moves. The bench's 200 ps figures are therefore those of its own
 time step, and differences of several percent between designs can come from
-it. The 9 ns pulse was not run with the finer step.
+it. With the 9 ns pulse and a 0.2 ns step (run d2-fine-9ns) the ten 10/2
+fingers read 22.5 % at ss_hot and 25.0 % at ss_cold, against 22.5 % and
+26.4 % on the dcc bench, so the 9 ns figures hardly depend on the step.
 
 4 Tail capacitor
 ----------------
@@ -180,8 +187,8 @@ and the ratio stays far above 35 % at every value.
 5 Runs
 ------
 
-The runs named in this note are listed below, all on the schematics with
-the 200 ps pulse.
+The runs named in this note are listed below, all on the schematics and,
+but for d2-fine-9ns, with the 200 ps pulse.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +205,9 @@ the 200 ps pulse.
    * - d0-fine, d2-fine, d3-fine
      - ``signoff sim records/navarch_records.toml dccnodes --schematic --corner ss_hot --at tfall=2e-10 --at tailcap=0 --at maxstep=5e-11 --at stop=1.3e-6 -j 1``
      - deck of 66ac1e6 on the cells of 352bfd9; 4d927e0; 0313683
+   * - d2-fine-tt
+     - as d2-fine with ``--corner tt``
+     - 1221bf4
+   * - d2-fine-9ns
+     - as d2-fine with ``--corner ss_hot,ss_cold --at tfall=9e-9 --at maxstep=2e-10``
+     - 1221bf4
