@@ -70,7 +70,7 @@ The runs below are on the schematics of all four blocks, commit 4d927e0
    * - t2-trim
      - ``signoff sim signoff/navarch_buffer.toml trim --schematic -j 3`` (tt, ss_cold, ff_hot, 30 samples)
    * - t0-trim
-     - the same, on the core of commit 352bfd9 (mirror of thirty 10/3 fingers) in this tree
+     - the same, at commit 0b9930e with the core of commit 352bfd9 (mirror of thirty 10/3 fingers)
 
 3 Results
 ---------
@@ -251,11 +251,14 @@ amplifies that difference when it turns on again.
 5 Verdict
 ---------
 
-Kept. Every binding row is met on the schematic, the trimmed offset with
-0.41 mV to spare (section 3 gives the estimate for the extraction), and the mirror's input-referred offset stays at 0.49 mV
-to 0.54 mV sigma. The stretch row improves from 90.3 % to 63.6 % at the
-worst corner on the dcc bench (74.3 % to 52.5 % with the 50 ps step) and
-stays missed: the split strike's error does not follow the mirror any more,
-so a faster mirror will not bring it to 35 %. The mirror to be drawn is
-ten 10/2 um fingers a side (pmir1 and pmir2), with nothing else in the core
-changed.
+Kept. Every binding row that was run is met on the schematic: gain,
+settling, phase margin and supply current at the five corners, strike
+recovery at ss_hot, and the trimmed offset at its three corners with
+0.41 mV to spare (section 3 gives the estimate for the extraction). The
+start-up and model rows were not run, and the strike row only at ss_hot.
+The mirror's input-referred offset stays at 0.49 mV to 0.54 mV sigma. The
+stretch row improves from 90.3 % to 63.6 % at the worst corner on the dcc
+bench (74.3 % to 52.5 % at ss_hot with the 50 ps step) and stays missed.
+The split strike's error no longer follows the mirror, so a faster mirror
+will not bring it to 35 %. The mirror to be drawn is ten 10/2 um fingers a
+side (pmir1 and pmir2), with nothing else in the core changed.
