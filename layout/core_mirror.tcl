@@ -10,7 +10,7 @@ namespace eval core_mirror {
     # Mirror fingers a side, and their size
     variable mirror_fingers 10
     variable mirror_w       10.0
-    variable mirror_l       1.0
+    variable mirror_l       2.0
 
     # Vertical m1 lines on the left, with their stubs below them
     variable lines {
@@ -25,6 +25,7 @@ namespace eval core_mirror {
     variable row_x          11.0
     variable cascode_edge   6.0
     variable mirror_edge    15.0
+    variable mirror_gap     1.6
     variable cascode_step   3.03
 
     # Straps over the cascodes, from their diffusion bottom
@@ -111,6 +112,15 @@ proc core_mirror::frame {width height} {
     ring n $tap_in $tap_in [expr {$width - $tap_in}] [expr {$height - $tap_in}]
 }
 
+# n+ tap bar on li, centred on y
+proc core_mirror::tap_bar {x0 x1 y} {
+    set y0 [expr {$y - 0.205}]
+    set y1 [expr {$y + 0.205}]
+    rect nsd $x0 $y0 $x1 $y1
+    rect li  $x0 $y0 $x1 $y1
+    rect nsc [expr {$x0 + 0.6}] [expr {$y0 + 0.12}] [expr {$x1 - 0.6}] [expr {$y1 - 0.12}]
+}
+
 # vss stub on the lower side of the p+ ring
 proc core_mirror::vss_stub {x} {
     stub vss $x 1.0 0.41
@@ -124,49 +134,45 @@ proc core_mirror::ring_tie {x strap} {
 }
 
 # -----------------------------------------------------------------------------
-# Mirror row
+# Mirror rows
 # -----------------------------------------------------------------------------
-# One diffusion of 2N fingers, drains on the even stripes alternating between
-# the halves and starting with pmir1 at both ends, so that each half has N
-# fingers and, for even N, the same centroid.  A single-finger dummy with
-# every terminal on vdd sits at each end.
-proc core_mirror::mirror {width} {
+# One row of N fingers between two single-finger dummies whose terminals are
+# all on vdd.  Drains sit on the even stripes, one net each from the given
+# list, and gate contacts on the given side.
+proc core_mirror::mirror_row {row y gates drains width} {
     variable mirror_fingers
     variable mirror_w
     variable mirror_l
     variable row_x
-    variable mirror_edge
     variable mirror_straps
     variable lines
     variable tap_in
 
-    set y $mirror_edge
-    set top [expr {$y + $mirror_w}]
     foreach net {pmir1 vdd pmir2} {
         set straps($net) [offset [dict get $mirror_straps $net] $y]
     }
     set dummy_w [expr {$mirror_l + 0.58}]
-    set nf [expr {2 * $mirror_fingers}]
     set main_x [expr {$row_x + $dummy_w + 0.27}]
-    set main_w [expr {$nf * ($mirror_l + 0.29) + 0.29}]
+    set main_w [expr {$mirror_fingers * ($mirror_l + 0.29) + 0.29}]
     set far_x [expr {$main_x + $main_w + 0.27}]
 
-    set stripes [pfet mirror $mirror_w $mirror_l $nf $main_x $y top]
-    foreach name {dummy_left dummy_right} x [list $row_x $far_x] {
-        lassign [pfet $name $mirror_w $mirror_l 1 $x $y top] left right
+    # Dummies tie their gate contact to their stripes
+    set stripes [pfet mirror_$row $mirror_w $mirror_l $mirror_fingers $main_x $y $gates]
+    if {$gates eq "top"} {
+        set tie [list [expr {$y + $mirror_w - 0.2}] [expr {$y + $mirror_w + 0.435}]]
+    } else {
+        set tie [list [expr {$y - 0.435}] [expr {$y + 0.2}]]
+    }
+    foreach name {left right} x [list $row_x $far_x] {
+        lassign [pfet dummy_${row}_$name $mirror_w $mirror_l 1 $x $y $gates] left right
         stripe_via $left  $straps(vdd)
         stripe_via $right $straps(vdd)
-        rect m1 [expr {$left - 0.115}] [expr {$top - 0.2}] [expr {$right + 0.115}] [expr {$top + 0.435}]
+        rect m1 [expr {$left - 0.115}] [lindex $tie 0] [expr {$right + 0.115}] [lindex $tie 1]
     }
-    set right [expr {$far_x + $dummy_w}]
 
     set index 0
     foreach x $stripes {
-        if {$index % 2} {
-            set net vdd
-        } else {
-            set net [expr {($index / 2) % 2 ? "pmir2" : "pmir1"}]
-        }
+        set net [expr {$index % 2 ? "vdd" : [lindex $drains [expr {$index / 2}]]}]
         stripe_via $x $straps($net)
         incr index
     }
@@ -179,16 +185,41 @@ proc core_mirror::mirror {width} {
     strap $tap_in [expr {$width - $tap_in}] $straps(vdd)
     ring_tie $tap_in $straps(vdd)
     ring_tie [expr {$width - $tap_in - 0.41}] $straps(vdd)
+    return [list $main_x [lindex $stripes end] $straps(pmir1) $straps(pmir2)]
+}
 
-    # Gate bar over the top contacts, lifted to m2 over the dummy and down
+# Two rows, gate contacts facing across the gap between them.  The drains of
+# the lower row alternate between the halves from pmir1, and the upper row
+# takes them in the opposite order, so that both halves have N fingers with
+# one centroid in x and in y.
+proc core_mirror::mirror {width} {
+    variable mirror_fingers
+    variable mirror_w
+    variable mirror_edge
+    variable mirror_gap
+    variable lines
+
+    if {$mirror_fingers % 2} {
+        error "core_mirror: the fingers a side must be even, not $mirror_fingers"
+    }
+    set drains {}
+    for {set index 0} {$index <= $mirror_fingers / 2} {incr index} {
+        lappend drains [expr {$index % 2 ? "pmir2" : "pmir1"}]
+    }
+    set upper [expr {$mirror_edge + $mirror_w + $mirror_gap}]
+    lassign [mirror_row lower $mirror_edge top $drains $width] main_x last
+    lassign [mirror_row upper $upper bottom [lreverse $drains] $width] - - pmir1 pmir2
+
+    # One gate bar across the gap, lifted to m2 over the dummies and down
     # onto the mir line
     set mir [dict get $lines mir]
-    set link [list [expr {$top + 0.205}] [expr {$top + 0.9}]]
-    rect m1 [expr {$main_x + 0.3}] [expr {$top + 0.205}] [expr {[lindex $stripes end] - 0.6}] [expr {$top + 0.435}]
+    set link [list [expr {$mirror_edge + $mirror_w + 0.205}] [expr {$upper - 0.205}]]
+    rect m1 [expr {$main_x + 0.3}] [lindex $link 0] [expr {$last - 0.6}] [lindex $link 1]
     via1 [expr {$main_x + 0.3}] [lindex $link 0] [expr {$main_x + 1.1}] [lindex $link 1]
     via1 [expr {$mir - 0.4}] [lindex $link 0] [expr {$mir + 0.4}] [lindex $link 1]
     strap [expr {$mir - 0.4}] [expr {$main_x + 1.1}] $link
-    return [list $right [lindex $link 1]]
+    return [dict create top [expr {$upper + $mirror_w}] \
+        mir [lindex $link 1] pmir1 [lindex $pmir1 1] pmir2 [lindex $pmir2 1]]
 }
 
 # -----------------------------------------------------------------------------
@@ -260,7 +291,6 @@ proc core_mirror::draw {{cell core_mirror}} {
     variable cascode_straps
     variable cascode_edge
     variable mirror_edge
-    variable mirror_straps
     variable tap_in
 
     fresh $cell
@@ -268,21 +298,26 @@ proc core_mirror::draw {{cell core_mirror}} {
 
     # Width from the longer of the two rows, the cascodes with the pcas_gate
     # generator beside them
-    set mirror_right [expr {$row_x + 2 * ($mirror_l + 0.85) + 2 * $mirror_fingers * ($mirror_l + 0.29) + 0.29}]
+    set mirror_right [expr {$row_x + 2 * ($mirror_l + 0.85) + $mirror_fingers * ($mirror_l + 0.29) + 0.29}]
     set cascode_right [expr {$row_x + 7 * $cascode_step + 2.3 + 0.8 + 1.08 + 1.2 + 2.87}]
     set width [expr {max($mirror_right, $cascode_right) + 1.2 + $tap_in + 0.41}]
 
     lassign [cascodes $width] head drop drop_top
-    lassign [mirror $width] - mirror_top
-    set height [expr {$mirror_top + 1.2 + $tap_in + 0.41}]
+    set mirror [mirror $width]
+    set height [expr {[dict get $mirror top] + 1.2 + $tap_in + 0.41}]
     frame $width $height
+
+    # The ring alone leaves the middle of the lower mirror row more than
+    # 15 um from an n-tap (LU.3), so a tap bar runs from the left ring under
+    # the lines, between the cascodes and the mirror.
+    tap_bar $tap_in [expr {$row_x + 7 * $cascode_step + 2.3}] [expr {($cascode_edge + 7.0 + $mirror_edge) / 2.0}]
 
     # Lines up to their highest strap, and stubs on the lower edge
     set tops [dict create \
         o1    [lindex [offset [dict get $cascode_straps o1] $cascode_edge] 1] \
-        pmir2 [lindex [offset [dict get $mirror_straps pmir2] $mirror_edge] 1] \
-        pmir1 [lindex [offset [dict get $mirror_straps pmir1] $mirror_edge] 1] \
-        mir   $mirror_top]
+        pmir2 [dict get $mirror pmir2] \
+        pmir1 [dict get $mirror pmir1] \
+        mir   [dict get $mirror mir]]
     set stubs [dict create]
     foreach {net x} $lines {
         rect m1 [expr {$x - 0.5}] $line_bottom [expr {$x + 0.5}] [dict get $tops $net]
