@@ -146,13 +146,19 @@ The tail is drawn as four rows of eleven 10/1 um fingers, the finger of
 every pbias copy. The pbias diode's four fingers sit in pairs in the two
 middle rows, at the common centre of the tail.
 
-The mirror is one diffusion of twenty 10/1 um fingers between two
-single-finger dummies whose terminals are all on vdd. Its drains alternate
-between pmir1 and pmir2 and begin with pmir1 at both ends, so that each side
-has ten fingers with the same centroid. The finger count a side, the width
-and the length are set at the top of layout/core_mirror.tcl. Twelve fingers
-a side were also built and passed drc and lvs against a schematic changed to
-match, which was not kept.
+The mirror is drawn as two rows of ten 10/2 um fingers, each row between
+two single-finger dummies whose terminals are all on vdd. In the lower row
+the drains alternate between pmir1 and pmir2 from pmir1 at the left, and the
+upper row takes them in the opposite order. Each side thus has five fingers
+in each row, and both sides have the same centroid in x and in y. The gate
+contacts of the two rows face each other across the gap between them and
+share one metal1 bar. An n+ tap bar runs between the cascodes and the lower
+row, because the ring alone leaves the middle of that row more than 15 um
+from an n-tap (LU.3). The finger count a side, which must be even, the
+width and the length are set at the top of layout/core_mirror.tcl. Twelve
+fingers a side in the same two rows also passed drc and lvs against a
+schematic changed to match, which was not kept, and left the core's outline
+unchanged (run s4-twelve).
 
 The inp and inm trunks are mirror images about the pair's centre, and each
 is crossed by the lines of its own half only. The fold_p and fold_m routes
@@ -186,20 +192,22 @@ probe and strike them on the extraction.
 
 ### 3.3 Figures
 
-The figures of the drawn core are given below. They come from run s4-layout
-(signoff/navarch_core.toml), and the capacitances of single nets are the sums
-of each net's capacitors in the extraction that `signoff extract` writes at
-the same commit.
+The figures of the drawn core are given below. They come from run
+s4-layout2 (signoff/navarch_core.toml), and the capacitances of single nets
+are the sums of each net's capacitors in the extraction that
+`signoff extract` writes at the same commit.
 
 | Figure | Value |
 |---|---|
 | Area | 19445 um^2 |
-| Wiring capacitance in the extraction | 1509.8 fF in 92 capacitors |
-| Devices in the extraction | 206 (184 of the schematic and 22 dummies), each matched finger a device of its own |
+| Wiring capacitance in the extraction | 1580.7 fF in 92 capacitors |
+| Devices in the extraction | 208 (184 of the schematic and 24 dummies), each matched finger a device of its own |
 | inp, inm | 23.06 fF, 22.64 fF |
-| fold_p, fold_m | 237.43 fF, 238.32 fF |
+| fold_p, fold_m | 237.44 fF, 238.32 fF |
+| pmir1, pmir2 | 59.76 fF, 59.31 fF |
+| mir | 103.68 fF |
 | drc, lvs, pex | pass |
-| core_settling, extracted core in the whole amplifier | 503.72 ns worst (ss_hot), 223.77 ns least |
+| core_settling, extracted core in the whole amplifier | 382.50 ns worst (ss_hot), 168.06 ns least |
 | Planted layout fault (one pair finger's drain strapped to the other half) | caught by lvs |
 
 inp carries 0.42 fF more than inm because, in every row of the pair, the
@@ -246,6 +254,8 @@ folder.
 | s3-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted, model fitted at each corner | 1a983c1 | 12 min 31 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s3-ci2 | `.ci/run` in a fresh clone of the commit that added the generated datasheet, 8 cores, 2026-12-24; every figure identical to s3-ci | 502b672 | 13 min 39 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s4-layout | `signoff run signoff/navarch_core.toml` in the working copy, 2026-12-24, the redrawn core | 5978483 | 38 s | navarch_core SIGNOFF PASS |
+| s4-layout2 | `signoff run signoff/navarch_core.toml -j 2` in a clean working copy, 2026-12-24, the mirror at ten 10/2 um fingers a side in two rows | 210a96a | 58 s on 2 cores | navarch_core SIGNOFF PASS |
+| s4-twelve | `signoff run signoff/navarch_core.toml --only drc,lvs -j 2` with twelve fingers a side in the layout script and the schematic | b73cd99 with those changes | 19 s | drc and lvs pass, area 19445 um^2 |
 | s4-dcc | `signoff sim signoff/navarch_buffer.toml dcc --corner ss_hot -j 2`, the redrawn core | a55276d | 49 s | dcc_split missed (stretch) |
 | s2-schematic | `signoff sim signoff/navarch_buffer.toml` with `--schematic` at the five corners: settle, loop, strike, dcc, supply, startup and refstep, then trim at tt, ss_cold and ff_hot | 539edb2 | 7 min 50 s and 3 min 15 s, beside other runs | every binding row met |
 | s2-crossings | `make crossings`, all four blocks as schematics | ed0411e | not recorded | every row met (doc/crossings.rst) |
