@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 namespace eval core_mirror {
     namespace import ::draw::*
 
-    # Mirror fingers a side, and their size
+    # Mirror fingers a side (and a row), and their size
     variable mirror_fingers 10
     variable mirror_w       10.0
     variable mirror_l       2.0
@@ -21,7 +21,8 @@ namespace eval core_mirror {
     }
     variable line_bottom    2.8
 
-    # Rows: diffusion bottoms and the first device's left edge
+    # Rows: diffusion bottoms, the first device's left edge and the gap
+    # between the two mirror rows
     variable row_x          11.0
     variable cascode_edge   6.0
     variable mirror_edge    15.0
