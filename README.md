@@ -254,7 +254,7 @@ folder.
 | s3-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted, model fitted at each corner | 1a983c1 | 12 min 31 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s3-ci2 | `.ci/run` in a fresh clone of the commit that added the generated datasheet, 8 cores, 2026-12-24; every figure identical to s3-ci | 502b672 | 13 min 39 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s4-layout | `signoff run signoff/navarch_core.toml` in the working copy, 2026-12-24, the redrawn core | 5978483 | 38 s | navarch_core SIGNOFF PASS |
-| s4-layout2 | `signoff run signoff/navarch_core.toml -j 2` in a clean working copy, 2026-12-24, the mirror at ten 10/2 um fingers a side in two rows | 210a96a | 58 s on 2 cores | navarch_core SIGNOFF PASS |
+| s4-layout2 | `signoff run signoff/navarch_core.toml -j 2` in a clean working copy, 2026-12-24, the mirror at ten 10/2 um fingers a side in two rows | d7dc08e | 53 s on 2 cores | navarch_core SIGNOFF PASS |
 | s4-twelve | `signoff run signoff/navarch_core.toml --only drc,lvs -j 2` with twelve fingers a side in the layout script and the schematic | b73cd99 with those changes | 19 s | drc and lvs pass, area 19445 um^2 |
 | s4-dcc | `signoff sim signoff/navarch_buffer.toml dcc --corner ss_hot -j 2`, the redrawn core | a55276d | 49 s | dcc_split missed (stretch) |
 | s2-schematic | `signoff sim signoff/navarch_buffer.toml` with `--schematic` at the five corners: settle, loop, strike, dcc, supply, startup and refstep, then trim at tt, ss_cold and ff_hot | 539edb2 | 7 min 50 s and 3 min 15 s, beside other runs | every binding row met |
