@@ -16,7 +16,9 @@ run that covers it in this project and its status. Rows 1 to 9 are the
 review of the plan, with their status after the first transistor-level runs
 (run s1-ci, section 2). Rows 10 to 19 are the review of the first circuit and
 of the plan for the drawn core, with their status after the core was drawn
-(run s2-ci, section 3).
+(run s2-ci, section 3). Rows 20 to 31 are the review of the drawn core and
+of the plan for hardening, with their status after the core was redrawn
+(run s4-ci, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -204,6 +206,141 @@ of the plan for the drawn core, with their status after the core was drawn
      - Failing cases for each of those, drawn the same way as the core,
        and an unreadable layout.
      - tests/dcc.test (9 tests)
+     - fixed
+   * - 20
+     - The pbias diode was drawn as eight 5/1 um fingers while the output
+       load (40/1) and the DAC's source (10/1) copied it from schematics. The
+       kit bins the widths differently: with 10 uA in the diode a 40/1 copy
+       at 0.9 V carried 7.87 uA and four 10/1 fingers 8.40 uA at tt, which
+       accounts for the supply current falling from 0.494 mA to 0.453 mA on
+       the extraction and cut the trim step by about 16 %.
+     - layout moves currents across block boundaries
+     - Every copy of pbias is a 10/1 finger (diode 4, tail 40, load 80, DAC
+       2). The schematic gives every drawn finger as an instance of its own,
+       so schematic and extraction simulate the same devices.
+     - design deck fingers (run s4-fingers); supply row on the extraction
+       (run s4-ci)
+     - fixed, 9.84 to 10.06 uA a copy; @SUPPLY@ mA at tt extracted
+   * - 21
+     - The cause given for the stretch-row miss (both folds in their
+       junction clamps, the mirror late) had never been shown by a deck.
+     - claims without a run
+     - Design deck dccnodes saves tail, both folds, mir, o1, out, inp and fb
+       for the single and the split strike; the documents say only what it
+       shows.
+     - deck dccnodes (runs d0-nodes, d2-nodes, s4-nodes)
+     - fixed
+   * - 22
+     - Figures without a reproducible run: crossings named a commit with no
+       crossings target, the slew deck and the Miller sizing decks were not
+       kept, and the strike timing named no commit.
+     - figures not reproducible
+     - Crossings run again from ``make crossings``; the slew and sizing
+       figures dropped from their notes; the strike run timed again on a
+       named commit.
+     - runs s4-crossings and s4-strike-time
+     - fixed
+   * - 23
+     - The datasheet claimed recovery on any signal-path drain while bits 0
+       to 4 of the DAC were struck only at tt by a design deck, listed the
+       undrawn blocks as pending when the pending list held only the
+       stretch row, and typed figures (area, phase margin) beside whatever
+       run it was given. Two missed record rows were absent from the
+       pending list.
+     - claims wider than the runs
+     - The datasheet's text figures are read from the run (``@value`` and
+       ``@figure``); the feature list names what the strike bench strikes;
+       pending lists the undrawn blocks, the macro and the record rows
+       range_hold_rise and range_hold_fall.
+     - tests/datasheet.test (fill-value-order, fill-value-missing,
+       fill-figure); signoff/pending
+     - fixed
+   * - 24
+     - ``make`` in a fresh clone ended in an error (the reference's step
+       recovery of 0.0068 us at tt read as a missing prefix), and
+       ``make unit`` failed because the start-up file needs the compiled
+       model.
+     - the README's commands fail
+     - refstep lists recovery_us as printed; every target that runs
+       signoff depends on the layout and the model.
+     - ``make`` and ``make unit`` in a fresh clone (run s4-make)
+     - fixed
+   * - 25
+     - The strike bench struck fold_p and fold_m twice each with the same
+       polarity (sink and DAC switch), which gave identical figures.
+     - wastes CI time
+     - Each node and polarity struck once, 16 runs, each naming the
+       junctions it stands for.
+     - strike bench; worst figure unchanged at 388.03 ns on the old core
+       (run s4-strike-time)
+     - fixed
+   * - 26
+     - ngspice places no breakpoint inside an exp source, so with a 2 ns
+       maximum step the 200 ps strike was integrated as about seven times
+       its charge (1.41 pC to 1.55 pC for 201.8 fC). The strike row, the
+       stretch row and the strike records were judged with it.
+     - benches measure another charge than their rows
+     - A shared include places breakpoints through the pulse and charges
+       1 pF with a copy of it; every strike deck fails a run whose charge is
+       more than 2 % off.
+     - every strike deck (runs s4-pulse-check, s4-strike-charge); a broken
+       pulse fails the run
+     - fixed
+   * - 27
+     - The plan read the split strike with the wrong sign: the tail's
+       collapse turns the pair off and takes part of the charge back, so a
+       tail capacitor removes that term, and a mirror shortened in L alone
+       raises its input-referred mismatch to the pair's own. The offset
+       budget still assumed r(T) of 0.88 to 1.12.
+     - a binding row at risk; design effort aimed wrong
+     - Mirror of ten 10/2 um fingers a side (200 um^2 of gate a side against
+       900), 0.49 mV to 0.54 mV sigma at the input against a cap of 0.6 mV;
+       10/1 fingers read 0.94 mV and were rejected. The 30-sample trim was
+       run on the new mirror before the redraw. Tail capacitor tried at 0,
+       2 and 10 pF on the design deck only.
+     - deck mirmatch (run d2-mirror); trim on the schematic (run t2-trim)
+       and on the extraction (run s4-ci); deck dccnodes
+     - trimmed offset @TRIM@ mV on the extraction; stretch row open
+       (row 15)
+   * - 28
+     - A low-pass between reference and core slow enough to hold off a
+       strike would delay the core's bias, and the start-up row reads only
+       the reference's own resistor.
+     - a start-up failure CI would not show
+     - The start-up bench prints t99 of pbias and sink_gate; project row
+       core_bias_startup holds it to 50 us. No low-pass was needed.
+     - row core_bias_startup (run s4-ci)
+     - fixed, @BIASSTART@ us at worst
+   * - 29
+     - The strike row left out the bias network. One strike on the
+       reference's ncascode node cut off its cascodes and switched the
+       reference off until its start-up brought it back (2.36 us at
+       ss_cold).
+     - hardening incomplete
+     - Project row bias_strike_recovery strikes every node and polarity of
+       the reference and the core's bias (34 runs); four 10/10 um MOS gates
+       on ncascode. The reference now starts in about 10 us.
+     - row bias_strike_recovery (run s4-ci); note on the bias strikes
+     - fixed, @BIASSTRIKE@ ns at worst
+   * - 30
+     - With the faster mirror the loop became first order at 89 degrees of
+       phase margin, and settling at ss_hot grew from 474 ns to 504 ns.
+     - margin lost against the 400 ns design target
+     - Miller capacitor cut from 3.3 pF to 2.6 pF; crossover 2.75 MHz at
+       ss_hot.
+     - settle and loop rows (runs s4-miller, s4-ci)
+     - fixed, @SETTLE@ ns at ss_hot
+   * - 31
+     - The drawn core had its inputs and folds routed unequally (25.6 fF
+       against 20.8 fF on the inputs), no guard rings on the PMOS part,
+       ports inside the channel, 37 % of its box empty, and the mirror off
+       centroid without dummies.
+     - not ready for tape-out
+     - Core redrawn: inputs and folds as mirror images, vss p+ rings round
+       every n-well and a vdd n+ ring round the NMOS group, ports on the
+       edge in port order, mirror in two rows at exact centroid with
+       dummies, 19445 um^2.
+     - signoff/navarch_core.toml (run s4-ci); tests/dcc.test
      - fixed
 
 2 Status after the first runs

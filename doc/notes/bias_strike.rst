@@ -30,22 +30,22 @@ node in ngspice, so the bench stops unless each of these nets sits above
 
 ngspice sets no breakpoint on an exp source, so the time steps decide how
 much of a short pulse is integrated. A copy of the deck with the strike
-bench's settings (2 ns maximum step) delivered 1.42 pC in place of 0.2018 pC
-with the 200 ps pulse on ncascode at tt, and read a recovery of 2475 ns in
-place of 1494 ns. Without breakpoints and with a 10 ns step, the first run
-delivered no charge at all. The bench therefore places breakpoints through
-the pulse with a PWL source, charges 1 pF beside the amplifier with a copy of
-the pulse on the same time steps, and stops when a run delivers more than
-2 % away from 201.8 fC. With the breakpoints, the 10 ns maximum step reads
-1498.7 ns against 1493.7 ns with a 2 ns step on the same junction, in half
-the time. These figures are from run s4-pulse.
+bench's settings then (2 ns maximum step) delivered 1.42 pC in place of
+0.2018 pC with the 200 ps pulse on ncascode at tt, and read a recovery of
+2475 ns in place of 1494 ns. Without breakpoints and with a 10 ns step, the
+first run delivered no charge at all. The pulse include of the benches
+(benches/lib/pulse.spice) therefore places breakpoints through the pulse
+with a PWL source and charges 1 pF beside the amplifier with a copy of the
+pulse on the same time steps, and each deck stops when a run delivers more
+than 2 % away from its charge. With the breakpoints, the 10 ns maximum step
+of this bench reads 1498.7 ns against 1493.7 ns with a 2 ns step on the
+same junction, in half the time. These figures are from run s4-pulse.
 
-The strike, dcc and strike-sweep benches use the same pulse with a 2 ns step
-and no breakpoints, and were not changed here. A copy of the strike bench
-with the same 1 pF charge copy added delivered 1.42 pC to 1.55 pC in each of
-its 18 runs with the 200 ps pulse at tt and out at 0.5 V, about seven times
-201.8 fC. With the 9 ns pulse its first four runs delivered 0.199 pC (run
-s4-strike-charge).
+The strike, dcc, strike-sweep and bit-strike decks had the same fault. A
+copy of the strike bench with the 1 pF charge copy added delivered 1.42 pC
+to 1.55 pC in each of its runs with the 200 ps pulse at tt, about seven
+times 201.8 fC, while the 9 ns pulse delivered 0.199 pC (run
+s4-strike-charge). Every strike deck now takes the same include.
 
 3 Results before hardening
 ==========================

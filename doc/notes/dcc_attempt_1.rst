@@ -161,3 +161,46 @@ the trimmed offset can carry (Architecture, section 7.1). The 30-sample
 trim was therefore not run. Across the kit's models the input-referred
 offset of this mirror depends mainly on its length, as expected in strong
 inversion, where it scales with 1/L at a fixed current whatever the width.
+
+6 Rerun with the corrected pulse
+--------------------------------
+
+The 200 ps figures above were read with a pulse that the solver integrated
+as several times its charge. ngspice places no breakpoint inside an exp
+source, so with a 2 ns maximum step the first step after the strike took
+about 1.4 ns, and a copy of the pulse into 1 pF read 1.41 pC to 1.45 pC for
+201.8 fC (run s4-pulse-check). Every strike deck now places breakpoints
+through the pulse and fails a run whose delivered charge is more than 2 %
+off (benches/lib/pulse.spice). The 9 ns pulse was integrated correctly
+before and after.
+
+The dcc bench was run again with the corrected pulse at the five corners on
+the schematic of commit 5c55193, which also holds the 2.6 pF Miller
+capacitor and the capacitors on the reference's ncascode node, with this
+attempt's mirror put in a copy of it (run s4-dcc-rerun). The ratios are
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 200 ps fall
+     - 46.7 to 50.1 %
+     - 52.4 to 52.5 %
+     - 42.3 to 44.7 %
+     - 44.4 to 50.0 %
+     - 39.6 to 48.3 %
+   * - 9 ns fall
+     - 20.2 to 22.0 %
+     - 20.5 to 26.4 %
+     - 20.5 to 22.7 %
+     - 20.3 to 21.9 %
+     - 20.3 to 21.2 %
+
+With the corrected pulse this mirror reads 52.5 % at worst (ss_cold), the
+least of the four mirrors tried, and stays rejected for its offset.

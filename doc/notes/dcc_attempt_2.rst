@@ -262,3 +262,47 @@ bench (74.3 % to 52.5 % at ss_hot with the 50 ps step) and stays missed.
 The split strike's error no longer follows the mirror, so a faster mirror
 will not bring it to 35 %. The mirror to be drawn is ten 10/2 um fingers a
 side (pmir1 and pmir2), with nothing else in the core changed.
+
+6 Rerun with the corrected pulse
+--------------------------------
+
+The 200 ps figures above were read with a pulse that the solver integrated
+as several times its charge. ngspice places no breakpoint inside an exp
+source, so with a 2 ns maximum step the first step after the strike took
+about 1.4 ns, and a copy of the pulse into 1 pF read 1.41 pC to 1.45 pC for
+201.8 fC (run s4-pulse-check). Every strike deck now places breakpoints
+through the pulse and fails a run whose delivered charge is more than 2 %
+off (benches/lib/pulse.spice). The 9 ns pulse was integrated correctly
+before and after.
+
+The dcc bench was run again with the corrected pulse at the five corners on
+the schematic of commit 5c55193, which also holds the 2.6 pF Miller
+capacitor and the capacitors on the reference's ncascode node, with this
+attempt's mirror, which is the one kept (run s4-dcc-rerun). The ratios are
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 200 ps fall
+     - 35.8 to 46.0 %
+     - 46.3 to 64.8 %
+     - 35.9 to 51.2 %
+     - 35.4 to 49.1 %
+     - 31.2 to 45.4 %
+   * - 9 ns fall
+     - 20.2 to 21.4 %
+     - 20.4 to 23.9 %
+     - 20.5 to 21.5 %
+     - 20.2 to 21.5 %
+     - 20.2 to 21.0 %
+
+With the corrected pulse this mirror reads 64.8 % at worst (ss_cold),
+against 88.3 % for the mirror of thirty 10/3 fingers on the same
+schematic. The row stays missed.

@@ -175,3 +175,46 @@ headroom budget asks for (Architecture, section 3.3), and the least loop
 gain falls by 3 dB. Every binding row that was run is met, and the 30-sample
 trim was not run because the attempt is not kept. The core returns to the
 mirror of attempt 2 (commit c0a3f7b).
+
+6 Rerun with the corrected pulse
+--------------------------------
+
+The 200 ps figures above were read with a pulse that the solver integrated
+as several times its charge. ngspice places no breakpoint inside an exp
+source, so with a 2 ns maximum step the first step after the strike took
+about 1.4 ns, and a copy of the pulse into 1 pF read 1.41 pC to 1.45 pC for
+201.8 fC (run s4-pulse-check). Every strike deck now places breakpoints
+through the pulse and fails a run whose delivered charge is more than 2 %
+off (benches/lib/pulse.spice). The 9 ns pulse was integrated correctly
+before and after.
+
+The dcc bench was run again with the corrected pulse at the five corners on
+the schematic of commit 5c55193, which also holds the 2.6 pF Miller
+capacitor and the capacitors on the reference's ncascode node, with this
+attempt's mirror put in a copy of it (run s4-dcc-rerun). The ratios are
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 200 ps fall
+     - 38.5 to 45.6 %
+     - 49.4 to 67.9 %
+     - 35.1 to 50.6 %
+     - 33.6 to 49.4 %
+     - 29.8 to 45.9 %
+   * - 9 ns fall
+     - 20.2 to 21.6 %
+     - 20.3 to 23.9 %
+     - 20.4 to 21.7 %
+     - 20.2 to 21.7 %
+     - 20.2 to 21.0 %
+
+With the corrected pulse this mirror reads 67.9 % at worst (ss_cold), no
+better than attempt 2, and stays not kept.

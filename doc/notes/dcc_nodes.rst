@@ -211,3 +211,102 @@ but for d2-fine-9ns, with the 200 ps pulse.
    * - d2-fine-9ns
      - as d2-fine with ``--corner ss_hot,ss_cold --at tfall=9e-9 --at maxstep=2e-10``
      - 1221bf4
+
+6 Sequence with the corrected pulse
+-----------------------------------
+
+Sections 2 to 4 were read with a 200 ps pulse that the solver integrated as
+several times its charge (note DCC split strike, attempt 1, section 6). The
+deck now takes the pulse include of the benches, which places breakpoints
+through the pulse and fails a run whose charge is more than 2 % off. The
+split strikes at ss_hot with the corrected pulse are given below, for the
+redrawn core with ten 10/2 fingers a side, extracted (run s4-nodes), and
+for the mirror of thirty 10/3 fingers put in a copy of the same schematic
+(run s4-nodes-old). Each cell gives the peak excursion from the node's
+level and its time after the strike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Thirty 10/3, split_p
+     - Thirty 10/3, split_m
+     - Ten 10/2, split_p
+     - Ten 10/2, split_m
+   * - out
+     - -93 mV, 1.9 ns
+     - -44 mV, 1.9 ns
+     - -79 mV, 2.0 ns
+     - +37 mV, 6.8 ns
+   * - tail
+     - -825 mV, 0.5 ns
+     - -821 mV, 0.6 ns
+     - -601 mV, 0.6 ns
+     - -599 mV, 0.6 ns
+   * - fold_p
+     - +194 mV, 0.5 ns
+     - +113 mV, 0.4 ns
+     - +159 mV, 0.4 ns
+     - +100 mV, 0.4 ns
+   * - fold_m
+     - +99 mV, 0.5 ns
+     - +170 mV, 0.4 ns
+     - +92 mV, 0.4 ns
+     - +146 mV, 0.5 ns
+   * - mir
+     - -11 mV, 10.4 ns
+     - +13 mV, 3.0 ns
+     - -28 mV, 8.8 ns
+     - +38 mV, 2.4 ns
+   * - o1
+     - +53 mV, 1.2 ns
+     - +30 mV, 1.2 ns
+     - +49 mV, 1.3 ns
+     - -32 mV, 5.0 ns
+   * - inp
+     - -286 mV, 0.1 ns
+     - -287 mV, 0.1 ns
+     - -207 mV, 0.1 ns
+     - -208 mV, 0.1 ns
+   * - fb
+     - -467 mV, 0.3 ns
+     - -442 mV, 0.2 ns
+     - -359 mV, 0.3 ns
+     - -353 mV, 0.3 ns
+
+With the old mirror out falls on both sides, so the split strike leaves a
+common-mode error of about -70 mV at out, and the ratio reads 67.5 % and
+55.4 % at ss_hot. With the new mirror the two split strikes give errors of
+opposite sign, as the charge's difference asks, and the ratio reads 47.0 %
+and 31.6 % on the extraction (56.1 % and 45.0 % with the old mirror at tt,
+43.3 % and 34.5 % with the new one). mir now moves by 28 mV to 38 mV,
+against 11 mV to 13 mV.
+
+What is left shows on the inputs. The tail falls by about 0.6 V within
+0.6 ns and pulls both gates down through the pair's gate capacitance. inp is
+held by the 1 kohm source and falls by about 207 mV, fb only by the
+divider's 9 kohm and falls by about 355 mV, so the pair meets some 150 mV of
+differential input when it turns on again. That path does not pass the
+mirror.
+
+The tail capacitor was tried again on the redrawn core with the corrected
+pulse (run s4-nodes). At ss_hot the worst ratio reads 47.0 % with none,
+61.4 % with 2 pF and 60.7 % with 10 pF, and at tt 43.3 %, 52.1 % and
+51.3 %. With 10 pF the tail falls by only 31 mV, but fold_p rises by
+206 mV under the split strike and the error at out grows from 79 mV to
+100 mV. The capacitor makes the ratio worse at every value tried.
+
+The runs of this section are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+   * - s4-nodes
+     - ``signoff sim records/navarch_records.toml dccnodes --corner ss_hot,tt --at tfall=2e-10 --at tailcap=0,2e-12,1e-11 -j 2``
+     - f65efc1
+   * - s4-nodes-old
+     - the same with ``--schematic --at tailcap=0`` on a copy whose mirror is thirty 10/3 fingers a side
+     - 5c55193
