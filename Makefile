@@ -120,14 +120,17 @@ records-transfer: layout model
 # record runs, each named on its plot or table. Needs Debian's gnuplot-nox
 # and tcllib, which nothing here installs.
 RUN      ?= build/signoff/navarch_buffer
-RUNNAME  ?= s3-ci
+RUNNAME  ?= s4-ci
+CORERUN  ?= build/signoff/navarch_core
+RECNAME  ?= s4-rec
 RECORDS_OUT := build/records
 PLOTS    := settling loop_gain trim strike startup
 TABLES   := signoff=$(RUNNAME):$(RUN) \
-            transfer=s3-rec-transfer:$(RECORDS_OUT)/transfer \
-            settling=s3-rec-settling:$(RECORDS_OUT)/settling \
-            startup=s3-rec-startup:$(RECORDS_OUT)/startup \
-            strike=s3-rec-strike:$(RECORDS_OUT)/strike
+            core=$(RUNNAME):$(CORERUN) \
+            transfer=$(RECNAME)-transfer:$(RECORDS_OUT)/transfer \
+            settling=$(RECNAME)-settling:$(RECORDS_OUT)/settling \
+            startup=$(RECNAME)-startup:$(RECORDS_OUT)/startup \
+            strike=$(RECNAME)-strike:$(RECORDS_OUT)/strike
 
 .PHONY: datasheet plots
 
@@ -140,7 +143,7 @@ plots:
 	    echo "gnuplot doc/plots/$$plot.gp"; \
 	    gnuplot -e "run='$(RUNNAME)'" doc/plots/$$plot.gp || exit 1; \
 	done
-	gnuplot -e "run='s3-rec-transfer'" -e "records='$(RECORDS_OUT)/transfer/spec/transfer'" doc/plots/transfer.gp
+	gnuplot -e "run='$(RECNAME)-transfer'" -e "records='$(RECORDS_OUT)/transfer/spec/transfer'" doc/plots/transfer.gp
 	@for plot in $(PLOTS) transfer; do \
 	    size=$$(stat -c %s doc/plot_$$plot.png) || exit 1; \
 	    if [ $$size -ge 153600 ]; then echo "doc/plot_$$plot.png is $$size bytes, over 150 kB"; exit 1; fi; \
