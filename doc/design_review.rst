@@ -160,18 +160,23 @@ of the plan for hardening, with their status after the core was redrawn
      - .gitignore
      - fixed
    * - 15
-     - A split strike of 403.6 fC with the 200 ps fall drives both folding
-       nodes into their junction clamps, and the mirror side answers the
-       common-mode charge later than the o1 side. The dcc node deck times
-       it: mir moved by 17 mV to 24 mV while o1 rose by 51 mV to 61 mV.
+     - A split strike of 403.6 fC with the 200 ps fall leaves a common-mode
+       error at out: both NMOS cascodes are cut off, o1 moves while the
+       mirror node, on the gates of thirty 10/3 um fingers a side, hardly
+       does, and out moves the same way whichever side is struck.
      - stretch row missed
-     - Mirror of ten 10/2 um fingers a side, at most 0.6 mV sigma at the
-       input: 63.6 % on the schematic (90.3 % before). The rest no longer
-       follows the mirror. The likely path is the inputs, where fb sits
-       behind 9 kohm and inp behind 1 kohm.
-     - stretch row dcc_split in every run; dcc node deck and notes on the
-       three split-strike attempts; signoff/pending
-     - open (stretch)
+     - Mirror of ten 10/2 um fingers a side, 3.3 ns on the mirror node
+       against 10.6 ns, within the 0.6 mV offset cap. With the corrected
+       pulse (row 26) the two split strikes now move out in opposite
+       directions, and the schematic reads 64.8 % at worst against 88.3 %
+       with the old mirror (run s4-dcc-rerun). What is left enters at the
+       inputs: the tail's fall couples through the pair's gates, and fb
+       behind the divider's 9 kohm moves about 150 mV more than inp behind
+       1 kohm. Three attempts recorded.
+     - stretch row dcc_split in every run; dcc node deck (runs s4-nodes,
+       s4-nodes-old); notes on the three split-strike attempts;
+       signoff/pending
+     - open (stretch), @DCC@ % on the extraction
    * - 16
      - An analog configuration listing all four blocks, three without
        layout, fails every row whose bench holds an undrawn block.
