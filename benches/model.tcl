@@ -17,8 +17,9 @@ set supply $::env(SIGNOFF_VDD)
 
 # Values of the circuit that the model keeps as they are drawn: the Miller
 # capacitor and nulling resistor of the output stage, the divider, and the
-# fixture's hold capacitor, which loads out in every fit run.
-set fixed [dict create cc 3.3e-12 rz 2e3 c2 0.0 rtop 90e3 rbottom 10e3 cl 2e-12]
+# fixture's hold capacitor, which loads out in every fit run. The Miller
+# capacitor is read at the corner below.
+set fixed [dict create rz 2e3 c2 0.0 rtop 90e3 rbottom 10e3 cl 2e-12]
 
 # -----------------------------------------------------------------------------
 # Decks
@@ -79,6 +80,34 @@ proc step_source {low high edge} {
     return "vsource  source  0  pwl(0 $low 0.5u $low {0.5u+$edge} $high 3.5u $high {3.5u+$edge} $low)
 rsource  source  inp  1k"
 }
+
+# -----------------------------------------------------------------------------
+# Miller capacitor at the corner
+# -----------------------------------------------------------------------------
+# The MIM follows the corner's capacitance (about 2.3 pF to 2.9 pF), and a
+# fixed value left the fitted phase margin 0.5 degrees off at ss_cold. The
+# output stage's own MIM is simulated alone at 1 MHz.
+set channel [open $::env(SIGNOFF_NETLIST) r]
+set netlist [read $channel]
+close $channel
+if {![regexp {\.subckt\s+outstage\M.*?(sky130_fd_pr__cap_mim_m3_1\s+w=\S+\s+l=\S+).*?\.ends} $netlist -> mim]} {
+    error "model: the netlist holds no Miller capacitor in outstage"
+}
+set text [simulate miller "model miller  Miller capacitor at the corner
+.include $::env(SIGNOFF_HEADER)
+vmiller  top  0  dc 0.9  ac 1
+xmiller  top  0  $mim
+.control
+ac lin 1 1meg 1meg
+let miller_pf = mag(i(vmiller)) / (2 * pi * 1e6) * 1e12
+print miller_pf
+.endc
+.end"]
+if {![regexp -line {^miller_pf\s*=\s*(\S+)} $text -> picofarads]
+        || ![string is double -strict $picofarads] || $picofarads <= 0} {
+    error "model: the Miller capacitor run printed no value"
+}
+dict set fixed cc [expr {$picofarads * 1e-12}]
 
 # -----------------------------------------------------------------------------
 # Open loop, broken between fb and inm, at both held levels

@@ -14,10 +14,11 @@ electrical fb, o1, miller;
 
 // The defaults only make a module that runs alone. The model bench fits
 // the values below from the transistors at its corner and writes them into
-// the model card of the run (model_card.spice). It keeps cc, rz, rtop and
-// rbottom at their drawn values and c2 at zero, because the 2 pF load is in
-// the bench, and leaves vsoft, gclamp and vlogic, the smoothing of the
-// clamps and logic inputs, at their defaults.
+// the model card of the run (model_card.spice). It takes cc from the drawn
+// MIM simulated at the corner, keeps rz, rtop and rbottom at their drawn
+// values and c2 at zero, because the 2 pF load is in the bench, and leaves
+// vsoft, gclamp and vlogic, the smoothing of the clamps and logic inputs, at
+// their defaults.
 
 // first stage
 parameter real gm1    = 250e-6  from (0:inf);    // pair transconductance (S)
@@ -27,7 +28,7 @@ parameter real r1     = 100e6   from (0:inf);    // resistance at o1 (ohm)
 parameter real c1     = 0.2e-12 from [0:inf);    // capacitance at o1 (F)
 
 // compensation
-parameter real cc     = 3.3e-12 from (0:inf);    // Miller capacitor (F)
+parameter real cc     = 2.6e-12 from (0:inf);    // Miller capacitor (F)
 parameter real rz     = 2e3     from [0:inf);    // nulling resistor (ohm)
 
 // output stage

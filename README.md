@@ -25,7 +25,7 @@ The macro is drawn below with its four blocks.
                  |         ^ fold_p  ^ fold_m           | pbias                  v          |
                  | trimdac: 64 Iu from pbias, split 1:1:2:...:32, steered by t5..t0, en      |
                  | ref: beta multiplier with a V_GS/R part, start-up -> ibias_n, ibias_p     |
-                 | outstage: NMOS common source, PMOS load, Cc 3.3 pF + Rz 2 kohm, 90k/10k ---+--> out
+                 | outstage: NMOS common source, PMOS load, Cc 2.6 pF + Rz 2 kohm, 90k/10k ---+--> out
                  +---------------------------------------------------------------- fb <-----+
  navarch_buffer = navarch_amp with inm and fb on one net
 ```
