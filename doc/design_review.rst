@@ -176,7 +176,7 @@ of the plan for hardening, with their status after the core was redrawn
      - stretch row dcc_split in every run; dcc node deck (runs s4-nodes,
        s4-nodes-old); notes on the three split-strike attempts;
        signoff/pending
-     - open (stretch), @DCC@ % on the extraction
+     - open (stretch), 62.7 % on the extraction
    * - 16
      - An analog configuration listing all four blocks, three without
        layout, fails every row whose bench holds an undrawn block.
@@ -198,11 +198,11 @@ of the plan for hardening, with their status after the core was redrawn
      - Every junction added to the strike bench lengthens each of the row's
        runs, and extraction slows each transient.
      - degrades margin (CI time)
-     - One extracted strike run at ss_hot timed first: 5.1 min against 3.0
-       min on the schematic (run s2-strike-time); the bench's ``minutes`` set
-       to 20.
-     - run s2-strike-time; CI duration of run s2-ci
-     - fixed, 14 min 41 s on 8 cores
+     - One extracted strike run at ss_hot is timed (2 min 46 s for its 16
+       junctions with the machine partly loaded, run s4-strike-time); the
+       bench's ``minutes`` set to 20.
+     - run s4-strike-time; CI duration of run s4-ci
+     - fixed, 20 min 5 s on 8 cores with the bias strikes added
    * - 19
      - A facing-drain test checked only with a passing case, a
        common-centroid case and a missing file would also pass same-half
@@ -225,7 +225,7 @@ of the plan for hardening, with their status after the core was redrawn
        so schematic and extraction simulate the same devices.
      - design deck fingers (run s4-fingers); supply row on the extraction
        (run s4-ci)
-     - fixed, 9.84 to 10.06 uA a copy; @SUPPLY@ mA at tt extracted
+     - fixed, 9.84 to 10.06 uA a copy; 0.494 mA at tt extracted
    * - 21
      - The cause given for the stretch-row miss (both folds in their
        junction clamps, the mirror late) had never been shown by a deck.
@@ -305,7 +305,7 @@ of the plan for hardening, with their status after the core was redrawn
        2 and 10 pF on the design deck only.
      - deck mirmatch (run d2-mirror); trim on the schematic (run t2-trim)
        and on the extraction (run s4-ci); deck dccnodes
-     - trimmed offset @TRIM@ mV on the extraction; stretch row open
+     - trimmed offset 0.840 mV on the extraction; stretch row open
        (row 15)
    * - 28
      - A low-pass between reference and core slow enough to hold off a
@@ -315,7 +315,7 @@ of the plan for hardening, with their status after the core was redrawn
      - The start-up bench prints t99 of pbias and sink_gate; project row
        core_bias_startup holds it to 50 us. No low-pass was needed.
      - row core_bias_startup (run s4-ci)
-     - fixed, @BIASSTART@ us at worst
+     - fixed, 12.90 us at worst
    * - 29
      - The strike row left out the bias network. One strike on the
        reference's ncascode node cut off its cascodes and switched the
@@ -326,7 +326,7 @@ of the plan for hardening, with their status after the core was redrawn
        the reference and the core's bias (34 runs); four 10/10 um MOS gates
        on ncascode. The reference now starts in about 10 us.
      - row bias_strike_recovery (run s4-ci); note on the bias strikes
-     - fixed, @BIASSTRIKE@ ns at worst
+     - fixed, 1192.3 ns at worst
    * - 30
      - With the faster mirror the loop became first order at 89 degrees of
        phase margin, and settling at ss_hot grew from 474 ns to 504 ns.
@@ -334,7 +334,7 @@ of the plan for hardening, with their status after the core was redrawn
      - Miller capacitor cut from 3.3 pF to 2.6 pF; crossover 2.75 MHz at
        ss_hot.
      - settle and loop rows (runs s4-miller, s4-ci)
-     - fixed, @SETTLE@ ns at ss_hot
+     - fixed, 382.5 ns at ss_hot
    * - 31
      - The drawn core had its inputs and folds routed unequally (25.6 fF
        against 20.8 fF on the inputs), no guard rings on the PMOS part,
@@ -376,8 +376,8 @@ the two sides of the folded cascode recover differently because one side is
 the mirror's diode and the other is o1.
 
 The crossings that the ranges allow were not run on the assembled macro in
-run s1-ci. They were run later (run s2-crossings, doc/crossings.rst) and
-every row held.
+run s1-ci. They were run later, and run s4-crossings repeats them on the
+redrawn core (doc/crossings.rst), where every row held.
 
 3 Status on the extracted core
 ==============================
@@ -406,3 +406,28 @@ which the kit's models bin differently from the schematic's single
 devices, so the extraction moves the operating point as well as the
 poles (doc/notes/finger_width.rst). The supply current at tt reads
 0.453 mA on the extraction and 0.494 mA on the schematic.
+
+4 Status on the redrawn core
+============================
+
+Run s4-ci is ``.ci/run`` in a fresh clone of commit 4f284e8, with the core
+redrawn and extracted (capacitance only) and ref, outstage and trimdac as
+schematics. It took 20 min 5 s on 8 cores, and both configurations ended in
+SIGNOFF PASS with 227 unit tests passed. Every binding row and every row of
+the project was met, and the four planted faults were caught
+(startup_disabled by the start-up row, miller_to_vss by the phase margin,
+trim_bits_swapped by trim_monotonic, and the layout fault by lvs).
+
+Settling at the worst corner is 382.5 ns (ss_hot), under the 400 ns design
+target, after the Miller capacitor was cut to 2.6 pF (row 30). The trimmed
+offset reads 0.840 mV at worst with r(T) of 0.80 to 1.24, so the faster
+mirror left the offset budget intact on the extraction. The bias strike row
+reads 1192.3 ns at worst (ngate n+, ss_cold), and the reference and the
+core's bias start within 13.4 us with mismatch.
+
+The stretch row dcc_split reads 62.7 % with the 200 ps pulse (ss_cold) and
+at most 24.3 % with the 9 ns pulse, after three recorded attempts on the
+mirror. With the corrected pulse the split strikes now move out in opposite
+directions on the two sides, and what is left enters through the inputs
+(row 15). Row 15 stays open.
+

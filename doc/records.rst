@@ -20,8 +20,10 @@ rows, so nothing here is judged or locked. The tables of every record are
 generated into the datasheet (sections 7.1, 7.3, 7.4 and 8) from the run
 folders, so this document gives the method and what the figures show.
 
-The runs are listed in the table below. Each was made on commit 957713e,
-whose circuits and benches are those of commit f65efc1, with the core
+The runs are listed in the table below. The strike record was made on
+commit 3341e07, the settling and start-up records on 957713e, both with the
+circuits and benches of commit f65efc1, and the transfer record on 4f284e8,
+whose model bench reads the Miller capacitor at the corner. Each has the core
 extracted (capacitance only) and ref, outstage and trimdac as
 transistor-level schematics with their estimated wire loads. signoff's
 tables label these figures "on the schematic" because three of the four
@@ -111,6 +113,6 @@ the transistors' offset at codes 11, 42 and 53, which the fit never used.
 The devices are nominal.
 
 The least significant bit weighs 0.183 mV at -40 C, 0.222 mV at 27 C and
-0.270 mV at 125 C, and the model meets the transistors within 8.5 uV at the
+0.270 mV at 125 C, and the model meets the transistors within 8.1 uV at the
 spot codes (run s4-rec-transfer). At 27 C the step was 0.187 mV before every
 copy of pbias became the same 10/1 finger (run s3-rec-transfer).

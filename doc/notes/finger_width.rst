@@ -23,4 +23,6 @@ finger diode a copy of four 10/1 fingers carries 9.84 to 10.06 uA over the
 five corners at 0.9 V (run s4-fingers). The schematic gives every finger
 that the layout draws as an instance of its own, so the schematic and the
 extraction simulate the same devices and differ by wiring capacitance
-alone.
+alone. The idle supply current at tt now reads 0.494 mA on the extraction
+(run s4-ci), as on the schematic, and the trim step at tt grew from
+0.187 mV to 0.222 mV (runs s3-ci and s4-ci).

@@ -41,75 +41,77 @@ The macro is drawn below with its four blocks.
 ## 2 Results
 
 The table below gives the worst figure of each row of the specification
-over its corners, on the transistor-level schematics of all four blocks and
-with the core extracted from its layout (capacitance only, ref, outstage
-and trimdac as schematics). Each column names its run (section 5). signoff's
-own table labels every figure of the mixed netlist "on the schematic",
-because three blocks have no layout yet. The rows and their conditions are
-those of the locked limits.
+over its corners, with the DCC core extracted from its layout (capacitance
+only) and ref, outstage and trimdac as transistor-level schematics. Run
+s4-ci is the redrawn core (mirror of ten 10/2 um fingers a side in two rows,
+every copy of pbias on one 10/1 um finger, 2.6 pF Miller capacitor,
+capacitors on the reference's ncascode node), beside run s3-ci on the first
+drawn core (section 5). signoff's own table labels every figure of this
+mixed netlist "on the schematic", because three blocks have no layout yet.
+The rows and their conditions are those of the locked limits.
 
-| Row of the specification | Limit | Schematic, run s2-schematic | Extracted core, run s2-ci | Where (extracted) |
+| Row of the specification | Limit | Run s3-ci, first drawn core | Run s4-ci, redrawn core | Where (s4-ci) |
 |---|---|---|---|---|
-| Closed-loop gain, typical corner | 9.95 to 10.05 | 9.9995 | 9.9995 | tt |
-| Closed-loop gain, every corner | 9.95 to 10.05 | 9.9993 | 9.9992 | ss_hot |
-| Settling of 0.5 V to 1.3 V and back to 0.1 %, on out and on the hold capacitor | at most 1000 ns | 483.3 ns | 473.8 ns | ss_hot |
-| Phase margin, loop broken at fb, out held at 0.5 V and 1.3 V | at least 50 deg | 82.3 deg | 80.6 deg | ff_cold, 1.3 V |
-| Reference start-up after the supply reaches 1.62 V, 10 us and 1 ms ramps | at most 50 us | 0.21 us | 0.19 us | ss_cold, 10 us ramp |
-| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | at most 1.5 mV | 1.259 mV | 1.153 mV | ff_hot sample 19 |
-| Untrimmed input offset, 30 samples (printed) | none | -2.07 to 4.49 mV | -2.24 to 3.48 mV | tt, ss_cold, ff_hot |
-| Recovery within 2 mV after 201.8 fC on any single drain | at most 3000 ns | 405 ns | 388 ns | ss_hot, mir PMOS cascode drain, 200 ps fall, out at 1.3 V |
-| Split strike against single drain, 403.6 fC (stretch, estimate) | at most 35 % | 99.8 % | 112.4 % | ss_hot, 200 ps fall (19.9 % to 21.4 % with the 9 ns fall) |
-| Supply current, idle | at most 0.8 mA | 0.494 mA | 0.453 mA | tt |
-| Model settling against the transistors | at most 15 % | | 8.62 %, run s3-ci | ss_cold |
+| Closed-loop gain, typical corner | 9.95 to 10.05 | 9.9995 | 9.9994 | tt |
+| Closed-loop gain, every corner | 9.95 to 10.05 | 9.9992 | 9.9992 | ss_hot |
+| Settling of 0.5 V to 1.3 V and back to 0.1 %, on out and on the hold capacitor | at most 1000 ns | 473.8 ns | 382.5 ns | ss_hot |
+| Phase margin, loop broken at fb, out held at 0.5 V and 1.3 V | at least 50 deg | 80.6 deg | 84.0 deg | ff_cold, 1.3 V |
+| Reference start-up after the supply reaches 1.62 V, 10 us and 1 ms ramps | at most 50 us | 0.19 us | 12.52 us | ss_cold, 10 us ramp |
+| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | at most 1.5 mV | 1.153 mV | 0.840 mV | tt sample 25 |
+| Untrimmed input offset, 30 samples (printed) | none | -2.24 to 3.48 mV | -3.00 to 2.71 mV | tt, ss_cold, ff_hot |
+| Recovery within 2 mV after 201.8 fC on any single drain | at most 3000 ns | 388 ns (see below) | 208.3 ns | ss_hot, pair_p, 200 ps fall, out at 0.5 V |
+| Split strike against single drain, 403.6 fC (stretch, estimate), 200 ps fall | at most 35 % | 112.4 % (see below) | 62.7 % | ss_cold |
+| The same, 9 ns fall | at most 35 % | 21.4 % | 24.3 % | ss_cold |
+| Supply current, idle | at most 0.8 mA | 0.453 mA | 0.494 mA | tt |
+| Model settling against the transistors | at most 15 % | 8.62 % | 5.14 % | ss_cold |
 
-The project's own rows, which show the self-biased reference, are given
-below for the same runs.
+The 200 ps strikes of run s3-ci were integrated as about seven times their
+charge, because ngspice places no breakpoint inside an exp source and the
+decks stepped 2 ns (doc/design_review.rst, row 26). Every strike deck now
+places breakpoints through the pulse and fails a run whose charge is more
+than 2 % off, so those two figures of run s3-ci are not comparable with
+run s4-ci. The stretch row stays open after three recorded attempts on the
+mirror (doc/notes/dcc_attempt_1.rst to dcc_attempt_3.rst, and
+doc/notes/dcc_nodes.rst for the node sequence).
 
-| Row of the project | Limit | Schematic, run s2-schematic | Extracted core, run s2-ci | Where (extracted) |
+The project's own rows, which show the self-biased reference and the bias
+network, are given below for the same runs.
+
+| Row of the project | Limit | Run s3-ci | Run s4-ci | Where (s4-ci) |
 |---|---|---|---|---|
-| Start-up with 10 fixed-seed mismatch samples at ss_cold, on each of both ramps | at most 50 us | 0.227 us | 0.226 us | sample 4, 10 us ramp |
-| Reference current back within 1 % after a 0.1 V supply step in 1 ns | at most 50 us | 0.081 us | 0.081 us | ss_cold |
-| Ringing of the reference current after that step | at most 10 % | 0.018 % | 0.017 % | ff_cold |
-| Weight of each trim bit in the fitted model against the next lower bit (tt) | 1.5 to 2.5 | | 1.9992 to 1.9999, run s3-ci | tt |
+| Start-up with 10 fixed-seed mismatch samples at ss_cold, on each of both ramps | at most 50 us | 0.226 us | 13.42 us | sample 1, 10 us ramp |
+| pbias and sink_gate within 1 % of their on-state values after the supply reaches 1.62 V, both ramps | at most 50 us | | 12.90 us | ss_cold, 10 us ramp |
+| Reference current back within 1 % after a 0.1 V supply step in 1 ns | at most 50 us | 0.081 us | 0.0148 us | ss_cold |
+| Ringing of the reference current after that step | at most 10 % | 0.017 % | 0.014 % | ss_cold |
+| Recovery within 2 mV after 201.8 fC on any junction of the reference or the core's bias, out at 0.9 V, both pulses | at most 3000 ns | | 1192.3 ns | ss_cold, ngate n+ junction, 200 ps fall |
+| Weight of each trim bit in the fitted model against the next lower bit (tt) | 1.5 to 2.5 | 1.9992 to 1.9999 | 1.9989 to 1.9999 | tt |
 
-The two rows of the bias network were added later and are given below from
-their own runs on the extracted core (section 5, doc/notes/bias_strike.rst).
-The same work put four MOS capacitors on the reference's ncascode node, so
-that one strike no longer switches the reference off. Its start-up
-therefore now takes about 10 us, and the start-up rows read 10.49 us
-(startup, ss_cold, 10 us ramp) and 12.95 us (startup_mismatch, sample 2) in
-run s5-startup, and the reference current is back within 1 % 0.015 us after
-the supply step (ss_cold, run s5-refstep2), in place of the figures of the
-tables above. The operating points are unchanged, and settle, loop, supply
-and trim were run again on the change (runs s5-settle, s5-refstep, s5-trim).
-
-| Row of the project | Limit | Extracted core | Where | Run |
-|---|---|---|---|---|
-| Output back within 2 mV after 201.8 fC on any junction of the reference or the core's bias, out at 0.9 V | at most 3000 ns | 1325.9 ns | ss_cold, ngate n+ junction, 200 ps fall | s5-biasstrike |
-| pbias and sink_gate within 1 % of their on-state values after the supply reaches 1.62 V, 10 us and 1 ms ramps | at most 50 us | 10.90 us | ss_cold, 10 us ramp | s5-startup |
+The reference now takes about 12 us to start, because the four MOS
+capacitors on its ncascode node (about 3.3 pF) charge from the same
+half-microampere branch. One strike on that node switched the reference
+off before (doc/notes/bias_strike.rst).
 
 Further figures of the same runs are given in the table below.
 
-| Figure | Schematic, run s2-schematic | Extracted core, run s2-ci |
+| Figure | Run s3-ci | Run s4-ci |
 |---|---|---|
-| Loop crossover (MHz) | 2.17 to 4.74 | 2.17 (ss_hot) to 4.75 (ff_cold) |
-| Gain margin (dB) | 31.2 to 34.4 | 30.3 to 33.4 |
-| Low-frequency loop gain (dB), open-loop gain is 20 dB more | 81.4 to 87.4 | 81.1 (ss_hot) to 86.7 |
-| Current in the reference resistor (uA) | 0.76 to 1.60 | 0.76 (ss_cold) to 1.56 |
-| Peak output error of a 201.8 fC strike (mV) | 5.8 to 1122 | 6.9 to 1141 (o1, 200 ps fall) |
-| Correction ratio r(T) of the trim, -40 C and 125 C against 27 C | 0.74 to 1.31 | 0.78 to 1.28 |
+| Loop crossover (MHz) | 2.17 to 4.75 | 2.75 (ss_hot) to 6.07 (ff_cold) |
+| Gain margin (dB) | 30.3 to 33.4 | 23.4 to 26.0 |
+| Low-frequency loop gain (dB), open-loop gain is 20 dB more | 81.1 to 86.7 | 80.3 to 86.6 |
+| Current in the reference resistor (uA) | 0.76 to 1.56 | 0.76 (ss_cold) to 1.56 |
+| Peak output error of a 201.8 fC strike (mV) | 6.9 to 1141 (7 times the charge at 200 ps) | 5.7 to 466.8 (o1 p+, ss_cold, 200 ps fall) |
+| Correction ratio r(T) of the trim, -40 C and 125 C against 27 C | 0.78 to 1.28 | 0.80 to 1.24 |
+| Trim step at tt, fitted weight of bit 0 | 0.187 mV | 0.222 mV |
+| Core area | 27018 um^2 | 19445 um^2 |
+| Wiring capacitance of the core's extraction | 2163.6 fF | 1580.7 fF |
 
-The extracted columns above are those of the core as drawn before the
-redraw of section 3, whose own figures are given there. On the redrawn core,
-with the mirror at ten 10/1 um fingers a side, the split strike at ss_hot
-reads 50.9 % with the 200 ps fall and 25.5 % with the 9 ns fall (run
-s4-dcc), against 112.4 % and 21.4 % before.
-
-The supply current moves with extraction because the layout draws every
-wide device as fingers of 5 to 20 um, which the kit's models bin
-differently from the schematic's single devices (doc/notes/finger_width.rst).
-The other figures move with that operating point and with the wiring
-capacitance together, and the two causes were not separated.
+The supply current at tt now reads 0.494 mA on the extraction, as on the
+schematic, and the trim step has grown by 19 %, since every copy of pbias is
+the same 10/1 finger (doc/notes/finger_width.rst). The mirror's matching
+cost about 0.25 mV of trimmed offset on the schematic with the same seeds
+(doc/notes/dcc_attempt_2.rst), but the extraction reads 0.840 mV at worst,
+less than run s3-ci. The figures of the two runs differ by several changes
+at once, which were not separated.
 
 ## 3 Layout
 
@@ -243,9 +245,11 @@ transistors by the DAC), so there is no RTL and no OpenROAD flow.
 ## 5 Runs
 
 The figures in this file and in doc/ name the runs below. The datasheet's
-tables and plots were generated from run s3-ci and the record runs by
-`make datasheet RUN=... RUNNAME=s3-ci` after that run, on a copy of its run
-folder.
+tables and plots were generated from run s4-ci and the record runs s4-rec-*
+by `make datasheet RUN=... CORERUN=... RUNNAME=s4-ci` after that run, on a
+copy of its run folders. Runs named d0 to d3 and t2 are defined in the notes
+on the split-strike attempts (doc/notes/dcc_attempt_1.rst to
+dcc_attempt_3.rst and dcc_nodes.rst).
 
 | Run | What was run | Commit | Duration | Verdict |
 |---|---|---|---|---|
@@ -253,15 +257,22 @@ folder.
 | s2-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted | 539edb2 | 14 min 41 s | navarch_buffer SIGNOFF OPEN (model_settling pending), navarch_core SIGNOFF PASS |
 | s3-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted, model fitted at each corner | 1a983c1 | 12 min 31 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s3-ci2 | `.ci/run` in a fresh clone of the commit that added the generated datasheet, 8 cores, 2026-12-24; every figure identical to s3-ci | 502b672 | 13 min 39 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
+| s4-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, the redrawn core extracted | 4f284e8 | 20 min 5 s | navarch_buffer SIGNOFF PASS (dcc_split stretch printed as missed), navarch_core SIGNOFF PASS, 227 unit tests passed |
+| s4-fingers | `signoff sim records/navarch_records.toml fingers --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` | d38bbbf | 5 s | record only |
+| s4-strike-time | `signoff sim signoff/navarch_buffer.toml strike --corner ss_hot --at vhold=1.3 --at tfall=2e-10 -j 1`, timed, first drawn core, machine partly loaded | d34e156 | 2 min 46 s | strike_recovery 388.03 ns, as in s2-ci |
+| s4-miller | `signoff sim signoff/navarch_buffer.toml settle loop supply` at the five corners with the 2.6 pF Miller capacitor, redrawn core with ten 10/1 fingers a side | ea5689f | about 2 min on 2 cores | settling 386 ns at ss_hot, phase margin 86.2 deg or more |
+| s4-pulse-check | a copy of the strike bench with a copy of its pulse into 1 pF, two junctions, tt, out at 1.3 V, both falls; then the same with the breakpoints removed from the pulse include | 833e9d6, then 2bd6975 | about 1 min each | 1.41 pC and 1.45 pC delivered for 201.8 fC with the 200 ps fall, 0.199 pC with 9 ns; the broken pulse fails the run |
+| s4-dcc-rerun | `signoff sim signoff/navarch_buffer.toml dcc --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1` on copies with each mirror tried | 5c55193 | about 10 min each | dcc_split missed with every mirror (stretch) |
+| s4-nodes, s4-nodes-old | `signoff sim records/navarch_records.toml dccnodes` (doc/notes/dcc_nodes.rst, section 6) | f65efc1, 5c55193 | about 3 min on 2 cores | record only |
+| s4-trim | `signoff sim signoff/navarch_buffer.toml trim -j 4`, redrawn core | f65efc1 | 19 min on 4 cores | offset_trimmed 0.840 mV, as in s4-ci |
+| s4-rec-strike, s4-rec-settling, s4-rec-startup, s4-rec-transfer | `make records-strike`, `records-settling`, `records-startup` and `records-transfer` (doc/records.rst) | 3341e07, 957713e, 957713e, 4f284e8 | not recorded | records only; the hold capacitor misses 1 us at ss_cold on steps that end near 0.9 V |
+| s4-crossings | the command of `make crossings` with `-j 4` | 957713e | 4 min 38 s | every row met (doc/crossings.rst) |
+| s4-make | `make` and, in another fresh clone, `make unit` | aafa9ab | 6 min 39 s and 30 s | every bench ran; 227 unit tests passed |
 | s4-layout | `signoff run signoff/navarch_core.toml` in the working copy, 2026-12-24, the redrawn core | 5978483 | 38 s | navarch_core SIGNOFF PASS |
 | s4-layout2 | `signoff run signoff/navarch_core.toml -j 2` in a clean working copy, 2026-12-24, the mirror at ten 10/2 um fingers a side in two rows | d7dc08e | 53 s on 2 cores | navarch_core SIGNOFF PASS |
 | s4-twelve | `signoff run signoff/navarch_core.toml --only drc,lvs -j 2` with twelve fingers a side in the layout script and the schematic | b73cd99 with those changes | 19 s | drc and lvs pass, area 19445 um^2 |
-| s4-dcc | `signoff sim signoff/navarch_buffer.toml dcc --corner ss_hot -j 2`, the redrawn core | a55276d | 49 s | dcc_split missed (stretch) |
 | s2-schematic | `signoff sim signoff/navarch_buffer.toml` with `--schematic` at the five corners: settle, loop, strike, dcc, supply, startup and refstep, then trim at tt, ss_cold and ff_hot | 539edb2 | 7 min 50 s and 3 min 15 s, beside other runs | every binding row met |
-| s2-crossings | `make crossings`, all four blocks as schematics | ed0411e | not recorded | every row met (doc/crossings.rst) |
 | s2-design | `make design` | 539edb2 | 1 min 21 s | records only |
-| s2-strike-time | one strike run of the strike bench on the extracted core at ss_hot, timed, with the machine half loaded, while the core was drawn | before e57b6e5 | 5.1 min (3.0 min on the schematic) | |
-| s3-slew | the slew deck of the model bench at ss_hot, with v(xdut.xamp.o1) saved, cut at 4.5 us (doc/notes/slew_fit.rst) | 539edb2 with the model files of 1a983c1 | 13 s | record only |
 | s4-pulse | copies of the bias strike deck at tt, ncascode n+ junction, with the strike bench's 2 ns step, with and without breakpoints through the pulse, charge delivered by a copy of the pulse into 1 pF | 352bfd9 with a draft of the bias strike deck | 6.5 s to 13.8 s a run | record only (doc/notes/bias_strike.rst) |
 | s4-biasstrike | `signoff sim signoff/navarch_buffer.toml biasstrike --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at tfall=2e-10,9e-9 -j 2`, reference without the ncascode capacitors | a9e225f | 9 min 35 s on 2 cores, 18.9 CPU-min | bias_strike_recovery met, 2361.9 ns |
 | s4-startup | `signoff sim signoff/navarch_buffer.toml startup -j 2` (every start-up row at its own corners, mismatch included) | a9e225f | 3 min 53 s on 2 cores | startup, startup_mismatch and core_bias_startup met |

@@ -18,13 +18,15 @@ the production tester.
 - Gain of 10 set by a 90 kohm and 10 kohm res_high_po divider
 - Output step of 0.5 V to 1.3 V settled to 0.1 % within 1 us into a
   sampling gate and 2 pF, over process, 1.62 V to 1.98 V and -40 C to 125 C
-- Phase margin above 80 deg at every corner (run s3-ci, as every
-  figure of this list)
+- Phase margin of at least 84.049 deg at every corner (run
+  s4-ci, as every figure of this list)
 - Input offset trimmed to within 1.5 mV over supply and temperature, with a
   6-bit offset-binary code and an enable pin
 - Sixteen-finger DCC input pair and a self-biased reference with start-up
-- Recovery within 2 mV in under 0.4 us after 201.8 fC on any signal-path drain
-- 0.45 mA idle supply current at 1.8 V
+- Recovery within 2 mV in at most 208.26 ns after 201.8 fC on each of
+  the 16 signal-path junction groups of the strike bench (section 8), and in
+  at most 1192.3 ns on each junction of the reference and the core's bias
+- 0.49408 mA idle supply current at 1.8 V
 - Behavioural Verilog-A model fitted at each corner
 
 ## 2 Pins
@@ -56,7 +58,7 @@ The macro holds four blocks, shown below.
                  |         ^ fold_p  ^ fold_m           | pbias                  v          |
                  | trimdac: 64 Iu from pbias, split 1:1:2:...:32, steered by t5..t0, en      |
                  | ref: beta multiplier with a V_GS/R part, start-up -> ibias_n, ibias_p     |
-                 | outstage: NMOS common source, PMOS load, Cc 3.3 pF + Rz 2 kohm, 90k/10k ---+--> out
+                 | outstage: NMOS common source, PMOS load, Cc 2.6 pF + Rz 2 kohm, 90k/10k ---+--> out
                  +---------------------------------------------------------------- fb <-----+
  navarch_buffer = navarch_amp with inm and fb on one net
 ```
@@ -82,42 +84,44 @@ The macro is specified and simulated under the conditions below.
 ## 5 Electrical characteristics
 
 The table below gives each row of the specification and of the project over
-the corners of section 4, from run s3-ci. Minimum and maximum are
+the corners of section 4, from run s4-ci. Minimum and maximum are
 taken over every corner, condition and mismatch sample of the row, and the
 typical figure over the tt runs. The core is simulated as extracted from its
 layout (capacitance only), while ref, outstage and trimdac are schematics.
 
 | Parameter | Minimum | Typical | Maximum | Unit | Limit | Worst at | From |
 |---|---|---|---|---|---|---|---|
-| Closed-loop gain, typical corner | 9.9995 | 9.9995 | 9.9995 | V/V | at least 9.95, at most 10.05 | tt | extracted core |
-| Closed-loop gain | 9.9992 | 9.9995 | 9.9996 | V/V | at least 9.95, at most 10.05 | ss_hot | extracted core |
-| Settling of 0.5 V to 1.3 V and back to 0.1 %, out and hold capacitor | 210.65 | 314.77 to 320.75 | 473.83 | ns | at most 1000 | ss_hot | extracted core |
-| Phase margin, out held at 0.5 V and 1.3 V | 80.591 | 82.73 to 82.946 | 84.314 | deg | at least 50 | ff_cold vhold=1.3 | extracted core |
-| Reference start-up after the supply reaches 1.62 V | 0 | 0 | 0.19386 | us | at most 50 | ss_cold tramp=1e-05 | extracted core |
-| Start-up with 10 mismatch samples a ramp at ss_cold | 0 | - | 0.22552 | us | at most 50 | ss_cold tramp=1e-05 sample 4 | extracted core |
-| Reference back within 1 % after a 0.1 V supply step | 0 | 0 to 0.0067568 | 0.080584 | us | at most 50 | ss_cold | extracted core |
-| Ringing of the reference after that step | 9.07e-05 | 0.00012337 to 0.010573 | 0.017049 | % | at most 10 | ff_cold | extracted core |
-| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | 0.00024681 | 0.00024681 to 1.0512 | 1.1534 | mV | at most 1.5 | ff_hot sample 19 | extracted core |
-| Input offset before trim, 30 samples | -2.2352 | -2.2309 to 3.4721 | 3.4836 | mV | printed | ss_cold sample 19 | extracted core |
-| Recovery within 2 mV after 201.8 fC on one drain | 12.829 | 14.847 to 259.05 | 387.58 | ns | at most 3000 | ss_hot tfall=2e-10 vhold=1.3 | extracted core |
-| Split strike of 403.6 fC against one drain (estimate) | 19.946 | 20.033 to 98.162 | 112.43 | % | at most 35, stretch | ss_hot tfall=2e-10 | extracted core |
-| Supply current, idle | 0.45274 | 0.45274 | 0.45274 | mA | at most 0.8 | tt | extracted core |
-| Model settling time against the transistors | 3.7903 | 5.1109 | 8.621 | % | at most 15 | ss_cold | model against the extracted core |
-| Weight of each trim bit against the next lower bit, fitted model | 1.9992 | 1.9992 to 1.9999 | 1.9999 |  | at least 1.5, at most 2.5 | tt | model against the extracted core |
+| Closed-loop gain, typical corner | 9.9994 | 9.9994 | 9.9994 | V/V | at least 9.95, at most 10.05 | tt | extracted core |
+| Closed-loop gain | 9.9992 | 9.9994 | 9.9997 | V/V | at least 9.95, at most 10.05 | ss_hot | extracted core |
+| Settling of 0.5 V to 1.3 V and back to 0.1 %, out and hold capacitor | 168.06 | 252.7 to 260.33 | 382.5 | ns | at most 1000 | ss_hot | extracted core |
+| Phase margin, out held at 0.5 V and 1.3 V | 84.049 | 85.38 to 85.575 | 86.343 | deg | at least 50 | ff_cold vhold=1.3 | extracted core |
+| Reference start-up after the supply reaches 1.62 V | 0 | 0 to 6.7184 | 12.52 | us | at most 50 | ss_cold tramp=1e-05 | extracted core |
+| Start-up with 10 mismatch samples a ramp at ss_cold | 0 | - | 13.421 | us | at most 50 | ss_cold tramp=1e-05 sample 1 | extracted core |
+| Core bias (pbias, sink_gate) after the supply reaches 1.62 V | 0 | 0 to 7.1003 | 12.901 | us | at most 50 | ss_cold tramp=1e-05 | extracted core |
+| Reference back within 1 % after a 0.1 V supply step | 0 | 0 to 0.0046855 | 0.014776 | us | at most 50 | ss_cold | extracted core |
+| Ringing of the reference after that step | 0.0019636 | 0.0043262 to 0.0060491 | 0.014205 | % | at most 10 | ss_cold | extracted core |
+| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | 0.00014446 | 0.00062306 to 0.84033 | 0.84033 | mV | at most 1.5 | tt sample 25 | extracted core |
+| Input offset before trim, 30 samples | -3.0008 | -2.9821 to 2.6931 | 2.7132 | mV | printed | ss_cold sample 25 | extracted core |
+| Recovery within 2 mV after 201.8 fC on one drain | 10.665 | 12.019 to 148.25 | 208.26 | ns | at most 3000 | ss_hot tfall=2e-10 vhold=0.5 | extracted core |
+| Recovery within 2 mV after 201.8 fC on one bias junction, out at 0.9 V | 0 | 0 to 783.02 | 1192.3 | ns | at most 3000 | ss_cold tfall=2e-10 | extracted core |
+| Split strike of 403.6 fC against one drain (estimate) | 20.146 | 20.146 to 43.33 | 62.742 | % | at most 35, stretch | ss_cold tfall=2e-10 | extracted core |
+| Supply current, idle | 0.49408 | 0.49408 | 0.49408 | mA | at most 0.8 | tt | extracted core |
+| Model settling time against the transistors | 1.4807 | 2.1753 | 5.1387 | % | at most 15 | ss_cold | model against the extracted core |
+| Weight of each trim bit against the next lower bit, fitted model | 1.9989 | 1.9989 to 1.9999 | 1.9999 |  | at least 1.5, at most 2.5 | tt | model against the extracted core |
 
 Further figures of the same run, which no row judges, are given below.
 
 | Figure | Minimum | Typical | Maximum | Unit | From |
 |---|---|---|---|---|---|
-| Loop crossover | 2.1735 | 3.1929 to 3.1946 | 4.7468 | MHz | extracted core |
-| Gain margin | 30.311 | 31.452 to 32.275 | 33.413 | dB | extracted core |
-| Loop gain at low frequency (open-loop gain is 20 dB more) | 81.068 | 85.093 to 85.203 | 86.748 | dB | extracted core |
-| Settling time of each edge | 210.65 | 314.77 to 320.75 | 473.83 | ns | extracted core |
-| Current in the reference resistor | 0.75695 | 1.0694 | 1.5568 | uA | extracted core |
-| Correction ratio of the trim, -40 C and 125 C against 27 C | 0.77619 | 0.7783 to 1.276 | 1.2772 |  | extracted core |
-| Trim code chosen by the tester | 20 | 20 to 50 | 50 |  | extracted core |
-| Peak output error of a 201.8 fC strike | 6.8885 | 7.7269 to 1092 | 1141.2 | mV | extracted core |
-| Split strike against one drain, each pulse and side | 19.946 | 20.033 to 98.162 | 112.43 | % | extracted core |
+| Loop crossover | 2.7522 | 4.0604 to 4.0646 | 6.0715 | MHz | extracted core |
+| Gain margin | 23.432 | 24.546 to 25.087 | 26.02 | dB | extracted core |
+| Loop gain at low frequency (open-loop gain is 20 dB more) | 80.344 | 84.424 to 84.756 | 86.647 | dB | extracted core |
+| Settling time of each edge | 168.06 | 252.7 to 260.33 | 382.5 | ns | extracted core |
+| Current in the reference resistor | 0.75724 | 1.0694 | 1.5568 | uA | extracted core |
+| Correction ratio of the trim, -40 C and 125 C against 27 C | 0.79847 | 0.80031 to 1.2403 | 1.2411 |  | extracted core |
+| Trim code chosen by the tester | 19 | 19 to 44 | 44 |  | extracted core |
+| Peak output error of a 201.8 fC strike | 5.6735 | 6.8976 to 324.23 | 466.84 | mV | extracted core |
+| Split strike against one drain, each pulse and side | 20.146 | 20.146 to 43.33 | 62.742 | % | extracted core |
 
 ### 5.1 Model
 
@@ -130,33 +134,33 @@ en low, at code 0, at each bit alone, at code 32 and at code 63 for the
 offset terms. The fitted model and the transistors then settle the same
 0.5 V to 1.3 V step, and the larger difference of the two edges is the
 figure of the row model_settling. The parameters fitted in run
-s3-ci are given below. Where an edge of the large step is not slew
+s4-ci are given below. Where an edge of the large step is not slew
 limited, its limit is set to ten times the largest linear current of the
 step.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| First-stage transconductance gm1 | uS | 701.7 | 639.07 | 471.93 | 1063.4 | 776.43 |
-| Resistance at o1 | Mohm | 3.2348 | 3.4768 | 3.5915 | 2.4179 | 2.3144 |
-| Output-stage transconductance gm2 | uS | 1569.1 | 979.17 | 1059.1 | 2178.9 | 1663.6 |
-| Output resistance | kohm | 103.19 | 511.54 | 208.75 | 61.241 | 79.009 |
-| Second pole with 2 pF | MHz | 14.373 | 17.503 | 14.258 | 14.553 | 13.499 |
-| First-stage limit, out rising | uA | 72.945 | 286.7 | 59.251 | 93.856 | 85.392 |
-| First-stage limit, out falling | uA | 93.402 | 546.95 | 661.73 | 130.78 | 111.35 |
-| Output limit below vdd | mV | 5.9622 | 4.8729 | 5.4699 | 7.7729 | 11.529 |
-| Output limit above vss | mV | 8.9656 | 6.4285 | 15.066 | 5.8787 | 14.248 |
-| Offset with en low | mV | 0.02068 | 0.20216 | 0.032289 | -0.0078712 | -0.13506 |
-| Shift from en low to code 0 | mV | 5.8918 | 4.5954 | 7.2418 | 4.8916 | 7.5769 |
-| Weight of t0 | mV | -0.18726 | -0.14623 | -0.23017 | -0.15543 | -0.24066 |
-| Weight of t5 | mV | -5.9869 | -4.6748 | -7.3593 | -4.9698 | -7.6955 |
-| Settling time, transistors | ns | 315.29 to 320.75 | 341.5 to 347.49 | 466.6 to 473.83 | 210.89 to 214.91 | 286.23 to 290.54 |
-| Settling time, model | ns | 302.29 to 304.36 | 317.53 to 317.99 | 450.2 to 455.87 | 195.21 to 197.52 | 271 to 272.85 |
-| Settling time difference | % | 5.1109 | 8.621 | 3.7903 | 8.095 | 6.0893 |
+| First-stage transconductance gm1 | uS | 711.3 | 753.4 | 532.8 | 951.86 | 683.74 |
+| Resistance at o1 | Mohm | 2.8941 | 2.4771 | 2.8595 | 2.5016 | 2.54 |
+| Output-stage transconductance gm2 | uS | 2750.8 | 3747.9 | 1653.1 | 3652 | 2003.6 |
+| Output resistance | kohm | 42.763 | 29.724 | 79.264 | 31.205 | 59.775 |
+| Second pole with 2 pF | MHz | 20.531 | 18.852 | 18.987 | 22.634 | 21.952 |
+| First-stage limit, out rising | uA | 79.061 | 74.581 | 74.098 | 87.031 | 92.299 |
+| First-stage limit, out falling | uA | 156.83 | 1052.9 | 749.71 | 139 | 181.92 |
+| Output limit below vdd | mV | 5.034 | 4.0045 | 4.7755 | 6.2157 | 9.6317 |
+| Output limit above vss | mV | 11.606 | 8.6186 | 18.924 | 7.8803 | 17.868 |
+| Offset with en low | mV | 0.062984 | 0.29424 | 0.097782 | 0.020955 | -0.10428 |
+| Shift from en low to code 0 | mV | 6.9869 | 5.5985 | 8.3287 | 5.9654 | 8.7416 |
+| Weight of t0 | mV | -0.22224 | -0.17847 | -0.26494 | -0.18967 | -0.27777 |
+| Weight of t5 | mV | -7.1022 | -5.7031 | -8.468 | -6.0623 | -8.8789 |
+| Settling time, transistors | ns | 253.21 to 260.33 | 274.9 to 283.19 | 374.68 to 382.5 | 168.32 to 174.31 | 228.2 to 233.42 |
+| Settling time, model | ns | 251.93 to 254.67 | 264 to 268.64 | 370.29 to 373.66 | 168.59 to 170.74 | 228.31 to 229.96 |
+| Settling time difference | % | 2.1753 | 5.1387 | 2.3107 | 2.0516 | 1.4807 |
 
 ## 6 Typical curves
 
 The settling of the output step at the five corners is drawn below, on out
-and on the hold capacitor, from run s3-ci with the core extracted.
+and on the hold capacitor, from run s4-ci with the core extracted.
 
 ![Settling](plot_settling.png)
 
@@ -176,7 +180,7 @@ row, is drawn below.
 ![Start-up](plot_startup.png)
 
 The trim transfer of the fitted model at three temperatures (nominal
-devices, record run s3-rec-transfer) is drawn below.
+devices, record run s4-rec-transfer) is drawn below.
 
 ![Trim transfer](plot_transfer.png)
 
@@ -190,16 +194,16 @@ either rail at DC (the output limits of section 5.1), but no row is judged
 outside the specified range, so no figure of this datasheet holds there.
 
 Settling across the output range is given below from record run
-s3-rec-settling, for steps that end at mid-scale, a 10 mV step and the full
+s4-rec-settling, for steps that end at mid-scale, a 10 mV step and the full
 step, on out and on the hold capacitor.
 
 | Corner | 0.5 V and 1.3 V to 0.9 V and back, out / hold (ns) | 0.895 V to 0.905 V and back, out / hold (ns) | 0.5 V to 1.3 V and back, out / hold (ns) |
 |---|---|---|---|
-| tt | 316.96 / 319.45 | 314.72 / 317.69 | 319.84 / 320.75 |
-| ss_cold | 343.49 / 2021.7 | 336.62 / 2477.8 | 346.1 / 347.49 |
-| ss_hot | 470.23 / 471.59 | 465.4 / 469.57 | 472.87 / 473.83 |
-| ff_cold | 211.81 / 212.63 | 210.64 / 211.28 | 214.09 / 214.91 |
-| ff_hot | 288.05 / 288.67 | 286.2 / 286.87 | 289.93 / 290.54 |
+| tt | 256.33 / 259.2 | 253.93 / 256.94 | 259.42 / 260.33 |
+| ss_cold | 280.03 / 1996.9 | 275.91 / 2450.3 | 281.79 / 283.19 |
+| ss_hot | 378.23 / 381.52 | 374.86 / 379.05 | 381.52 / 382.5 |
+| ff_cold | 171.13 / 171.78 | 169.31 / 169.94 | 173.48 / 174.31 |
+| ff_hot | 230.8 / 231.45 | 229.01 / 229.67 | 232.82 / 233.42 |
 
 ### 7.2 Sampling gate at mid-scale and low supply
 
@@ -207,13 +211,13 @@ At 1.62 V and the slow corner, both devices of the sampling gate are close
 to cut-off when out is near 0.9 V, so the hold capacitor lags behind out
 during the step. The settling row is therefore judged on the capacitor as
 well as on out, and the loop is measured with out held at the ends of the
-range, where the gate conducts. In record run s3-rec-settling (section 7.1),
-the hold capacitor at ss_cold takes 1.8 us to 2.5 us to settle on every
-edge that ends near 0.9 V, while out settles in about 0.34 us. The lag is
-the gate's own time constant with 2 pF, about 0.3 us there, and not the
-amplifier's. On the full step, which the settling row judges, the capacitor
-follows out within 1.4 ns. An ADC whose sampling switch is larger, or
-boosted, sees less lag.
+range, where the gate conducts. In record run s4-rec-settling (section 7.1),
+the hold capacitor at ss_cold settles well after out on the edges that end
+near 0.9 V (table of section 7.1), and misses 1 us there. The lag is the
+gate's own time constant with 2 pF, not the amplifier's. On the full step,
+which the settling row judges, the capacitor follows out. An ADC whose
+sampling switch is larger, or boosted, sees less lag. The two record rows of
+the hold capacitor stay open in signoff/pending (section 10).
 
 ### 7.3 Trim procedure
 
@@ -240,38 +244,43 @@ dict get $result in_range     ;# 0 when the offset lies beyond the trim range
 A reading that fails or is not a number stops the search with an error.
 Each bit's weight is close to twice the next lower one (row
 trim_monotonic), which the bisection relies on. The trim range and step of
-the nominal devices are given below from record run s3-rec-transfer, with
+the nominal devices are given below from record run s4-rec-transfer, with
 three codes read on the transistors as a check of the model.
 
 | Temperature (C) | en low (mV) | Code 0 (mV) | Code 32 (mV) | Code 63 (mV) | Step (uV) | Spot check, largest error (mV) |
 |---|---|---|---|---|---|---|
-| -40 | 0.073344 | 4.7849 | -0.006512 | -4.6505 | 149.77 | 0.0046419 |
-| 27 | 0.02068 | 5.9097 | -0.076912 | -5.8796 | 187.13 | 0.0054102 |
-| 125 | -0.063551 | 7.3053 | -0.18406 | -7.4434 | 234.11 | 0.0069458 |
+| -40 | 0.11812 | 5.8692 | 0.019161 | -5.6524 | 182.88 | 0.0053983 |
+| 27 | 0.062984 | 7.0479 | -0.053927 | -6.9392 | 222.02 | 0.0065763 |
+| 125 | -0.021906 | 8.4722 | -0.161 | -8.5306 | 269.89 | 0.0081124 |
 
 ### 7.4 Start-up
 
-The reference starts by itself on every supply ramp from 1 us to 10 ms.
 The time from the supply reaching 1.62 V to the reference current within
-1 % of its final value is given below from record run s3-rec-startup.
+1 % of its final value is given below from record run s4-rec-startup.
 
 | Corner | 1 us ramp (us) | 10 us (us) | 100 us (us) | 1 ms (us) | 10 ms (us) |
 |---|---|---|---|---|---|
-| tt | 1.4542 | 0 | 0 | 0 | 0 |
-| ss_cold | 1.8093 | 0.19386 | 0 | 0 | 0 |
-| ss_hot | 1.962 | 0 | 0 | 0 | 0 |
-| ff_cold | 1.1951 | 0.16934 | 0 | 0 | 0 |
-| ff_hot | 1.2436 | 0 | 0 | 0 | 0 |
+| tt | 7.2215 | 6.7184 | 0 | 0 | 0 |
+| ss_cold | 12.031 | 12.52 | 1.565 | 0 | 0 |
+| ss_hot | 11.575 | 7.7192 | 0 | 0 | 0 |
+| ff_cold | 6.1134 | 5.5564 | 1.6111 | 0 | 0 |
+| ff_hot | 6.5621 | 5.0303 | 0 | 0 | 0 |
 
 ## 8 Radiation
 
 Strikes are double-exponential current pulses on one junction at a time, a
 p+ drain collecting from its n-well into the drain and an n+ drain from the
-drain into the substrate. Eighteen signal-path junctions are struck: the
-pair's drains, the sinks and the DAC switches on both folding nodes, the
-tail and the pair's n-well on it, the mirror's drains, the mirror node and
-o1 (both cascode types), out (both output devices) and both junctions of
-the DAC's largest steered node. Two pulse shapes are used: 1.9 ns rise and
+drain into the substrate. The strike bench strikes each signal-path node
+once for each junction type on it, 16 runs in all: the pair's drains and
+the n+ drains on each folding node (sinks, NMOS cascodes and DAC switches),
+the tail and the pair's n-well on it, the mirror's drains, the mirror node
+and o1 (both junction types), out (both output devices) and both junctions
+of the DAC's largest steered node. The steered nodes of bits 0 to 4 are
+struck only by a design deck, outside CI. The bias strike bench strikes
+every node of the reference and of the core's bias once for each junction
+type on it, 34 runs, with out held at 0.9 V. Each deck places breakpoints
+through the pulse and fails a run that delivers a charge more than 2 % away
+from its value. Two pulse shapes are used: 1.9 ns rise and
 9 ns fall, from Simulation-Based Study of Single Event Transients in a SiGe
 BiCMOS Low Power Operational Amplifier, Chapter III, and 10 ps rise and
 200 ps fall, an estimate of a junction's drift collection. The charges of
@@ -280,30 +289,29 @@ BiCMOS Low Power Operational Amplifier, Chapter III, and 10 ps rise and
 Extraction returns capacitance only, so no charge sharing appears in the
 netlist, and the rows credit none. The split strike of the stretch row
 (403.6 fC shared 60/40 between the pair's drains) is an assumed sharing,
-labelled an estimate. In run s3-ci it holds the output error to
-about a fifth of the single-drain error with the 9 ns pulse, but not with
-the 200 ps pulse,
-which drives both folding nodes into their junction clamps (section 10).
+labelled an estimate. In run s4-ci its ratio to the single-drain
+error reads 20.146 % to 62.742 % over the corners and both pulses
+(section 5). The 9 ns pulse meets the row's 35 % and the 200 ps pulse does
+not (section 10).
 
 The recovery and peak error of each struck junction at 201.8 fC, worst over
-the five corners of run s3-ci, are drawn below.
+the five corners of run s4-ci, are drawn below.
 
 ![Strike recovery](plot_strike.png)
 
-The recovery against charge on the three junctions with the longest
-recovery in the strike row (mir_p, mirror_1 and o1_n), both pulse shapes,
-is given below from record run s3-rec-strike at ss_hot, where each of them
-recovers most slowly. Each cell gives the longest recovery of the three,
+The recovery against charge on three junctions of the strike row (mir_p,
+mirror_1 and o1_n), both pulse shapes, is given below from record run
+s4-rec-strike at ss_hot. Each cell gives the longest recovery of the three,
 with its junction, and the largest peak error of the three.
 
 | Charge (fC) | 200 ps fall, out at 0.5 V | 200 ps fall, out at 1.3 V | 9 ns fall, out at 0.5 V | 9 ns fall, out at 1.3 V |
 |---|---|---|---|---|
-| 14.1 | 194.8 ns (mir_p), 55.31 mV | 194.7 ns (mirror_1), 47.14 mV | 69.1 ns (mirror_1), 3.16 mV | 69.7 ns (mirror_1), 3.15 mV |
-| 50 | 278.7 ns (mir_p), 99.13 mV | 279.5 ns (mir_p), 98.13 mV | 151.5 ns (mirror_1), 11.19 mV | 151.5 ns (mirror_1), 11.18 mV |
-| 100 | 326.9 ns (mir_p), 181.57 mV | 329.5 ns (mir_p), 177.46 mV | 196 ns (mirror_1), 22.37 mV | 196.1 ns (mirror_1), 22.37 mV |
-| 201.8 | 372.7 ns (mir_p), 328.02 mV | 387.6 ns (mir_p), 280.08 mV | 241.7 ns (mirror_1), 45.17 mV | 241.9 ns (mirror_1), 45.18 mV |
-| 403.6 | 435.8 ns (mir_p), 628.96 mV | 501.9 ns (mir_p), 319 mV | 287.4 ns (mirror_1), 90.26 mV | 288 ns (mirror_1), 90.36 mV |
-| 538.2 | 462.6 ns (mir_p), 774.25 mV | 549.5 ns (mir_p), 320.5 mV | 306.7 ns (mirror_1), 120.22 mV | 307.6 ns (mirror_1), 120.51 mV |
+| 14.1 | 50.9 ns (mir_p), 11.11 mV | 51.3 ns (mir_p), 9.51 mV | 62.2 ns (mir_p), 3.73 mV | 62.6 ns (mir_p), 3.73 mV |
+| 50 | 119.6 ns (mir_p), 34.96 mV | 120 ns (mir_p), 29.15 mV | 130.9 ns (mir_p), 13.21 mV | 131.3 ns (mir_p), 13.22 mV |
+| 100 | 157.2 ns (mir_p), 58.21 mV | 157.6 ns (mir_p), 48.36 mV | 168.4 ns (mir_p), 26.42 mV | 168.7 ns (mir_p), 26.46 mV |
+| 201.8 | 195.6 ns (mir_p), 85.5 mV | 195.9 ns (mir_p), 74.87 mV | 206.3 ns (mir_p), 53.33 mV | 206.5 ns (mir_p), 53.46 mV |
+| 403.6 | 234.7 ns (mir_p), 143.58 mV | 235.3 ns (mir_p), 140.56 mV | 243.8 ns (mir_p), 106.71 mV | 244 ns (mir_p), 107.09 mV |
+| 538.2 | 251.4 ns (mir_p), 191.22 mV | 252.2 ns (mir_p), 182 mV | 259.5 ns (mir_p), 142.25 mV | 259.7 ns (mir_p), 142.53 mV |
 
 ## 9 Layout
 
@@ -312,9 +320,11 @@ cascode bias) is drawn in Magic from the kit's device generators. The pair's
 sixteen 8.5/0.5 um fingers sit in four rows of four, ABAB and BABA, inside a
 ring of dummies and in their own n-well tied to the tail. In every row each
 drain of one half faces a drain of the other half at the minimum diffusion
-spacing. In run s3-ci the core measures 27018 um^2 and passes DRC,
-LVS and extraction (signoff/navarch_core.toml). The reference, the output stage and the DAC are
-not drawn yet.
+spacing. Every copy of pbias is a 10/1 um finger, and the mirror is two rows
+of ten 10/2 um fingers at one centroid, with dummies. In run s4-ci
+the core measures 19445 um^2 with 1580.7 fF of wiring capacitance
+and passes DRC, LVS and extraction (signoff/navarch_core.toml). The
+reference, the output stage and the DAC are not drawn yet.
 
 ![Core layout](core_layout.png)
 
@@ -322,10 +332,14 @@ not drawn yet.
 
 The items below are open in signoff/pending.
 
-- The stretch row dcc_split is missed with the 200 ps pulse. The split
-  strike's common-mode charge drives both folding nodes into their junction
-  clamps, and the mirror side answers later than the o1 side (design
+- The stretch row dcc_split is missed with the 200 ps pulse after three
+  recorded attempts on the mirror. The split strike pulls the tail down,
+  which couples through the pair's gates into both inputs, and inp behind
+  its 1 kohm source moves less than fb behind the divider's 9 kohm (design
   review, row 15).
+- The record rows range_hold_rise and range_hold_fall miss 1 us at ss_cold
+  on the hold capacitor (section 7.2).
 - The reference, the output stage and the DAC have no layout, so every row
   is judged with those three blocks as schematics with estimated wire loads
-  on the routes between blocks.
+  on the routes between blocks, and the macro is not assembled into one
+  cell.
