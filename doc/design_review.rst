@@ -429,5 +429,7 @@ The stretch row dcc_split reads 62.7 % with the 200 ps pulse (ss_cold) and
 at most 24.3 % with the 9 ns pulse, after three recorded attempts on the
 mirror. With the corrected pulse the split strikes now move out in opposite
 directions on the two sides, and what is left enters through the inputs
-(row 15). Row 15 stays open.
+(row 15). Row 15 stays open. The 200 ps strike and split-strike figures of
+sections 2 and 3 and of rows 1 to 19 were read with the pulse integrated as
+about seven times its charge (row 26), and are kept as they were read.
 
