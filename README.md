@@ -258,6 +258,7 @@ dcc_attempt_3.rst and dcc_nodes.rst).
 | s3-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, core extracted, model fitted at each corner | 1a983c1 | 12 min 31 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s3-ci2 | `.ci/run` in a fresh clone of the commit that added the generated datasheet, 8 cores, 2026-12-24; every figure identical to s3-ci | 502b672 | 13 min 39 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s4-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, the redrawn core extracted | 4f284e8 | 20 min 5 s | navarch_buffer SIGNOFF PASS (dcc_split stretch printed as missed), navarch_core SIGNOFF PASS, 227 unit tests passed |
+| s4-ci2 | `.ci/run` in a fresh clone of the commit with the docs of run s4-ci, 8 cores, 2026-12-24; every row value identical to s4-ci | 40d41a1 | 25 min 19 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS, 227 unit tests passed |
 | s4-fingers | `signoff sim records/navarch_records.toml fingers --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` | d38bbbf | 5 s | record only |
 | s4-strike-time | `signoff sim signoff/navarch_buffer.toml strike --corner ss_hot --at vhold=1.3 --at tfall=2e-10 -j 1`, timed, first drawn core, machine partly loaded | d34e156 | 2 min 46 s | strike_recovery 388.03 ns, as in s2-ci |
 | s4-miller | `signoff sim signoff/navarch_buffer.toml settle loop supply` at the five corners with the 2.6 pF Miller capacitor, redrawn core with ten 10/1 fingers a side | ea5689f | about 2 min on 2 cores | settling 386 ns at ss_hot, phase margin 86.2 deg or more |
