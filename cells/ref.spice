@@ -49,7 +49,7 @@ xncascode_diode  ncascode    ncascode  vss         vss  sky130_fd_pr__nfet_01v8 
 * start-up brings it back. Four 10/10 gates in inversion (about 3.3 pF) hold
 * the swing to about 60 mV. Their diffusions sit on vss, so ncascode gains
 * no junction. The branch's I/2 also charges them at power-up, which makes
-* the reference take about 10 us to start.
+* the reference take 5 us to 13 us to start over the corners.
 xncascode_cap1   vss         ncascode  vss         vss  sky130_fd_pr__nfet_01v8  w=10    l=10  ad=2.9     as=2.9     pd=20.58  ps=20.58
 xncascode_cap2   vss         ncascode  vss         vss  sky130_fd_pr__nfet_01v8  w=10    l=10  ad=2.9     as=2.9     pd=20.58  ps=20.58
 xncascode_cap3   vss         ncascode  vss         vss  sky130_fd_pr__nfet_01v8  w=10    l=10  ad=2.9     as=2.9     pd=20.58  ps=20.58

@@ -320,24 +320,27 @@ of the plan for hardening, with their status after the core was redrawn
      - The strike row left out the bias network. One strike on the
        reference's ncascode node cut off its cascodes and switched the
        reference off until its start-up brought it back (2.36 us at
-       ss_cold).
+       ss_cold, runs s4-biasstrike and s4-mech).
      - hardening incomplete
      - Project row bias_strike_recovery strikes every node and polarity of
        the reference and the core's bias (34 runs); four 10/10 um MOS gates
-       on ncascode. The reference now starts in about 10 us.
+       on ncascode. The reference now starts in 12.52 us at worst (run
+       s4-ci).
      - row bias_strike_recovery (run s4-ci); note on the bias strikes
      - fixed, 1192.3 ns at worst
    * - 30
      - With the faster mirror the loop became first order at 89 degrees of
-       phase margin, and settling at ss_hot grew from 474 ns to 504 ns.
+       phase margin, and settling at ss_hot grew from 474 ns (run s3-ci) to
+       504 ns (run s4-layout).
      - margin lost against the 400 ns design target
      - Miller capacitor cut from 3.3 pF to 2.6 pF; crossover 2.75 MHz at
        ss_hot.
      - settle and loop rows (runs s4-miller, s4-ci)
      - fixed, 382.5 ns at ss_hot
    * - 31
-     - The drawn core had its inputs and folds routed unequally (25.6 fF
-       against 20.8 fF on the inputs), no guard rings on the PMOS part,
+     - The first drawn core, read from its extraction (commit 539edb2), had
+       its inputs and folds routed unequally (25.6 fF against 20.8 fF on the
+       inputs), no guard rings on the PMOS part,
        ports inside the channel, 37 % of its box empty, and the mirror off
        centroid without dummies.
      - not ready for tape-out

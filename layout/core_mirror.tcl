@@ -326,21 +326,27 @@ proc core_mirror::draw {{cell core_mirror}} {
     }
     rect m1 [expr {$drop - 0.5}] $line_bottom [expr {$drop + 0.5}] $drop_top
     dict set stubs pcas_gate $drop
+    set stubs [edge_stubs $stubs 20.0 25.0]
+
+    select clear
+    return [dict create width $width height $height stubs $stubs pcas_head $head]
+}
+
+# Signal stubs with their vias on the lower edge, then the supply stubs onto
+# the lower sides of the rings; returns the stubs with vdd and vss added
+proc core_mirror::edge_stubs {stubs vdd_x vss_x} {
+    variable line_bottom
+    variable tap_in
     foreach {net x} $stubs {
         stub $net $x 1.0 [expr {$line_bottom + 1.0}]
         via1 [expr {$x - 0.4}] [expr {$line_bottom + 0.1}] [expr {$x + 0.4}] [expr {$line_bottom + 0.9}]
     }
-
-    # Supply stubs onto the lower sides of the rings
-    set x 20.0
-    stub vdd $x 3.0 [expr {$tap_in + 0.41}]
-    via1 [expr {$x - 1.4}] $tap_in [expr {$x + 1.4}] [expr {$tap_in + 0.41}]
-    dict set stubs vdd $x
-    vss_stub 25.0
-    dict set stubs vss 25.0
-
-    select clear
-    return [dict create width $width height $height stubs $stubs pcas_head $head]
+    stub vdd $vdd_x 3.0 [expr {$tap_in + 0.41}]
+    via1 [expr {$vdd_x - 1.4}] $tap_in [expr {$vdd_x + 1.4}] [expr {$tap_in + 0.41}]
+    vss_stub $vss_x
+    dict set stubs vdd $vdd_x
+    dict set stubs vss $vss_x
+    return $stubs
 }
 
 # -----------------------------------------------------------------------------
@@ -398,16 +404,7 @@ proc core_mirror::bias {{cell core_bias}} {
     rect m1 [expr {$drop - 0.5}] [expr {$y - 1.2}] [expr {[lindex $stripes end] + 0.3}] [expr {$y - 0.205}]
     rect m1 [expr {$drop - 0.5}] $line_bottom [expr {$drop + 0.5}] [expr {$y - 0.205}]
 
-    foreach {net x} $drops {
-        stub $net $x 1.0 [expr {$line_bottom + 1.0}]
-        via1 [expr {$x - 0.4}] [expr {$line_bottom + 0.1}] [expr {$x + 0.4}] [expr {$line_bottom + 0.9}]
-    }
-    set x 12.0
-    stub vdd $x 3.0 [expr {$tap_in + 0.41}]
-    via1 [expr {$x - 1.4}] $tap_in [expr {$x + 1.4}] [expr {$tap_in + 0.41}]
-    dict set drops vdd $x
-    vss_stub 16.0
-    dict set drops vss 16.0
+    set drops [edge_stubs $drops 12.0 16.0]
 
     select clear
     return [dict create width $width height $height stubs $drops]

@@ -6,7 +6,7 @@ Miller capacitor
 ================
 
 The Miller capacitor is 2.6 pF at tt (36 um square of cap_mim_m3_1, 2.3 pF
-to 2.9 pF over the corners, design deck devices). It was 3.3 pF, and 4 pF
+to 2.9 pF over the corners, design deck devices, run s4-devices). It was 3.3 pF, and 4 pF
 in the first budget.
 
 With 3.3 pF and the first mirror (thirty 10/3 um fingers a side) the loop

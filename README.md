@@ -109,7 +109,7 @@ The supply current at tt now reads 0.494 mA on the extraction, as on the
 schematic, and the trim step has grown by 19 %, since every copy of pbias is
 the same 10/1 finger (doc/notes/finger_width.rst). The mirror's matching
 cost about 0.25 mV of trimmed offset on the schematic with the same seeds
-(doc/notes/dcc_attempt_2.rst), but the extraction reads 0.840 mV at worst,
+(runs t0-trim and t2-trim, doc/notes/dcc_attempt_2.rst), but the extraction reads 0.840 mV at worst,
 less than run s3-ci. The figures of the two runs differ by several changes
 at once, which were not separated.
 
@@ -262,6 +262,7 @@ dcc_attempt_3.rst and dcc_nodes.rst).
 | s4-fingers | `signoff sim records/navarch_records.toml fingers --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` | d38bbbf | 5 s | record only |
 | s4-strike-time | `signoff sim signoff/navarch_buffer.toml strike --corner ss_hot --at vhold=1.3 --at tfall=2e-10 -j 1`, timed, first drawn core, machine partly loaded | d34e156 | 2 min 46 s | strike_recovery 388.03 ns, as in s2-ci |
 | s4-miller | `signoff sim signoff/navarch_buffer.toml settle loop supply` at the five corners with the 2.6 pF Miller capacitor, redrawn core with ten 10/1 fingers a side | ea5689f | about 2 min on 2 cores | settling 386 ns at ss_hot, phase margin 86.2 deg or more |
+| s4-devices | `signoff sim records/navarch_records.toml devices --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, the Miller capacitor of 36 um square | ea5689f | 10 s | record only: 2.31 pF to 2.93 pF, 2.61 pF at tt |
 | s4-pulse-check | a copy of the strike bench with a copy of its pulse into 1 pF, two junctions, tt, out at 1.3 V, both falls; then the same with the breakpoints removed from the pulse include | 833e9d6, then 2bd6975 | about 1 min each | 1.41 pC and 1.45 pC delivered for 201.8 fC with the 200 ps fall, 0.199 pC with 9 ns; the broken pulse fails the run |
 | s4-dcc-rerun | `signoff sim signoff/navarch_buffer.toml dcc --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1` on copies with each mirror tried | 5c55193 | about 10 min each | dcc_split missed with every mirror (stretch) |
 | s4-nodes, s4-nodes-old | `signoff sim records/navarch_records.toml dccnodes` (doc/notes/dcc_nodes.rst, section 6) | f65efc1, 5c55193 | about 3 min on 2 cores | record only |
