@@ -258,7 +258,8 @@ of the plan for hardening, with their status after the core was redrawn
        pending lists the undrawn blocks, the macro and the record rows
        range_hold_rise and range_hold_fall.
      - tests/datasheet.test (fill-value-order, fill-value-missing,
-       fill-figure); signoff/pending
+       fill-figure); signoff/pending; bits 0 to 4 at the five corners
+       (run s4-bitstrike, 208.2 ns at worst)
      - fixed
    * - 24
      - ``make`` in a fresh clone ended in an error (the reference's step

@@ -263,6 +263,7 @@ dcc_attempt_3.rst and dcc_nodes.rst).
 | s4-strike-time | `signoff sim signoff/navarch_buffer.toml strike --corner ss_hot --at vhold=1.3 --at tfall=2e-10 -j 1`, timed, first drawn core, machine partly loaded | d34e156 | 2 min 46 s | strike_recovery 388.03 ns, as in s2-ci |
 | s4-miller | `signoff sim signoff/navarch_buffer.toml settle loop supply` at the five corners with the 2.6 pF Miller capacitor, redrawn core with ten 10/1 fingers a side | ea5689f | about 2 min on 2 cores | settling 386 ns at ss_hot, phase margin 86.2 deg or more |
 | s4-devices | `signoff sim records/navarch_records.toml devices --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, the Miller capacitor of 36 um square | ea5689f | 10 s | record only: 2.31 pF to 2.93 pF, 2.61 pF at tt |
+| s4-bitstrike | `signoff sim records/navarch_records.toml bitstrike --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vhold=0.5,1.3 --at tfall=2e-10,9e-9 -j 8`, steered nodes of trim bits 0 to 4 | c1d02c5 | 5 min 12 s | record only: every strike back within 208.2 ns (ss_hot, bit 4 p+, 9 ns fall), peaks up to 90.2 mV |
 | s4-pulse-check | a copy of the strike bench with a copy of its pulse into 1 pF, two junctions, tt, out at 1.3 V, both falls; then the same with the breakpoints removed from the pulse include | 833e9d6, then 2bd6975 | about 1 min each | 1.41 pC and 1.45 pC delivered for 201.8 fC with the 200 ps fall, 0.199 pC with 9 ns; the broken pulse fails the run |
 | s4-dcc-rerun | `signoff sim signoff/navarch_buffer.toml dcc --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1` on copies with each mirror tried | 5c55193 | about 10 min each | dcc_split missed with every mirror (stretch) |
 | s4-nodes, s4-nodes-old | `signoff sim records/navarch_records.toml dccnodes` (doc/notes/dcc_nodes.rst, section 6) | f65efc1, 5c55193 | about 3 min on 2 cores | record only |

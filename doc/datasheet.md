@@ -276,7 +276,8 @@ the n+ drains on each folding node (sinks, NMOS cascodes and DAC switches),
 the tail and the pair's n-well on it, the mirror's drains, the mirror node
 and o1 (both junction types), out (both output devices) and both junctions
 of the DAC's largest steered node. The steered nodes of bits 0 to 4 are
-struck only by a design deck, outside CI. The bias strike bench strikes
+struck only by the design deck bitstrike, outside CI, where every strike
+recovers within 208.2 ns at the five corners (run s4-bitstrike). The bias strike bench strikes
 every node of the reference and of the core's bias once for each junction
 type on it, 34 runs, with out held at 0.9 V. Each deck places breakpoints
 through the pulse and fails a run that delivers a charge more than 2 % away
@@ -339,6 +340,8 @@ The items below are open in signoff/pending.
   review, row 15).
 - The record rows range_hold_rise and range_hold_fall miss 1 us at ss_cold
   on the hold capacitor (section 7.2).
+- The steered nodes of trim bits 0 to 4 are struck outside CI only
+  (section 8).
 - The reference, the output stage and the DAC have no layout, so every row
   is judged with those three blocks as schematics with estimated wire loads
   on the routes between blocks, and the macro is not assembled into one
