@@ -229,7 +229,7 @@ The commands below are run from the project's root.
 | `make design` | reruns the design decks behind the figures of doc/notes and doc/design_review.rst |
 | `make model` | compiles models/navarch_buffer.va with OpenVAF into build/model |
 | `make records-transfer`, `make records-settling`, `make records-startup`, `make records-strike` | the records too long for CI (doc/records.rst) |
-| `make datasheet RUN=... RUNNAME=...` | redraws the plots and regenerates doc/datasheet.md from a signoff run folder and the record runs |
+| `make datasheet RUN=... CORERUN=... RUNNAME=...` | redraws the plots and regenerates doc/datasheet.md from the run folders of both configurations and the record runs |
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and is not part of this repository. It also needs ngspice 45,
