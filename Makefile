@@ -18,15 +18,23 @@ SPICEINIT := build/spiceinit/spice/.spiceinit
 all: benches
 
 # -----------------------------------------------------------------------------
-# Layout of the core
+# Layout of the drawn blocks
 # -----------------------------------------------------------------------------
-layout: build/layout/core.gds
+# Each drawn block has its script layout/BLOCK.tcl, which Magic runs in a
+# folder of its own, build/layout/BLOCK, so that no two blocks share a cell
+# library.  The block's GDS is copied up to build/layout/BLOCK.gds.
+DRAWN   := $(filter core outstage ref trimdac,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-build/layout/core.gds: $(wildcard layout/*.tcl)
-	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/core.tcl > core.log 2>&1 || { tail -20 core.log; exit 1; }
-	! grep -n 'Error parsing' build/layout/core.log
-	test -s $@
+layout: $(LAYOUTS)
+
+build/layout/%.gds: $(wildcard layout/*.tcl)
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	! grep -n 'Error parsing' build/layout/$*/$*.log
+	test -s build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
 
 # Small arrays that break the facing-drain rule, for tests/dcc.test
 build/dcc_cases/row_pass.gds: tests/cases/dcc_cases.tcl layout/core_pair.tcl layout/draw.tcl
@@ -45,8 +53,14 @@ build/model/navarch_buffer.osdi: models/navarch_buffer.va
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 	test -s $@
 
-picture: build/layout/core.gds
-	$(PYTHON) doc/plots/core_layout.py build/layout/core.gds doc/core_layout.png
+# One picture of each drawn block, doc/BLOCK_layout.png
+picture: layout
+	@for block in $(DRAWN); do \
+	    echo "$(PYTHON) doc/plots/layout.py build/layout/$$block.gds doc/$${block}_layout.png"; \
+	    $(PYTHON) doc/plots/layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	    size=$$(stat -c %s doc/$${block}_layout.png) || exit 1; \
+	    if [ $$size -ge 307200 ]; then echo "doc/$${block}_layout.png is $$size bytes, over 300 kB"; exit 1; fi; \
+	done
 
 # -----------------------------------------------------------------------------
 # Benches at the typical corner
@@ -156,7 +170,7 @@ test: layout model unit signoff pending
 
 # The unit tests' own ngspice runs read the start-up file that signoff
 # writes, which a short bench at tt leaves behind.
-$(SPICEINIT): build/layout/core.gds build/model/navarch_buffer.osdi
+$(SPICEINIT): $(LAYOUTS) build/model/navarch_buffer.osdi
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) supply --corner tt --out build/spiceinit > build/spiceinit.log 2>&1 || \
 	    { tail -20 build/spiceinit.log; exit 1; }

@@ -1,7 +1,7 @@
 # =============================================================================
-# core_layout.py  PNG picture of the drawn core from its GDS
+# layout.py  PNG picture of a drawn block from its GDS
 # =============================================================================
-"""Draws the GDS that make layout builds as a PNG for the README, with the
+"""Draws a GDS that make layout builds as a PNG for the README, with the
 kit's usual layer colours for wells, diffusion, poly and the metals."""
 
 import sys
@@ -41,10 +41,10 @@ def main(gds, png):
         view.insert_layer(view.end_layers(), properties)
     view.zoom_fit()
     view.save_image(png, 1000, 760)
-    print(f"core_layout: {png} from {gds} ({layout.top_cell().name})")
+    print(f"layout: {png} from {gds} ({layout.top_cell().name})")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: core_layout.py CORE.gds OUT.png")
+        sys.exit("usage: layout.py BLOCK.gds OUT.png")
     main(sys.argv[1], sys.argv[2])

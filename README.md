@@ -224,7 +224,7 @@ The commands below are run from the project's root.
 | `make` | builds the layout and runs every bench at the typical corner through `signoff sim`, then prints the results table |
 | `make test` | builds the layout, runs the unit tests, every configuration in signoff/ through `signoff run`, and prints signoff/pending |
 | `make layout` | draws the core into build/layout |
-| `make picture` | redraws doc/core_layout.png from the built layout |
+| `make picture` | redraws doc/BLOCK_layout.png of each drawn block from its built layout |
 | `make crossings` | runs each block's shortest bench at the crossing corners (doc/crossings.rst) |
 | `make design` | reruns the design decks behind the figures of doc/notes and doc/design_review.rst |
 | `make model` | compiles models/navarch_buffer.va with OpenVAF into build/model |
