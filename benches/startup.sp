@@ -3,6 +3,12 @@ startup  Reference start-up on a supply ramped from 0 V
 * startup.sp  Supply ramp of tramp seconds, every node from 0 V
 * =============================================================================
 .include ../cells/navarch_buffer.spice
+* The blocks that a configuration does not list are simulated from these
+* schematics; signoff replaces the listed ones with its own netlists.
+.include ../cells/ref.spice
+.include ../cells/core.spice
+.include ../cells/outstage.spice
+.include ../cells/trimdac.spice
 .include lib/fixture.spice
 
 .param stop={tramp+100u}
