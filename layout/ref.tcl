@@ -31,7 +31,7 @@ namespace eval ref {
     # Ports in the subcircuit's order
     variable ports {vdd vss ibias_n ibias_p}
 
-    # Bookkeeping: via2 heights of each column, stripes and gates of a row
+    # Heights of the via2 cuts on each column, filled in as rows are drawn
     variable column_ys [dict create]
 }
 
@@ -239,9 +239,9 @@ proc ref::bank {x y} {
     variable narrow_pitch
     variable wide_pitch
     set units {}
-    foreach {cell pitch half height head count prefix} [list \
-            ref_rctat_unit $narrow_pitch 0.125 64.16 2.1 16 xrctat \
-            ref_rref_unit  $wide_pitch   0.45  59.16 2.1 4  xrref] {
+    foreach {cell pitch half height count prefix} [list \
+            ref_rctat_unit $narrow_pitch 0.125 64.16 16 xrctat \
+            ref_rref_unit  $wide_pitch   0.45  59.16 4  xrref] {
         set names [list dummy]
         for {set k 1} {$k <= $count} {incr k} {lappend names $prefix$k}
         lappend names dummy
