@@ -99,6 +99,45 @@ xunit5_29    bit5      vss       common   common  sky130_fd_pr__pfet_01v8 w=4   
 xunit5_30    bit5      vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xunit5_31    bit5      vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
 
+* Dummy ring round the splitter array, 36 units with drain and source on
+* common. Their gates share the array's vss gate bars, so lvs keeps them.
+xdummy_00    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_01    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_02    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_03    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_04    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_05    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_06    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_07    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_08    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_09    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_10    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_11    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_12    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_13    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_14    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_15    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_16    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_17    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_18    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_19    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_20    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_21    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_22    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_23    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_24    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_25    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_26    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_27    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_28    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_29    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_30    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_31    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_32    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_33    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_34    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdummy_35    common    vss       common   common  sky130_fd_pr__pfet_01v8 w=4     l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58
+
 * -----------------------------------------------------------------------------
 * Steering switches
 * -----------------------------------------------------------------------------
