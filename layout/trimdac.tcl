@@ -46,7 +46,7 @@ namespace eval trimdac {
     variable track_pitch 0.9
     variable slot        1.6
     variable group       6.4
-    variable axis        49.35
+    variable axis        59.45
 }
 
 # -----------------------------------------------------------------------------
@@ -409,7 +409,6 @@ proc trimdac::draw {} {
             cut1 $drain $bus
             strap $feed [expr {$switch_y + ($sdy0 + $sdy1) / 2.0}] [lindex [dict get $tracks bit$k] 1]
             cut1 $feed [dict get $tracks bit$k]
-            dict lappend bit_x $k $feed
 
             # Gate down to its steering column
             set pad [expr {$switch_y + $sgy0 - 0.6}]
@@ -483,7 +482,8 @@ proc trimdac::draw {} {
     }
 
     # Trunks: bits down to their lines above the switches, common up to the
-    # sources
+    # sources.  Each bit line reaches as far left of the axis as right of
+    # it, so that it couples to both halves of the fold bus alike.
     set lines [dict get $array lines]
     for {set k 0} {$k < 6} {incr k} {
         set x [dict get $trunk bit$k]
@@ -491,7 +491,7 @@ proc trimdac::draw {} {
         lassign [dict get $tracks bit$k] y0 y1
         rect m1 $x $y0 [expr {$x + $trunk_w}] $top
         via1 $x $y0 [expr {$x + $trunk_w}] $y1
-        rect m2 [expr {[tcl::mathfunc::min {*}[dict get $bit_x $k]] - 0.18}] $y0 [expr {$x + $trunk_w}] $y1
+        rect m2 [expr {2 * $A - $x - $trunk_w}] $y0 [expr {$x + $trunk_w}] $y1
         pin bit$k m1 $x [expr {$guard_y0 - 1.0}] [expr {$x + $trunk_w}] $guard_y0
     }
     set common_ys [concat [dict get $lines common] $common_line]
