@@ -3,6 +3,12 @@ loop  Loop gain of the gain-of-10 loop by Tian's method
 * loop.sp  Loop broken between fb and inm, output held at vhold
 * =============================================================================
 .include ../cells/navarch_buffer.spice
+* The blocks that a configuration does not list are simulated from these
+* schematics; signoff replaces the listed ones with its own netlists.
+.include ../cells/ref.spice
+.include ../cells/core.spice
+.include ../cells/outstage.spice
+.include ../cells/trimdac.spice
 .include lib/fixture.spice
 
 vdd    vdd  0  {vdd}

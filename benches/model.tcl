@@ -86,17 +86,40 @@ rsource  source  inp  1k"
 # -----------------------------------------------------------------------------
 # The MIM follows the corner's capacitance (about 2.3 pF to 2.9 pF), and a
 # fixed value left the fitted phase margin 0.5 degrees off at ss_cold. The
-# output stage's own MIM is simulated alone at 1 MHz.
+# output stage's MIM units are simulated alone at 1 MHz, all in parallel.
+# Every unit must lie between the same two nets, which holds for the
+# schematic and for the extraction (where the parameters come as l, w).
 set channel [open $::env(SIGNOFF_NETLIST) r]
 set netlist [read $channel]
 close $channel
-if {![regexp {\.subckt\s+outstage\M.*?(sky130_fd_pr__cap_mim_m3_1\s+w=\S+\s+l=\S+).*?\.ends} $netlist -> mim]} {
+if {![regexp -indices {\.subckt\s+outstage\M} $netlist start]} {
+    error "model: the netlist holds no subcircuit outstage"
+}
+set start [lindex $start 0]
+set body [string range $netlist $start [string first "\n.ends" $netlist $start]]
+set units {}
+set plates {}
+foreach line [split [string map [list "\n+" " "] $body] \n] {
+    if {![regexp {^\s*[xX]\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> top bottom rest]} {
+        continue
+    }
+    if {![regexp {\mw=(\S+)} $rest -> w] || ![regexp {\ml=(\S+)} $rest -> l]} {
+        error "model: a Miller unit in outstage has no w or l: $line"
+    }
+    if {$plates eq ""} {
+        set plates [list $top $bottom]
+    } elseif {$plates ne [list $top $bottom]} {
+        error "model: Miller units of outstage lie between [join $plates { and }] and between $top and $bottom"
+    }
+    lappend units "xmiller_[expr {[llength $units] + 1}]  top  0  sky130_fd_pr__cap_mim_m3_1  w=$w  l=$l"
+}
+if {![llength $units]} {
     error "model: the netlist holds no Miller capacitor in outstage"
 }
 set text [simulate miller "model miller  Miller capacitor at the corner
 .include $::env(SIGNOFF_HEADER)
 vmiller  top  0  dc 0.9  ac 1
-xmiller  top  0  $mim
+[join $units \n]
 .control
 ac lin 1 1meg 1meg
 let miller_pf = mag(i(vmiller)) / (2 * pi * 1e6) * 1e12
