@@ -13,10 +13,10 @@ xout   vdd vss o1 pbias out fb                                outstage
 xdac   vdd vss pbias fold_p fold_m en t5 t4 t3 t2 t1 t0        trimdac
 
 * estimated wire loads
-* Every net below runs between blocks or from a pin to a block. The core's
-* extraction holds only the wiring inside the core, so each keeps its
-* estimate until the blocks are placed together: a guess of track length
-* times about 0.1 fF/um on metal 2, rounded up.
+* Every net below runs between blocks or from a pin to a block. Each
+* block's extraction holds its own wiring and none of these routes, so each
+* keeps its estimate until the blocks are placed together: a guess of track
+* length times about 0.1 fF/um on metal 2, rounded up.
 cw_ibias_n   ibias_n  vss  10f
 cw_ibias_p   ibias_p  vss  10f
 cw_pbias     pbias    vss  30f
