@@ -219,7 +219,7 @@ set a2 [fit::stage_gain $out [waveform::column $sweep v(xdut.xamp.o1)] 0.5 1.3]
 # Small-signal parameters
 # -----------------------------------------------------------------------------
 set targets [dict merge $sums [dict create a2 $a2]]
-set params [fit::small_signal $targets $fixed]
+set params [fit::with_output_capacitance $targets $fixed]
 
 # -----------------------------------------------------------------------------
 # Large step for the two slew limits
@@ -335,6 +335,7 @@ measure::figure headhi_mv  [expr {[dict get $params headhi] * 1e3}]
 measure::figure headlo_mv  [expr {[dict get $params headlo] * 1e3}]
 measure::figure os0_mv     [expr {[dict get $params os0] * 1e3}]
 measure::figure shift_mv   [expr {[dict get $params shift] * 1e3}]
+measure::figure c2_pf      [expr {[dict get $params c2] * 1e12}]
 foreach bit {0 1 2 3 4 5} {
     measure::figure w${bit}_mv [expr {[dict get $params w$bit] * 1e3}]
 }

@@ -73,6 +73,30 @@ test fit-garbled {a target that is not a number fails} -body {
     fit::small_signal [dict merge [targets_of $known] {ugf_hz nan}] [dict remove $known gm1 r1 c1 gm2 r2]
 } -returnCodes error -match glob -result {fit: target ugf_hz is not a number}
 
+# The phases of run s6-full's loop at ff_cold, which c2 = 0 cannot meet
+set fast [dict create dc_db 86.3 ugf_hz 5.738e6 pm_deg 83.899 phase4_deg -115.644 a2 82]
+set drawn [dict create rz 2e3 rtop 90e3 rbottom 10e3 cl 2e-12 cc 2.32e-12 c2 0.0]
+
+test output-none {a loop that c2 = 0 meets keeps c2 at zero} -body {
+    set fitted [fit::with_output_capacitance [targets_of $known] [dict remove $known gm1 r1 c1 gm2 r2]]
+    list [dict get $fitted c2] [relative [dict get $fitted gm2] [dict get $known gm2] 0.02]
+} -result {0.0 1}
+
+test output-raised {phases that c2 = 0 misses are met with c2 raised} -body {
+    set missed [catch {fit::small_signal $fast $drawn}]
+    set fitted [fit::with_output_capacitance $fast $drawn]
+    list $missed [expr {[dict get $fitted c2] > 0}] [near [dict get $fitted pm_deg] 83.899 0.5] \
+        [near [dict get $fitted phase4_deg] -115.644 2.0]
+} -result {1 1 1 1}
+
+test output-unreachable {phases that no c2 reaches fail} -body {
+    fit::with_output_capacitance [dict replace $fast pm_deg 89.9 phase4_deg -150.0] $drawn
+} -returnCodes error -match glob -result {fit: no output capacitance up to 2.0 pF meets both phases*}
+
+test output-garbled {a garbled target fails} -body {
+    fit::with_output_capacitance [dict replace $fast ugf_hz fast] $drawn
+} -returnCodes error -match glob -result {*not a number*}
+
 test phase-interpolated {a single pole at 1 MHz reads -45 deg at 1 MHz} -body {
     set frequencies {}
     set gains {}

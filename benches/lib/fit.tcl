@@ -194,6 +194,19 @@ proc fit::point {fixed a1 a2 ugf_hz gm2 c1} {
     return $params
 }
 
+# The drawn output stage carries capacitance of its own on out, which the
+# fixed load leaves out. With c2 at zero both phases could not be met at the
+# fast corners, so c2 is raised from zero in steps until they are.
+proc fit::with_output_capacitance {targets fixed {step 0.1e-12} {steps 20}} {
+    for {set index 0} {$index <= $steps} {incr index} {
+        set c2 [expr {$index * $step}]
+        if {![catch {small_signal $targets [dict replace $fixed c2 $c2]} result]} {
+            return $result
+        }
+    }
+    error "fit: no output capacitance up to [expr {$steps * $step * 1e12}] pF meets both phases: $result"
+}
+
 # -----------------------------------------------------------------------------
 # Large-signal fit
 # -----------------------------------------------------------------------------
