@@ -134,17 +134,27 @@ records-transfer: layout model
 # record runs, each named on its plot or table. Needs Debian's gnuplot-nox
 # and tcllib, which nothing here installs.
 RUN      ?= build/signoff/navarch_buffer
-RUNNAME  ?= s4-ci
+RUNNAME  ?= s6-ci
 CORERUN  ?= build/signoff/navarch_core
 RECNAME  ?= s4-rec
 RECORDS_OUT := build/records
+TRANSFERNAME ?= $(RECNAME)-transfer
+TRANSFERRUN  ?= $(RECORDS_OUT)/transfer
+STRIKENAME   ?= $(RECNAME)-strike
+STRIKERUN    ?= $(RECORDS_OUT)/strike
 PLOTS    := settling loop_gain trim strike startup
+PREVRUN  ?= build/ci-s4/navarch_buffer
+PREVNAME ?= s4-ci
 TABLES   := signoff=$(RUNNAME):$(RUN) \
+            previous=$(PREVNAME):$(PREVRUN) \
             core=$(RUNNAME):$(CORERUN) \
-            transfer=$(RECNAME)-transfer:$(RECORDS_OUT)/transfer \
+            ref=$(RUNNAME):$(dir $(CORERUN))navarch_ref \
+            outstage=$(RUNNAME):$(dir $(CORERUN))navarch_outstage \
+            trimdac=$(RUNNAME):$(dir $(CORERUN))navarch_trimdac \
+            transfer=$(TRANSFERNAME):$(TRANSFERRUN) \
             settling=$(RECNAME)-settling:$(RECORDS_OUT)/settling \
             startup=$(RECNAME)-startup:$(RECORDS_OUT)/startup \
-            strike=$(RECNAME)-strike:$(RECORDS_OUT)/strike
+            strike=$(STRIKENAME):$(STRIKERUN)
 
 .PHONY: datasheet plots
 
@@ -157,7 +167,7 @@ plots:
 	    echo "gnuplot doc/plots/$$plot.gp"; \
 	    gnuplot -e "run='$(RUNNAME)'" doc/plots/$$plot.gp || exit 1; \
 	done
-	gnuplot -e "run='$(RECNAME)-transfer'" -e "records='$(RECORDS_OUT)/transfer/spec/transfer'" doc/plots/transfer.gp
+	gnuplot -e "run='$(TRANSFERNAME)'" -e "records='$(TRANSFERRUN)/spec/transfer'" doc/plots/transfer.gp
 	@for plot in $(PLOTS) transfer; do \
 	    size=$$(stat -c %s doc/plot_$$plot.png) || exit 1; \
 	    if [ $$size -ge 153600 ]; then echo "doc/plot_$$plot.png is $$size bytes, over 150 kB"; exit 1; fi; \

@@ -18,7 +18,8 @@ review of the plan, with their status after the first transistor-level runs
 of the plan for the drawn core, with their status after the core was drawn
 (run s2-ci, section 3). Rows 20 to 31 are the review of the drawn core and
 of the plan for hardening, with their status after the core was redrawn
-(run s4-ci, section 4).
+(run s4-ci, section 4). Rows 32 and 33 come from the plan for the three
+other blocks and are covered by their drawing (run s6-ci, section 5).
 
 .. list-table::
    :header-rows: 1
@@ -352,6 +353,29 @@ of the plan for hardening, with their status after the core was redrawn
      - signoff/navarch_core.toml (run s4-ci); tests/dcc.test
      - fixed
 
+   * - 32
+     - Once ref, outstage and trimdac got their layout keys, the models
+       configuration simulated their extractions, so the faults
+       startup_disabled, miller_to_vss and trim_bits_swapped, which patched
+       only the schematics, would have changed nothing simulated and gone
+       uncaught.
+     - the faults check fails
+     - Each fault is planted again as the same slip in the block's layout
+       script and its schematic, with ``build = "make layout"``, so that
+       the block's own LVS still matches and the row catches it.
+     - faults of signoff/navarch_buffer.toml (run s6-ci)
+     - fixed, 3 of 3 caught
+   * - 33
+     - The first row planned for the trim DAC ran the trim bench with 10
+       samples at tt only. That bench reads operating points, which a
+       capacitance-only extraction cannot move, and its command bench cannot
+       drop duplicate cells, so the row would have gated nothing new.
+     - wastes CI time
+     - The locked row is trimdac_settling: the settle bench at four
+       corners, where the DAC's switches and buses load the folding nodes.
+     - signoff/navarch_trimdac.toml (run s6-ci)
+     - fixed
+
 2 Status after the first runs
 =============================
 
@@ -436,4 +460,25 @@ directions on the two sides, and what is left enters through the inputs
 (row 15). Row 15 stays open. The 200 ps strike and split-strike figures of
 sections 2 and 3 and of rows 1 to 19 were read with the pulse integrated as
 about seven times its charge (row 26), and are kept as they were read.
+
+5 Status on the four extracted blocks
+=====================================
+
+Run s6-ci is ``.ci/run`` in a fresh clone of commit 402b9dc, with the core,
+the reference, the output stage and the trim DAC all extracted from their
+layouts (capacitance only) and joined by navarch_amp with estimated loads
+on the routes between them. It took 17 min 13 s on 8 cores, with 231 unit
+tests passed, and all five configurations ended in SIGNOFF PASS. Every
+binding row and every row of the project was met, and the five planted
+faults were caught: startup_disabled, miller_to_vss and trim_bits_swapped,
+each planted in its block's layout script and schematic (row 32), and the
+layout faults of the core and of the output stage by lvs.
+
+Settling reads 403.5 ns at ss_hot, 21 ns more than with the core alone
+extracted and 3.5 ns above the 400 ns design target. The phase margin reads
+83.8 deg at worst, and the trimmed offset 1.009 mV. The model fit could no
+longer meet both phases at ff_cold and ff_hot with the output node's own
+capacitance at zero (run s6-full), so c2 is now raised from zero in steps
+of 0.1 pF until it does (0.2 pF at ff_cold). The stretch row reads 60.3 %
+with the 200 ps pulse and stays open (row 15).
 

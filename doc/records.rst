@@ -29,6 +29,14 @@ transistor-level schematics with their estimated wire loads. signoff's
 tables label these figures "on the schematic" because three of the four
 blocks are still schematics. Mismatch was not simulated.
 
+Once all four blocks were drawn, the strike and transfer records were run
+again on commit 402b9dc with every block extracted (runs s6-rec-strike and
+s6-rec-transfer, the commands of their make targets with ``--out
+build/records-s6/strike`` and ``build/records-s6/transfer``), and the
+datasheet's tables come from those runs. The settling and start-up records
+were not run again, so their figures still come from the core alone
+extracted.
+
 .. list-table::
    :header-rows: 1
 
@@ -47,6 +55,12 @@ blocks are still schematics. Mismatch was not simulated.
    * - s4-rec-transfer
      - ``make records-transfer RECORD_JOBS=2``
      - build/records/transfer
+   * - s6-rec-strike
+     - ``make records-strike`` with ``-j 4``, all four blocks extracted
+     - build/records-s6/strike
+   * - s6-rec-transfer
+     - ``make records-transfer`` with ``-j 3``, all four blocks extracted
+     - build/records-s6/transfer
 
 2 Settling across the output range
 ==================================
@@ -101,7 +115,9 @@ the strike.
 
 Every charge up to 538.2 fC recovers within 259.8 ns (run s4-rec-strike).
 Even 14.1 fC moves out by 3.6 mV to 11.1 mV, so no charge in the range
-leaves out within 2 mV. The other four corners were not run.
+leaves out within 2 mV. The other four corners were not run. With all
+four blocks extracted every charge recovers within 269.2 ns, and 14.1 fC
+moves out by 3.5 mV to 10.7 mV (run s6-rec-strike).
 
 5 Trim transfer
 ===============
@@ -115,4 +131,5 @@ The devices are nominal.
 The least significant bit weighs 0.183 mV at -40 C, 0.222 mV at 27 C and
 0.270 mV at 125 C, and the model meets the transistors within 8.1 uV at the
 spot codes (run s4-rec-transfer). At 27 C the step was 0.187 mV before every
-copy of pbias became the same 10/1 finger (run s3-rec-transfer).
+copy of pbias became the same 10/1 finger (run s3-rec-transfer). With all four blocks extracted the three weights are unchanged and the
+model meets the transistors within 10.5 uV (run s6-rec-transfer).

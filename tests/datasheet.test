@@ -16,7 +16,7 @@ proc write {path text} {
 }
 
 # A run folder with one two-sided row, one one-sided row and a bench
-proc fake_run {name values {extracted 1}} {
+proc fake_run {name values {extracted core}} {
     set run [file join $::scratch $name]
     file delete -force $run
     set lines [list "row,where,value,unit,netlist"]
@@ -29,7 +29,10 @@ proc fake_run {name values {extracted 1}} {
         {"name": "time", "status": "pass", "text": "400 ns (at most 1000) at ss_hot"},
         {"name": "ratio", "status": "pass", "text": "1.99 (at least 1.5, at most 2.5) at tt"}],
         "notes": []}}}}
-    set cells [expr {$extracted ? "* core, extracted by Magic\n" : "* core\n"}]
+    set cells ""
+    foreach block {ref core outstage trimdac} {
+        append cells [expr {$block in $extracted ? "* $block, extracted by Magic\n" : "* $block\n"}] "x1 a b c\n"
+    }
     foreach folder {tt ss_hot} {
         write [file join $run spec settle $folder cells.spice] $cells
         write [file join $run spec settle $folder post.log] "settle_ns = 300\n"
@@ -102,12 +105,34 @@ test electrical-worst-low {the same row with the values the other way round pick
     rename rows_of_test datasheet::rows
 } -body {
     set run [fake_run low {gain ff_cold 9.91 V/V gain ss_hot 10.00 V/V gain tt 10.00 V/V
-                           time ss_hot 400 ns time tt 300 ns} 0]
+                           time ss_hot 400 ns time tt 300 ns} {}]
     lindex [split [datasheet::electrical $run] \n] 2
 } -cleanup {
     rename datasheet::rows rows_of_test
     rename rows_saved datasheet::rows
 } -result {| Gain | 9.91 | 10 | 10 | V/V | at least 9.9, at most 10.05 | ff_cold | schematic |}
+
+test electrical-view-four {a run with every block extracted says so} -setup {
+    rename datasheet::rows rows_saved
+    rename rows_of_test datasheet::rows
+} -body {
+    set run [fake_run four {gain tt 10.00 V/V time tt 300 ns} {trimdac core outstage ref}]
+    lindex [split [datasheet::electrical $run] \n] 2
+} -cleanup {
+    rename datasheet::rows rows_of_test
+    rename rows_saved datasheet::rows
+} -result {| Gain | 10 | 10 | 10 | V/V | at least 9.9, at most 10.05 | tt | four extracted blocks |}
+
+test electrical-view-some {a run with two blocks extracted names them} -setup {
+    rename datasheet::rows rows_saved
+    rename rows_of_test datasheet::rows
+} -body {
+    set run [fake_run some {gain tt 10.00 V/V time tt 300 ns} {outstage core}]
+    lindex [split [datasheet::electrical $run] \n] 2
+} -cleanup {
+    rename datasheet::rows rows_of_test
+    rename rows_saved datasheet::rows
+} -result {| Gain | 10 | 10 | 10 | V/V | at least 9.9, at most 10.05 | tt | extracted core, outstage |}
 
 test electrical-missing-row {a row that the run never measured fails} -setup {
     rename datasheet::rows rows_saved

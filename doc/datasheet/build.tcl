@@ -87,16 +87,28 @@ proc datasheet::bench {run bench} {
     return $result
 }
 
-# What the bench simulated for the core
+# What the bench simulated: the blocks taken from their extraction, named
+# in the header line that signoff writes for each cell
 proc datasheet::view {run bench} {
     set views {}
     foreach folder [glob -nocomplain -directory [file join $run spec $bench] -type d *] {
         set cells [text [file join $folder cells.spice]]
-        lappend views [expr {[string match {*core, extracted by Magic*} $cells] ? "extracted core" : "schematic"}]
+        set extracted {}
+        foreach block {core ref outstage trimdac} {
+            if {[regexp -line "^\\* $block, extracted by Magic\$" $cells]} {
+                lappend extracted $block
+            }
+        }
+        switch [llength $extracted] {
+            0 {lappend views schematic}
+            1 {lappend views "extracted $extracted"}
+            4 {lappend views "four extracted blocks"}
+            default {lappend views "extracted [join $extracted {, }]"}
+        }
     }
     set views [lsort -unique $views]
     if {[llength $views] != 1} {
-        error "bench $bench of $run mixes views of the core: $views"
+        error "bench $bench of $run mixes views of the blocks: $views"
     }
     return [lindex $views 0]
 }

@@ -41,77 +41,80 @@ The macro is drawn below with its four blocks.
 ## 2 Results
 
 The table below gives the worst figure of each row of the specification
-over its corners, with the DCC core extracted from its layout (capacitance
-only) and ref, outstage and trimdac as transistor-level schematics. Run
-s4-ci is the redrawn core (mirror of ten 10/2 um fingers a side in two rows,
-every copy of pbias on one 10/1 um finger, 2.6 pF Miller capacitor,
-capacitors on the reference's ncascode node), beside run s3-ci on the first
-drawn core (section 5). signoff's own table labels every figure of this
-mixed netlist "on the schematic", because three blocks have no layout yet.
-The rows and their conditions are those of the locked limits.
+over its corners. Run s6-ci simulates all four blocks (core, ref, outstage
+and trimdac) as extracted from their layouts (capacitance only), joined by
+navarch_amp with estimated wire loads on the routes between them. Run s4-ci
+beside it had the core extracted and the other three blocks as
+schematics (section 5). The rows and their conditions are those of the
+locked limits.
 
-| Row of the specification | Limit | Run s3-ci, first drawn core | Run s4-ci, redrawn core | Where (s4-ci) |
+| Row of the specification | Limit | Run s4-ci, core extracted | Run s6-ci, four blocks extracted | Where (s6-ci) |
 |---|---|---|---|---|
-| Closed-loop gain, typical corner | 9.95 to 10.05 | 9.9995 | 9.9994 | tt |
+| Closed-loop gain, typical corner | 9.95 to 10.05 | 9.9994 | 9.9994 | tt |
 | Closed-loop gain, every corner | 9.95 to 10.05 | 9.9992 | 9.9992 | ss_hot |
-| Settling of 0.5 V to 1.3 V and back to 0.1 %, on out and on the hold capacitor | at most 1000 ns | 473.8 ns | 382.5 ns | ss_hot |
-| Phase margin, loop broken at fb, out held at 0.5 V and 1.3 V | at least 50 deg | 80.6 deg | 84.0 deg | ff_cold, 1.3 V |
-| Reference start-up after the supply reaches 1.62 V, 10 us and 1 ms ramps | at most 50 us | 0.19 us | 12.52 us | ss_cold, 10 us ramp |
-| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | at most 1.5 mV | 1.153 mV | 0.840 mV | tt sample 25 |
-| Untrimmed input offset, 30 samples (printed) | none | -2.24 to 3.48 mV | -3.00 to 2.71 mV | tt, ss_cold, ff_hot |
-| Recovery within 2 mV after 201.8 fC on any single drain | at most 3000 ns | 388 ns (see below) | 208.3 ns | ss_hot, pair_p, 200 ps fall, out at 0.5 V |
-| Split strike against single drain, 403.6 fC (stretch, estimate), 200 ps fall | at most 35 % | 112.4 % (see below) | 62.7 % | ss_cold |
-| The same, 9 ns fall | at most 35 % | 21.4 % | 24.3 % | ss_cold |
-| Supply current, idle | at most 0.8 mA | 0.453 mA | 0.494 mA | tt |
-| Model settling against the transistors | at most 15 % | 8.62 % | 5.14 % | ss_cold |
+| Settling of 0.5 V to 1.3 V and back to 0.1 %, on out and on the hold capacitor | at most 1000 ns | 382.5 ns | 403.5 ns | ss_hot |
+| Phase margin, loop broken at fb, out held at 0.5 V and 1.3 V | at least 50 deg | 84.0 deg | 83.8 deg | ff_cold, 1.3 V |
+| Reference start-up after the supply reaches 1.62 V, 10 us and 1 ms ramps | at most 50 us | 12.52 us | 10.92 us | ss_cold, 10 us ramp |
+| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | at most 1.5 mV | 0.840 mV | 1.009 mV | tt sample 2 |
+| Untrimmed input offset, 30 samples (printed) | none | -3.00 to 2.71 mV | -2.56 to 3.54 mV | tt, ss_cold, ff_hot |
+| Recovery within 2 mV after 201.8 fC on any single drain | at most 3000 ns | 208.3 ns | 215.9 ns | ss_hot, pair_p, 200 ps fall, out at 0.5 V |
+| Split strike against single drain, 403.6 fC (stretch, estimate), 200 ps fall | at most 35 % | 62.7 % | 60.3 % | ss_cold |
+| The same, 9 ns fall | at most 35 % | 24.3 % | 24.2 % | ss_cold |
+| Supply current, idle | at most 0.8 mA | 0.494 mA | 0.494 mA | tt |
+| Model settling against the transistors | at most 15 % | 5.14 % | 5.73 % | ss_cold |
 
-The 200 ps strikes of run s3-ci were integrated as about seven times their
-charge, because ngspice places no breakpoint inside an exp source and the
-decks stepped 2 ns (doc/design_review.rst, row 26). Every strike deck now
-places breakpoints through the pulse and fails a run whose charge is more
-than 2 % off, so those two figures of run s3-ci are not comparable with
-run s4-ci. The stretch row stays open after three recorded attempts on the
-mirror (doc/notes/dcc_attempt_1.rst to dcc_attempt_3.rst, and
-doc/notes/dcc_nodes.rst for the node sequence).
+The stretch row stays open after three recorded attempts on the mirror
+(doc/notes/dcc_attempt_1.rst to dcc_attempt_3.rst, and doc/notes/dcc_nodes.rst
+for the node sequence). Settling at ss_hot is 21 ns slower with the drawn
+blocks and now lies 3.5 ns above the 400 ns design target, within the
+1000 ns limit. The trimmed offset grew from 0.840 mV to 1.009 mV with the
+same seeds. Capacitance cannot move an operating point, and the sample
+that sets it changed (tt sample 2 against sample 25), so the difference was
+not traced further. The model fit raises the output node's own capacitance
+(c2) from zero where the drawn output stage needs it: 0.2 pF at ff_cold and
+0.1 pF at ff_hot, and zero at the other corners (run s6-ci).
 
 The project's own rows, which show the self-biased reference and the bias
 network, are given below for the same runs.
 
-| Row of the project | Limit | Run s3-ci | Run s4-ci | Where (s4-ci) |
+| Row of the project | Limit | Run s4-ci | Run s6-ci | Where (s6-ci) |
 |---|---|---|---|---|
-| Start-up with 10 fixed-seed mismatch samples at ss_cold, on each of both ramps | at most 50 us | 0.226 us | 13.42 us | sample 1, 10 us ramp |
-| pbias and sink_gate within 1 % of their on-state values after the supply reaches 1.62 V, both ramps | at most 50 us | | 12.90 us | ss_cold, 10 us ramp |
-| Reference current back within 1 % after a 0.1 V supply step in 1 ns | at most 50 us | 0.081 us | 0.0148 us | ss_cold |
-| Ringing of the reference current after that step | at most 10 % | 0.017 % | 0.014 % | ss_cold |
-| Recovery within 2 mV after 201.8 fC on any junction of the reference or the core's bias, out at 0.9 V, both pulses | at most 3000 ns | | 1192.3 ns | ss_cold, ngate n+ junction, 200 ps fall |
-| Weight of each trim bit in the fitted model against the next lower bit (tt) | 1.5 to 2.5 | 1.9992 to 1.9999 | 1.9989 to 1.9999 | tt |
+| Start-up with 10 fixed-seed mismatch samples at ss_cold, on each of both ramps | at most 50 us | 13.42 us | 15.60 us | sample 1, 10 us ramp |
+| pbias and sink_gate within 1 % of their on-state values after the supply reaches 1.62 V, both ramps | at most 50 us | 12.90 us | 11.29 us | ss_cold, 10 us ramp |
+| Reference current back within 1 % after a 0.1 V supply step in 1 ns | at most 50 us | 0.0148 us | 0.281 us | ss_cold |
+| Ringing of the reference current after that step | at most 10 % | 0.014 % | 0.054 % | ss_cold |
+| Recovery within 2 mV after 201.8 fC on any junction of the reference or the core's bias, out at 0.9 V, both pulses | at most 3000 ns | 1192.3 ns | 1206.1 ns | ss_cold, ngate n+ junction, 200 ps fall |
+| Weight of each trim bit in the fitted model against the next lower bit (tt) | 1.5 to 2.5 | 1.9989 to 1.9999 | 1.9989 to 1.9999 | tt |
 
-The reference now takes about 12 us to start, because the four MOS
-capacitors on its ncascode node (about 3.3 pF) charge from the same
-half-microampere branch. One strike on that node switched the reference
-off before (doc/notes/bias_strike.rst).
+The reference takes about 11 us to start, because the four MOS capacitors
+on its ncascode node (about 3.3 pF) charge from the same half-microampere
+branch. One strike on that node switched the reference off before
+(doc/notes/bias_strike.rst). With its inner nodes extracted, the reference
+current returns within 1 % of its value 0.28 us after a supply step, where
+the schematic returned in 15 ns.
 
 Further figures of the same runs are given in the table below.
 
-| Figure | Run s3-ci | Run s4-ci |
+| Figure | Run s4-ci | Run s6-ci |
 |---|---|---|
-| Loop crossover (MHz) | 2.17 to 4.75 | 2.75 (ss_hot) to 6.07 (ff_cold) |
-| Gain margin (dB) | 30.3 to 33.4 | 23.4 to 26.0 |
-| Low-frequency loop gain (dB), open-loop gain is 20 dB more | 81.1 to 86.7 | 80.3 to 86.6 |
-| Current in the reference resistor (uA) | 0.76 to 1.56 | 0.76 (ss_cold) to 1.56 |
-| Peak output error of a 201.8 fC strike (mV) | 6.9 to 1141 (7 times the charge at 200 ps) | 5.7 to 466.8 (o1 p+, ss_cold, 200 ps fall) |
-| Correction ratio r(T) of the trim, -40 C and 125 C against 27 C | 0.78 to 1.28 | 0.80 to 1.24 |
-| Trim step at tt, fitted weight of bit 0 | 0.187 mV | 0.222 mV |
-| Core area | 27018 um^2 | 19445 um^2 |
-| Wiring capacitance of the core's extraction | 2163.6 fF | 1580.7 fF |
+| Loop crossover (MHz) | 2.75 (ss_hot) to 6.07 (ff_cold) | 2.60 to 5.74 |
+| Gain margin (dB) | 23.4 to 26.0 | 23.3 to 26.2 |
+| Low-frequency loop gain (dB), open-loop gain is 20 dB more | 80.3 to 86.6 | 80.3 to 86.6 |
+| Current in the reference resistor (uA) | 0.76 (ss_cold) to 1.56 | 0.76 to 1.56 |
+| Peak output error of a 201.8 fC strike (mV) | 5.7 to 466.8 (o1 p+, ss_cold, 200 ps fall) | 5.7 to 438.6 (o1 p+, ss_cold, 200 ps fall) |
+| Correction ratio r(T) of the trim, -40 C and 125 C against 27 C | 0.80 to 1.24 | 0.79 to 1.26 |
+| Trim step at tt, fitted weight of bit 0 | 0.222 mV | 0.222 mV |
 
-The supply current at tt now reads 0.494 mA on the extraction, as on the
-schematic, and the trim step has grown by 19 %, since every copy of pbias is
-the same 10/1 finger (doc/notes/finger_width.rst). The mirror's matching
-cost about 0.25 mV of trimmed offset on the schematic with the same seeds
-(runs t0-trim and t2-trim, doc/notes/dcc_attempt_2.rst), but the extraction reads 0.840 mV at worst,
-less than run s3-ci. The figures of the two runs differ by several changes
-at once, which were not separated.
+The three configurations of the drawn blocks judge one locked row each on
+that block's extraction, with the other blocks as schematics. In run s6-ci
+each passed drc, lvs and pex and met its row, as given below.
+
+| Block | Area | Wiring capacitance | Row | Worst | Where |
+|---|---|---|---|---|---|
+| core | 19445 um^2 | 1580.7 fF | core_settling, at most 1000 ns | 387.9 ns | ss_hot |
+| ref | 16241 um^2 | 1012.4 fF | ref_startup, at most 50 us | 11.08 us | ss_cold, 10 us ramp |
+| outstage | 7688 um^2 | 605.3 fF | outstage_phase_margin, at least 50 deg | 85.0 deg | ff_cold, 1.3 V |
+| trimdac | 10219 um^2 | 1499.5 fF | trimdac_settling, at most 1000 ns | 389.3 ns | ss_hot |
 
 ## 3 Layout
 
@@ -121,10 +124,20 @@ layout/core.tcl, which places three part cells and routes them, and
 pair, the tail and the pbias diode, layout/core_fold.tcl the NMOS sinks,
 cascodes and their bias, and layout/core_mirror.tcl the PMOS mirror with its
 cascodes and bias, and the ibias_p diode with its copies in a cell of their
-own. layout/draw.tcl holds the drawing helpers that they share. The other
-three blocks are schematics for now, and the estimated wire loads that stay
-in navarch_amp are those of the routes between blocks, each with its reason
-in cells/navarch_buffer.spice.
+own. layout/draw.tcl holds the drawing helpers that every block's script
+shares. layout/ref.tcl, layout/outstage.tcl and layout/trimdac.tcl draw the
+other three blocks in the same way, each in a folder of its own under
+build/layout, and each has its own configuration (section 3.4). The
+estimated wire loads that stay in navarch_amp are those of the routes
+between blocks, each with its reason in cells/navarch_buffer.spice.
+
+The extractions hold capacitance only. They leave out every resistance
+(wiring, contacts, vias and the MIM's plates), and each MIM is simulated by
+the kit's capacitor model with no parasitic elements of its own beyond the
+wiring capacitance that Magic extracts for the metal round it. Magic
+extracts the poly resistors as the kit's width-specific models
+(res_high_po_1p41 and res_high_po_0p35) where the schematics give
+res_high_po with that width, which LVS accepts as the same device.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -215,6 +228,35 @@ are the sums of each net's capacitors in the extraction that
 inp carries 0.42 fF more than inm because, in every row of the pair, the
 fold_p line runs nearer the gate lines than the fold_m line does.
 
+### 3.4 The other blocks
+
+The reference, the output stage and the trim DAC are drawn by
+layout/ref.tcl, layout/outstage.tcl and layout/trimdac.tcl, and each is
+signed off alone by signoff/navarch_ref.toml, navarch_outstage.toml and
+navarch_trimdac.toml (section 2). Every cell that a script creates carries
+its block's name as a prefix, so that the four GDS files can be read into
+one macro. The extraction of each block, read after `signoff extract`,
+keeps every matched finger, resistor unit and MIM unit a device of its own:
+108 devices in the output stage (80 load and 8 drive fingers, four
+18 x 18 um MIM units, the 2 kohm nulling resistor at l = 7.5 um, thirteen
+divider units and two dummies), 88 in the reference (75 of the schematic and
+13 dummies) and 176 in the DAC (100 splitter units of 4/8 um including 36
+dummies, which the schematic lists too, 2 sources and 74 switch and driver
+devices).
+
+![Drawn reference](doc/ref_layout.png)
+
+![Drawn output stage](doc/outstage_layout.png)
+
+![Drawn trim DAC](doc/trimdac_layout.png)
+
+The faults startup_disabled, miller_to_vss and trim_bits_swapped are each
+planted as the same slip in the block's layout script and its schematic, and
+remade with `make layout`, so that the block's own LVS still matches and its
+row catches it. The output stage's configuration adds a layout fault, the
+fb tap strapped one unit low along the divider's top string, which lvs
+catches.
+
 ## 4 Use
 
 The commands below are run from the project's root.
@@ -223,13 +265,13 @@ The commands below are run from the project's root.
 |---|---|
 | `make` | builds the layout and runs every bench at the typical corner through `signoff sim`, then prints the results table |
 | `make test` | builds the layout, runs the unit tests, every configuration in signoff/ through `signoff run`, and prints signoff/pending |
-| `make layout` | draws the core into build/layout |
+| `make layout` | draws the four blocks into build/layout |
 | `make picture` | redraws doc/BLOCK_layout.png of each drawn block from its built layout |
 | `make crossings` | runs each block's shortest bench at the crossing corners (doc/crossings.rst) |
 | `make design` | reruns the design decks behind the figures of doc/notes and doc/design_review.rst |
 | `make model` | compiles models/navarch_buffer.va with OpenVAF into build/model |
 | `make records-transfer`, `make records-settling`, `make records-startup`, `make records-strike` | the records too long for CI (doc/records.rst) |
-| `make datasheet RUN=... CORERUN=... RUNNAME=...` | redraws the plots and regenerates doc/datasheet.md from the run folders of both configurations and the record runs |
+| `make datasheet RUN=... CORERUN=... RUNNAME=... TRANSFERNAME=... TRANSFERRUN=... STRIKENAME=... STRIKERUN=...` | redraws the plots and regenerates doc/datasheet.md from the run folders of both configurations and the record runs |
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and is not part of this repository. It also needs ngspice 45,
@@ -245,9 +287,11 @@ transistors by the DAC), so there is no RTL and no OpenROAD flow.
 ## 5 Runs
 
 The figures in this file and in doc/ name the runs below. The datasheet's
-tables and plots were generated from run s4-ci and the record runs s4-rec-*
-by `make datasheet RUN=... CORERUN=... RUNNAME=s4-ci` after that run, on a
-copy of its run folders. Runs named d0 to d3 and t2 are defined in the notes
+tables and plots were generated from run s6-ci, run s4-ci for comparison,
+and the record runs s6-rec-strike, s6-rec-transfer, s4-rec-settling and
+s4-rec-startup by `make datasheet RUN=... CORERUN=... RUNNAME=s6-ci
+TRANSFERNAME=s6-rec-transfer TRANSFERRUN=... STRIKENAME=s6-rec-strike
+STRIKERUN=...` after that run, on a copy of its run folders. Runs named d0 to d3 and t2 are defined in the notes
 on the split-strike attempts (doc/notes/dcc_attempt_1.rst to
 dcc_attempt_3.rst and dcc_nodes.rst).
 
@@ -259,6 +303,12 @@ dcc_attempt_3.rst and dcc_nodes.rst).
 | s3-ci2 | `.ci/run` in a fresh clone of the commit that added the generated datasheet, 8 cores, 2026-12-24; every figure identical to s3-ci | 502b672 | 13 min 39 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS |
 | s4-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, the redrawn core extracted | 4f284e8 | 20 min 5 s | navarch_buffer SIGNOFF PASS (dcc_split stretch printed as missed), navarch_core SIGNOFF PASS, 227 unit tests passed |
 | s4-ci2 | `.ci/run` in a fresh clone of the commit with the docs of run s4-ci, 8 cores, 2026-12-24; every row value identical to s4-ci | 40d41a1 | 25 min 19 s | navarch_buffer SIGNOFF PASS, navarch_core SIGNOFF PASS, 227 unit tests passed |
+| s6-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, all four blocks extracted | 402b9dc | 17 min 13 s (121 CPU-min) | navarch_buffer, navarch_core, navarch_ref, navarch_outstage and navarch_trimdac SIGNOFF PASS (dcc_split stretch printed as missed), 231 unit tests passed |
+| s6-full | `signoff run signoff/navarch_buffer.toml -j 6` in the working copy, all four blocks extracted, before the model fit raised c2 | 056faea | 22 min 1 s on 6 cores | SIGNOFF FAIL: model_settling had no value at ff_cold and ff_hot (fit missed both phases); every other row met, 3 of 3 faults caught |
+| s6-model | `signoff sim signoff/navarch_buffer.toml model --corner ff_cold,ff_hot,tt -j 3`, the fit raising c2 | 402b9dc | about 2 min | model_settling 3.89 % at worst, c2 0.2 pF at ff_cold |
+| s6-time-ref, s6-time-dac | `signoff sim signoff/navarch_buffer.toml strike --corner tt --at vhold=1.3 --at tfall=2e-10 -j 1` and `trim --corner tt --samples 0 -j 1`, each with the block's layout key removed and present, timed by /usr/bin/time | branches draw-ref and draw-trimdac, before their last commits | 0.5 min to 4 min a run | strike 145.9 s against 167.7 s CPU (ratio 1.15) and trim 33.9 s against 44.8 s (1.32) with the reference extracted; strike 170.3 s against 232.1 s (1.36) with the DAC extracted |
+| s6-ref, s6-dac | `signoff run` of navarch_ref.toml and navarch_trimdac.toml on the branches that drew them, `-j 2` | fa6cf18, 13c6bea | not recorded | SIGNOFF PASS |
+| s6-rec-strike, s6-rec-transfer | the commands of `make records-strike` and `records-transfer`, all four blocks extracted (doc/records.rst) | 402b9dc | 3 min 14 s and 53 s | records only |
 | s4-fingers | `signoff sim records/navarch_records.toml fingers --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` | d38bbbf | 5 s | record only |
 | s4-strike-time | `signoff sim signoff/navarch_buffer.toml strike --corner ss_hot --at vhold=1.3 --at tfall=2e-10 -j 1`, timed, first drawn core, machine partly loaded | d34e156 | 2 min 46 s | strike_recovery 388.03 ns, as in s2-ci |
 | s4-miller | `signoff sim signoff/navarch_buffer.toml settle loop supply` at the five corners with the 2.6 pF Miller capacitor, redrawn core with ten 10/1 fingers a side | ea5689f | about 2 min on 2 cores | settling 386 ns at ss_hot, phase margin 86.2 deg or more |
@@ -296,7 +346,7 @@ dcc_attempt_3.rst and dcc_nodes.rst).
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level navarch_buffer.spice |
-| layout/ | Magic Tcl scripts that draw the core |
+| layout/ | Magic Tcl scripts that draw the four blocks |
 | benches/ | ngspice decks, their Tcl measurements (post/, lib/), the trim command bench and the design decks (design/) |
 | tester/ | the tester's trim search |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |

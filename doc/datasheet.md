@@ -18,14 +18,14 @@ the production tester.
 - Gain of 10 set by a 90 kohm and 10 kohm res_high_po divider
 - Output step of 0.5 V to 1.3 V settled to 0.1 % within 1 us into a
   sampling gate and 2 pF, over process, 1.62 V to 1.98 V and -40 C to 125 C
-- Phase margin of at least 84.049 deg at every corner (run
-  s4-ci, as every figure of this list)
+- Phase margin of at least 83.802 deg at every corner (run
+  s6-ci, as every figure of this list)
 - Input offset trimmed to within 1.5 mV over supply and temperature, with a
   6-bit offset-binary code and an enable pin
 - Sixteen-finger DCC input pair and a self-biased reference with start-up
-- Recovery within 2 mV in at most 208.26 ns after 201.8 fC on each of
+- Recovery within 2 mV in at most 215.94 ns after 201.8 fC on each of
   the 16 signal-path junction groups of the strike bench (section 8), and in
-  at most 1192.3 ns on each junction of the reference and the core's bias
+  at most 1206.1 ns on each junction of the reference and the core's bias
 - 0.49408 mA idle supply current at 1.8 V
 - Behavioural Verilog-A model fitted at each corner
 
@@ -84,10 +84,35 @@ The macro is specified and simulated under the conditions below.
 ## 5 Electrical characteristics
 
 The table below gives each row of the specification and of the project over
-the corners of section 4, from run s4-ci. Minimum and maximum are
+the corners of section 4, from run s6-ci. Minimum and maximum are
 taken over every corner, condition and mismatch sample of the row, and the
-typical figure over the tt runs. The core is simulated as extracted from its
-layout (capacitance only), while ref, outstage and trimdac are schematics.
+typical figure over the tt runs. All four blocks (core, ref, outstage and
+trimdac) are simulated as extracted from their layouts (capacitance only),
+and the routes between them carry estimated wire loads until the macro is
+assembled.
+
+| Parameter | Minimum | Typical | Maximum | Unit | Limit | Worst at | From |
+|---|---|---|---|---|---|---|---|
+| Closed-loop gain, typical corner | 9.9994 | 9.9994 | 9.9994 | V/V | at least 9.95, at most 10.05 | tt | four extracted blocks |
+| Closed-loop gain | 9.9992 | 9.9994 | 9.9997 | V/V | at least 9.95, at most 10.05 | ss_hot | four extracted blocks |
+| Settling of 0.5 V to 1.3 V and back to 0.1 %, out and hold capacitor | 174.64 | 261.59 to 275.69 | 403.53 | ns | at most 1000 | ss_hot | four extracted blocks |
+| Phase margin, out held at 0.5 V and 1.3 V | 83.802 | 85.138 to 85.319 | 86.108 | deg | at least 50 | ff_cold vhold=1.3 | four extracted blocks |
+| Reference start-up after the supply reaches 1.62 V | 0 | 0 to 7.9967 | 10.923 | us | at most 50 | ss_cold tramp=1e-05 | four extracted blocks |
+| Start-up with 10 mismatch samples a ramp at ss_cold | 0 | - | 15.597 | us | at most 50 | ss_cold tramp=1e-05 sample 1 | four extracted blocks |
+| Core bias (pbias, sink_gate) after the supply reaches 1.62 V | 0 | 0 to 8.3499 | 11.293 | us | at most 50 | ss_cold tramp=1e-05 | four extracted blocks |
+| Reference back within 1 % after a 0.1 V supply step | 0 | 0 to 0.18197 | 0.28113 | us | at most 50 | ss_cold | four extracted blocks |
+| Ringing of the reference after that step | 0.00045562 | 0.00052572 to 0.02945 | 0.053918 | % | at most 10 | ss_cold | four extracted blocks |
+| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | 0.00012936 | 0.00012936 to 1.0088 | 1.0088 | mV | at most 1.5 | tt sample 2 | four extracted blocks |
+| Input offset before trim, 30 samples | -2.5609 | -2.5606 to 3.5245 | 3.5422 | mV | printed | ss_cold sample 2 | four extracted blocks |
+| Recovery within 2 mV after 201.8 fC on one drain | 3.5808 | 12.037 to 153.22 | 215.94 | ns | at most 3000 | ss_hot tfall=2e-10 vhold=0.5 | four extracted blocks |
+| Recovery within 2 mV after 201.8 fC on one bias junction, out at 0.9 V | 0 | 0 to 800.25 | 1206.1 | ns | at most 3000 | ss_cold tfall=2e-10 | four extracted blocks |
+| Split strike of 403.6 fC against one drain (estimate) | 20.169 | 20.169 to 43.017 | 60.282 | % | at most 35, stretch | ss_cold tfall=2e-10 | four extracted blocks |
+| Supply current, idle | 0.49408 | 0.49408 | 0.49408 | mA | at most 0.8 | tt | four extracted blocks |
+| Model settling time against the transistors | 2.3601 | 3.0941 | 5.7337 | % | at most 15 | ss_cold | model against the four extracted blocks |
+| Weight of each trim bit against the next lower bit, fitted model | 1.9989 | 1.9989 to 1.9999 | 1.9999 |  | at least 1.5, at most 2.5 | tt | model against the four extracted blocks |
+
+The same rows from run s4-ci, with the core extracted and ref,
+outstage and trimdac as schematics, are given below for comparison.
 
 | Parameter | Minimum | Typical | Maximum | Unit | Limit | Worst at | From |
 |---|---|---|---|---|---|---|---|
@@ -113,15 +138,15 @@ Further figures of the same run, which no row judges, are given below.
 
 | Figure | Minimum | Typical | Maximum | Unit | From |
 |---|---|---|---|---|---|
-| Loop crossover | 2.7522 | 4.0604 to 4.0646 | 6.0715 | MHz | extracted core |
-| Gain margin | 23.432 | 24.546 to 25.087 | 26.02 | dB | extracted core |
-| Loop gain at low frequency (open-loop gain is 20 dB more) | 80.344 | 84.424 to 84.756 | 86.647 | dB | extracted core |
-| Settling time of each edge | 168.06 | 252.7 to 260.33 | 382.5 | ns | extracted core |
-| Current in the reference resistor | 0.75724 | 1.0694 | 1.5568 | uA | extracted core |
-| Correction ratio of the trim, -40 C and 125 C against 27 C | 0.79847 | 0.80031 to 1.2403 | 1.2411 |  | extracted core |
-| Trim code chosen by the tester | 19 | 19 to 44 | 44 |  | extracted core |
-| Peak output error of a 201.8 fC strike | 5.6735 | 6.8976 to 324.23 | 466.84 | mV | extracted core |
-| Split strike against one drain, each pulse and side | 20.146 | 20.146 to 43.33 | 62.742 | % | extracted core |
+| Loop crossover | 2.5998 | 3.838 to 3.8423 | 5.7397 | MHz | four extracted blocks |
+| Gain margin | 23.296 | 24.533 to 24.995 | 26.155 | dB | four extracted blocks |
+| Loop gain at low frequency (open-loop gain is 20 dB more) | 80.344 | 84.424 to 84.756 | 86.647 | dB | four extracted blocks |
+| Settling time of each edge | 174.64 | 261.59 to 275.69 | 403.53 | ns | four extracted blocks |
+| Current in the reference resistor | 0.76319 | 1.0694 | 1.5568 | uA | four extracted blocks |
+| Correction ratio of the trim, -40 C and 125 C against 27 C | 0.7866 | 0.79559 to 1.2458 | 1.2598 |  | four extracted blocks |
+| Trim code chosen by the tester | 20 | 20 to 48 | 48 |  | four extracted blocks |
+| Peak output error of a 201.8 fC strike | 5.6689 | 6.8616 to 307.67 | 438.56 | mV | four extracted blocks |
+| Split strike against one drain, each pulse and side | 20.169 | 20.169 to 43.017 | 60.282 | % | four extracted blocks |
 
 ### 5.1 Model
 
@@ -133,34 +158,37 @@ slew limits, a slow sweep for the output limits, and operating points with
 en low, at code 0, at each bit alone, at code 32 and at code 63 for the
 offset terms. The fitted model and the transistors then settle the same
 0.5 V to 1.3 V step, and the larger difference of the two edges is the
-figure of the row model_settling. The parameters fitted in run
-s4-ci are given below. Where an edge of the large step is not slew
+figure of the row model_settling. The output node's own capacitance (c2)
+starts at zero and is raised in steps of 0.1 pF until the fitted loop meets
+both the phase margin and the phase at four times the crossover, which the
+drawn output stage needs at the fast corners. The parameters fitted in run
+s6-ci are given below. Where an edge of the large step is not slew
 limited, its limit is set to ten times the largest linear current of the
 step.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| First-stage transconductance gm1 | uS | 711.3 | 753.4 | 532.8 | 951.86 | 683.74 |
-| Resistance at o1 | Mohm | 2.8941 | 2.4771 | 2.8595 | 2.5016 | 2.54 |
-| Output-stage transconductance gm2 | uS | 2750.8 | 3747.9 | 1653.1 | 3652 | 2003.6 |
-| Output resistance | kohm | 42.763 | 29.724 | 79.264 | 31.205 | 59.775 |
-| Second pole with 2 pF | MHz | 20.531 | 18.852 | 18.987 | 22.634 | 21.952 |
-| First-stage limit, out rising | uA | 79.061 | 74.581 | 74.098 | 87.031 | 92.299 |
-| First-stage limit, out falling | uA | 156.83 | 1052.9 | 749.71 | 139 | 181.92 |
-| Output limit below vdd | mV | 5.034 | 4.0045 | 4.7755 | 6.2157 | 9.6317 |
-| Output limit above vss | mV | 11.606 | 8.6186 | 18.924 | 7.8803 | 17.868 |
-| Offset with en low | mV | 0.062984 | 0.29424 | 0.097782 | 0.020955 | -0.10428 |
+| First-stage transconductance gm1 | uS | 675.33 | 709.63 | 506 | 900.72 | 650 |
+| Resistance at o1 | Mohm | 3.0483 | 2.63 | 3.0107 | 2.6437 | 2.6718 |
+| Output-stage transconductance gm2 | uS | 2397.4 | 2772.7 | 1283.5 | 3467.6 | 2018.5 |
+| Output resistance | kohm | 52.368 | 44.869 | 132.3 | 33.416 | 59.071 |
+| Second pole with 2 pF | MHz | 19.671 | 18.633 | 19.087 | 21.508 | 20.38 |
+| First-stage limit, out rising | uA | 73.737 | 70.686 | 68.963 | 80.495 | 83.97 |
+| First-stage limit, out falling | uA | 156.94 | 989.93 | 711.09 | 144.42 | 166.02 |
+| Output limit below vdd | mV | 5.0348 | 4.0049 | 4.7762 | 6.3131 | 9.9172 |
+| Output limit above vss | mV | 11.606 | 8.6186 | 18.924 | 7.8802 | 17.867 |
+| Offset with en low | mV | 0.062984 | 0.29424 | 0.09778 | 0.020955 | -0.10428 |
 | Shift from en low to code 0 | mV | 6.9869 | 5.5985 | 8.3287 | 5.9654 | 8.7416 |
 | Weight of t0 | mV | -0.22224 | -0.17847 | -0.26494 | -0.18967 | -0.27777 |
 | Weight of t5 | mV | -7.1022 | -5.7031 | -8.468 | -6.0623 | -8.8789 |
-| Settling time, transistors | ns | 253.21 to 260.33 | 274.9 to 283.19 | 374.68 to 382.5 | 168.32 to 174.31 | 228.2 to 233.42 |
-| Settling time, model | ns | 251.93 to 254.67 | 264 to 268.64 | 370.29 to 373.66 | 168.59 to 170.74 | 228.31 to 229.96 |
-| Settling time difference | % | 2.1753 | 5.1387 | 2.3107 | 2.0516 | 1.4807 |
+| Settling time, transistors | ns | 262.11 to 275.69 | 283.99 to 299.78 | 388.2 to 403.53 | 174.89 to 185.99 | 236.84 to 247.41 |
+| Settling time, model | ns | 264 to 267.16 | 277.7 to 282.59 | 390.25 to 394 | 175.98 to 178.75 | 239.04 to 241 |
+| Settling time difference | % | 3.0941 | 5.7337 | 2.3601 | 3.8916 | 2.5878 |
 
 ## 6 Typical curves
 
 The settling of the output step at the five corners is drawn below, on out
-and on the hold capacitor, from run s4-ci with the core extracted.
+and on the hold capacitor, from run s6-ci with all four blocks extracted.
 
 ![Settling](plot_settling.png)
 
@@ -180,7 +208,7 @@ row, is drawn below.
 ![Start-up](plot_startup.png)
 
 The trim transfer of the fitted model at three temperatures (nominal
-devices, record run s4-rec-transfer) is drawn below.
+devices, record run s6-rec-transfer) is drawn below.
 
 ![Trim transfer](plot_transfer.png)
 
@@ -195,7 +223,9 @@ outside the specified range, so no figure of this datasheet holds there.
 
 Settling across the output range is given below from record run
 s4-rec-settling, for steps that end at mid-scale, a 10 mV step and the full
-step, on out and on the hold capacitor.
+step, on out and on the hold capacitor. That record was made with the core
+extracted and the other three blocks as schematics, and was not run again
+on the four extracted blocks.
 
 | Corner | 0.5 V and 1.3 V to 0.9 V and back, out / hold (ns) | 0.895 V to 0.905 V and back, out / hold (ns) | 0.5 V to 1.3 V and back, out / hold (ns) |
 |---|---|---|---|
@@ -244,19 +274,21 @@ dict get $result in_range     ;# 0 when the offset lies beyond the trim range
 A reading that fails or is not a number stops the search with an error.
 Each bit's weight is close to twice the next lower one (row
 trim_monotonic), which the bisection relies on. The trim range and step of
-the nominal devices are given below from record run s4-rec-transfer, with
+the nominal devices are given below from record run s6-rec-transfer, with
 three codes read on the transistors as a check of the model.
 
 | Temperature (C) | en low (mV) | Code 0 (mV) | Code 32 (mV) | Code 63 (mV) | Step (uV) | Spot check, largest error (mV) |
 |---|---|---|---|---|---|---|
-| -40 | 0.11812 | 5.8692 | 0.019161 | -5.6524 | 182.88 | 0.0053983 |
-| 27 | 0.062984 | 7.0479 | -0.053927 | -6.9392 | 222.02 | 0.0065763 |
-| 125 | -0.021906 | 8.4722 | -0.161 | -8.5306 | 269.89 | 0.0081124 |
+| -40 | 0.11812 | 5.8687 | 0.018644 | -5.6529 | 182.88 | 0.0059157 |
+| 27 | 0.062984 | 7.0476 | -0.054161 | -6.9394 | 222.02 | 0.0068105 |
+| 125 | -0.021908 | 8.4698 | -0.16336 | -8.533 | 269.89 | 0.010471 |
 
 ### 7.4 Start-up
 
 The time from the supply reaching 1.62 V to the reference current within
-1 % of its final value is given below from record run s4-rec-startup.
+1 % of its final value is given below from record run s4-rec-startup,
+made with the core extracted and the other three blocks as schematics and
+not run again on the four extracted blocks.
 
 | Corner | 1 us ramp (us) | 10 us (us) | 100 us (us) | 1 ms (us) | 10 ms (us) |
 |---|---|---|---|---|---|
@@ -290,29 +322,29 @@ BiCMOS Low Power Operational Amplifier, Chapter III, and 10 ps rise and
 Extraction returns capacitance only, so no charge sharing appears in the
 netlist, and the rows credit none. The split strike of the stretch row
 (403.6 fC shared 60/40 between the pair's drains) is an assumed sharing,
-labelled an estimate. In run s4-ci its ratio to the single-drain
-error reads 20.146 % to 62.742 % over the corners and both pulses
+labelled an estimate. In run s6-ci its ratio to the single-drain
+error reads 20.169 % to 60.282 % over the corners and both pulses
 (section 5). The 9 ns pulse meets the row's 35 % and the 200 ps pulse does
 not (section 10).
 
 The recovery and peak error of each struck junction at 201.8 fC, worst over
-the five corners of run s4-ci, are drawn below.
+the five corners of run s6-ci, are drawn below.
 
 ![Strike recovery](plot_strike.png)
 
 The recovery against charge on three junctions of the strike row (mir_p,
 mirror_1 and o1_n), both pulse shapes, is given below from record run
-s4-rec-strike at ss_hot. Each cell gives the longest recovery of the three,
+s6-rec-strike at ss_hot. Each cell gives the longest recovery of the three,
 with its junction, and the largest peak error of the three.
 
 | Charge (fC) | 200 ps fall, out at 0.5 V | 200 ps fall, out at 1.3 V | 9 ns fall, out at 0.5 V | 9 ns fall, out at 1.3 V |
 |---|---|---|---|---|
-| 14.1 | 50.9 ns (mir_p), 11.11 mV | 51.3 ns (mir_p), 9.51 mV | 62.2 ns (mir_p), 3.73 mV | 62.6 ns (mir_p), 3.73 mV |
-| 50 | 119.6 ns (mir_p), 34.96 mV | 120 ns (mir_p), 29.15 mV | 130.9 ns (mir_p), 13.21 mV | 131.3 ns (mir_p), 13.22 mV |
-| 100 | 157.2 ns (mir_p), 58.21 mV | 157.6 ns (mir_p), 48.36 mV | 168.4 ns (mir_p), 26.42 mV | 168.7 ns (mir_p), 26.46 mV |
-| 201.8 | 195.6 ns (mir_p), 85.5 mV | 195.9 ns (mir_p), 74.87 mV | 206.3 ns (mir_p), 53.33 mV | 206.5 ns (mir_p), 53.46 mV |
-| 403.6 | 234.7 ns (mir_p), 143.58 mV | 235.3 ns (mir_p), 140.56 mV | 243.8 ns (mir_p), 106.71 mV | 244 ns (mir_p), 107.09 mV |
-| 538.2 | 251.4 ns (mir_p), 191.22 mV | 252.2 ns (mir_p), 182 mV | 259.5 ns (mir_p), 142.25 mV | 259.7 ns (mir_p), 142.53 mV |
+| 14.1 | 50.4 ns (mir_p), 10.73 mV | 50.8 ns (mir_p), 9.26 mV | 61.7 ns (mir_p), 3.61 mV | 62 ns (mir_p), 3.6 mV |
+| 50 | 122.4 ns (mir_p), 33.74 mV | 123 ns (mir_p), 28.51 mV | 134.1 ns (mir_p), 12.79 mV | 134.5 ns (mir_p), 12.77 mV |
+| 100 | 162.5 ns (mir_p), 56.54 mV | 162.6 ns (mir_p), 47.43 mV | 173.5 ns (mir_p), 25.57 mV | 173.8 ns (mir_p), 25.56 mV |
+| 201.8 | 202.8 ns (mir_p), 83.13 mV | 203.3 ns (mir_p), 72.69 mV | 213.2 ns (mir_p), 51.57 mV | 213.6 ns (mir_p), 51.63 mV |
+| 403.6 | 243.6 ns (mir_p), 138.17 mV | 244.3 ns (mir_p), 135.58 mV | 252.5 ns (mir_p), 103.22 mV | 252.8 ns (mir_p), 103.34 mV |
+| 538.2 | 261.1 ns (mir_p), 183.26 mV | 261.9 ns (mir_p), 175.68 mV | 268.9 ns (mir_p), 137.61 mV | 269.2 ns (mir_p), 137.51 mV |
 
 ## 9 Layout
 
@@ -322,12 +354,46 @@ sixteen 8.5/0.5 um fingers sit in four rows of four, ABAB and BABA, inside a
 ring of dummies and in their own n-well tied to the tail. In every row each
 drain of one half faces a drain of the other half at the minimum diffusion
 spacing. Every copy of pbias is a 10/1 um finger, and the mirror is two rows
-of ten 10/2 um fingers at one centroid, with dummies. In run s4-ci
+of ten 10/2 um fingers at one centroid, with dummies. In run s6-ci
 the core measures 19445 um^2 with 1580.7 fF of wiring capacitance
-and passes DRC, LVS and extraction (signoff/navarch_core.toml). The
-reference, the output stage and the DAC are not drawn yet.
+and passes DRC, LVS and extraction (signoff/navarch_core.toml).
 
 ![Core layout](core_layout.png)
+
+The other three blocks are drawn the same way, each with guard rings round
+every well and device group and its pins on the cell's edge, and each
+passes DRC, LVS and extraction in a configuration of its own. The table
+below gives their size and the row that each configuration judges on that
+block's extraction, with the other blocks as schematics.
+
+| Block | Area (um^2) | Wiring (fF) | Row | Worst | Run |
+|---|---|---|---|---|---|
+| ref | 16241 | 1012.4 | ref_startup | 11.079 us | s6-ci |
+| outstage | 7687.9 | 605.3 | outstage_phase_margin | 85.047 deg | s6-ci |
+| trimdac | 10219 | 1499.5 | trimdac_settling | 389.33 ns | s6-ci |
+
+The output stage holds the 80 load and 8 drive fingers in rows with shared
+drains, the Miller capacitor as four 18 x 18 um cap_mim_m3_1 units, the
+nulling resistor, and the divider's thirteen 10 kohm units in one row,
+T T T T B B T B B T T T T between two dummies, where the bottom part is two
+series pairs in parallel, so that both parts share the centre unit as their
+centroid. The reference interleaves its mirror fingers about a common
+centre, places the ngate diode at the centre of its eight copies, and draws
+both resistors as rows of units with dummies. The DAC's 64 splitter units sit
+in an 8 x 8 common-centroid array inside a ring of 36 dummies, in their own
+n-well on common, with the twelve switches in one row on a fold bus split at
+the cell's centre and the drivers below them.
+
+![Reference layout](ref_layout.png)
+
+![Output stage layout](outstage_layout.png)
+
+![Trim DAC layout](trimdac_layout.png)
+
+The extraction holds capacitance only. It leaves out every resistance
+(wiring, contacts, vias and the MIM's plates), and each MIM is simulated by
+the kit's capacitor model with no parasitic elements of its own beyond the
+wiring capacitance that Magic extracts for the metal round it.
 
 ## 10 Pending
 
@@ -342,7 +408,6 @@ The items below are open in signoff/pending.
   on the hold capacitor (section 7.2).
 - The steered nodes of trim bits 0 to 4 are struck outside CI only
   (section 8).
-- The reference, the output stage and the DAC have no layout, so every row
-  is judged with those three blocks as schematics with estimated wire loads
-  on the routes between blocks, and the macro is not assembled into one
-  cell.
+- The macro is not assembled into one cell, so every row is judged on the
+  four extracted blocks joined by a netlist with estimated wire loads on
+  the routes between them.
