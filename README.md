@@ -306,7 +306,7 @@ dcc_attempt_3.rst and dcc_nodes.rst).
 | s6-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, all four blocks extracted | 402b9dc | 17 min 13 s (121 CPU-min) | navarch_buffer, navarch_core, navarch_ref, navarch_outstage and navarch_trimdac SIGNOFF PASS (dcc_split stretch printed as missed), 231 unit tests passed |
 | s6-full | `signoff run signoff/navarch_buffer.toml -j 6` in the working copy, all four blocks extracted, before the model fit raised c2 | 056faea | 22 min 1 s on 6 cores | SIGNOFF FAIL: model_settling had no value at ff_cold and ff_hot (fit missed both phases); every other row met, 3 of 3 faults caught |
 | s6-model | `signoff sim signoff/navarch_buffer.toml model --corner ff_cold,ff_hot,tt -j 3`, the fit raising c2 | 402b9dc | about 2 min | model_settling 3.89 % at worst, c2 0.2 pF at ff_cold |
-| s6-time-ref, s6-time-dac | `signoff sim signoff/navarch_buffer.toml strike --corner tt --at vhold=1.3 --at tfall=2e-10 -j 1` and `trim --corner tt --samples 0 -j 1`, each with the block's layout key removed and present, timed by /usr/bin/time | branches draw-ref and draw-trimdac, before their last commits | 0.5 min to 4 min a run | strike 145.9 s against 167.7 s CPU (ratio 1.15) and trim 33.9 s against 44.8 s (1.32) with the reference extracted; strike 170.3 s against 232.1 s (1.36) with the DAC extracted |
+| s6-time-ref, s6-time-dac, s6-time-out | `signoff sim signoff/navarch_buffer.toml strike --corner tt --at vhold=1.3 --at tfall=2e-10 -j 1` and `trim --corner tt --samples 0 -j 1`, each with the block's layout key removed and present, timed by /usr/bin/time; for the output stage the strike at all four points of tt and no trim run | branches draw-ref, draw-trimdac and draw-outstage, before their last commits | 0.5 min to 13 min a run | strike 145.9 s against 167.7 s CPU (ratio 1.15) and trim 33.9 s against 44.8 s (1.32) with the reference extracted; strike 170.3 s against 232.1 s (1.36) with the DAC extracted; strike 672.7 s against 779.0 s (1.16) with the output stage extracted |
 | s6-ref, s6-dac | `signoff run` of navarch_ref.toml and navarch_trimdac.toml on the branches that drew them, `-j 2` | fa6cf18, 13c6bea | not recorded | SIGNOFF PASS |
 | s6-rec-strike, s6-rec-transfer | the commands of `make records-strike` and `records-transfer`, all four blocks extracted (doc/records.rst) | 402b9dc | 3 min 14 s and 53 s | records only |
 | s4-fingers | `signoff sim records/navarch_records.toml fingers --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` | d38bbbf | 5 s | record only |
