@@ -235,7 +235,7 @@ layout/ref.tcl, layout/outstage.tcl and layout/trimdac.tcl, and each is
 signed off alone by signoff/navarch_ref.toml, navarch_outstage.toml and
 navarch_trimdac.toml (section 2). Every cell that a script creates carries
 its block's name as a prefix, so that the four GDS files can be read into
-one macro. The extraction of each block, read after `signoff extract`,
+one macro. The extraction of each block, read after `signoff extract` at commit 402b9dc,
 keeps every matched finger, resistor unit and MIM unit a device of its own:
 108 devices in the output stage (80 load and 8 drive fingers, four
 18 x 18 um MIM units, the 2 kohm nulling resistor at l = 7.5 um, thirteen
