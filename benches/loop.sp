@@ -26,6 +26,7 @@ vsource  source  0  {vhold/10}
 rsource  source  inp  1k
 
 xdut     vdd vss inp inm fb out en t5 t4 t3 t2 t1 t0  navarch_amp
+xroutes  vss inp inm fb out xdut.o1 xdut.pbias xdut.fold_p xdut.fold_m xdut.ibias_n xdut.ibias_p  routes
 xsample  vdd vss out hold                             sampler
 
 * loop break: series source from the divider tap to inm, current into inm

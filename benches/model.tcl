@@ -44,7 +44,8 @@ vt2  t2   0  0
 vt1  t1   0  0
 vt0  t0   0  0"
 
-set macro "xdut  vdd vss inp out en t5 t4 t3 t2 t1 t0  navarch_buffer"
+set macro "xdut  vdd vss inp out en t5 t4 t3 t2 t1 t0  navarch_buffer
+xroutes  vss inp xdut.fb xdut.fb out xdut.xamp.o1 xdut.xamp.pbias xdut.xamp.fold_p xdut.xamp.fold_m xdut.xamp.ibias_n xdut.xamp.ibias_p  routes"
 set behaviour "ndut  vdd vss inp out en t5 t4 t3 t2 t1 t0  navarch_fit"
 set sampler "xsample  vdd vss out hold  sampler"
 
@@ -160,6 +161,7 @@ $pins
 vsource  source  0  0.09
 rsource  source  inp  1k
 xdut     vdd vss inp inm fb out en t5 t4 t3 t2 t1 t0  navarch_amp
+xroutes  vss inp inm fb out xdut.o1 xdut.pbias xdut.fold_p xdut.fold_m xdut.ibias_n xdut.ibias_p  routes
 $sampler
 vbreak   inm  fb   dc 0  ac 0
 ibreak   0    inm  dc 0  ac 0

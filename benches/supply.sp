@@ -23,6 +23,7 @@ vsource  source  0  0.09
 rsource  source  inp  1k
 
 xdut     vdd vss inp out vdd vdd t4 t3 t2 t1 t0  navarch_buffer
+xroutes  vss inp xdut.fb xdut.fb out xdut.xamp.o1 xdut.xamp.pbias xdut.xamp.fold_p xdut.xamp.fold_m xdut.xamp.ibias_n xdut.xamp.ibias_p  routes
 xsample  vdd vss out hold                        sampler
 
 .control

@@ -31,6 +31,7 @@ vsource  source  0  pwl(0 {vfrom/10} {step_at} {vfrom/10} {step_at+edge} {vto/10
 rsource  source  inp  1k
 
 xdut     vdd vss inp out en t5 t4 t3 t2 t1 t0  navarch_buffer
+xroutes  vss inp xdut.fb xdut.fb out xdut.xamp.o1 xdut.xamp.pbias xdut.xamp.fold_p xdut.xamp.fold_m xdut.xamp.ibias_n xdut.xamp.ibias_p  routes
 xsample  vdd vss out hold                      sampler
 
 .options reltol=1e-4
