@@ -39,9 +39,12 @@ namespace eval core {
     variable spacing     0.8
     variable margin      1.2
 
-    # Ports in the subcircuit's order, and the edge that each leaves by
+    # Ports in the subcircuit's order, and the edges that each leaves by.
+    # vdd leaves on its own track, so that the parts draw their current
+    # straight from the pin. pbias leaves on both sides, because the DAC
+    # takes it on one and the output stage on the other.
     variable ports {
-        vdd     bottom
+        vdd     right
         vss     bottom
         inp     top
         inm     top
@@ -50,7 +53,7 @@ namespace eval core {
         o1      left
         fold_p  left
         fold_m  right
-        pbias   right
+        pbias   {right left}
     }
 }
 
@@ -191,9 +194,11 @@ proc core::draw {} {
     }
 
     # Ports that leave by a side run their track out to that edge
-    foreach {net edge} $ports {
-        if {$edge eq "left"} {dict lappend extent $net 0.0}
-        if {$edge eq "right"} {dict lappend extent $net $width}
+    foreach {net edges} $ports {
+        foreach edge $edges {
+            if {$edge eq "left"} {dict lappend extent $net 0.0}
+            if {$edge eq "right"} {dict lappend extent $net $width}
+        }
     }
     foreach {net xs} $extent {
         set name [track_of $net]
@@ -208,26 +213,26 @@ proc core::draw {} {
     # Ports in order, each on the cell's edge
     set cell_top [expr {$pair_y + [dict get $pair top]}]
     set index 1
-    foreach {net edge} $ports {
-        switch $edge {
-            left - right {
-                set c [dict get $centre [track_of $net]]
-                set t [dict get $thick [track_of $net]]
-                set x0 [expr {$edge eq "left" ? 0.0 : $width - 1.0}]
-                pin $net m3 $x0 [expr {$c - $t / 2.0}] [expr {$x0 + 1.0}] [expr {$c + $t / 2.0}] $index
-            }
-            top {
-                set x [expr {$pair_x + [dict get $pair $net]}]
-                pin $net m1 $x [expr {$cell_top - 1.0}] [expr {$x + 1.0}] $cell_top $index
-            }
-            bottom {
-                # vdd from the lower side of its ring, vss from the fold
-                # cell's ring across it
-                set x [expr {$net eq "vdd" ? 20.0 : 40.0}]
-                set reach [expr {$net eq "vdd" ? [lindex $ring 1] : $fold_y}]
-                rect m2 $x 0 [expr {$x + 3.0}] [expr {$reach + 0.41}]
-                via1 $x $reach [expr {$x + 3.0}] [expr {$reach + 0.41}]
-                pin $net m2 $x 0 [expr {$x + 3.0}] 1.0 $index
+    foreach {net edges} $ports {
+        foreach edge $edges {
+            switch $edge {
+                left - right {
+                    set c [dict get $centre [track_of $net]]
+                    set t [dict get $thick [track_of $net]]
+                    set x0 [expr {$edge eq "left" ? 0.0 : $width - 1.0}]
+                    pin $net m3 $x0 [expr {$c - $t / 2.0}] [expr {$x0 + 1.0}] [expr {$c + $t / 2.0}] $index
+                }
+                top {
+                    set x [expr {$pair_x + [dict get $pair $net]}]
+                    pin $net m1 $x [expr {$cell_top - 1.0}] [expr {$x + 1.0}] $cell_top $index
+                }
+                bottom {
+                    # vss from the fold cell's ring, across the vdd ring
+                    set x 40.0
+                    rect m2 $x 0 [expr {$x + 3.0}] [expr {$fold_y + 0.41}]
+                    via1 $x $fold_y [expr {$x + 3.0}] [expr {$fold_y + 0.41}]
+                    pin $net m2 $x 0 [expr {$x + 3.0}] 1.0 $index
+                }
             }
         }
         incr index

@@ -190,7 +190,7 @@ listed below.
 
 | # | Port | Edge | Layer |
 |---|---|---|---|
-| 1 | vdd | bottom, on the NMOS group's n+ ring | metal2 |
+| 1 | vdd | right, on its own 3 um track | metal3 |
 | 2 | vss | bottom, on the NMOS group's p+ ring | metal2 |
 | 3 | inp | top | metal1 |
 | 4 | inm | top | metal1 |
@@ -199,7 +199,7 @@ listed below.
 | 7 | o1 | left | metal3 |
 | 8 | fold_p | left | metal3 |
 | 9 | fold_m | right | metal3 |
-| 10 | pbias | right | metal3 |
+| 10 | pbias | left and right, one track across the cell | metal3 |
 
 The inner nets tail, mir, pmir1, pmir2, sink_gate, ncas_gate, pcas_gate,
 pcas_head and ncas_foot are labelled in the cell, so that the benches can
