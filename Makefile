@@ -25,16 +25,30 @@ all: benches
 # library.  The block's GDS is copied up to build/layout/BLOCK.gds.
 DRAWN   := $(filter core outstage ref trimdac,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MACRO   := build/layout/navarch_buffer.gds
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MACRO)
 
-build/layout/%.gds: $(wildcard layout/*.tcl)
+build/layout/%.gds: $(filter-out layout/navarch_buffer.tcl,$(wildcard layout/*.tcl))
 	rm -rf build/layout/$*
 	mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	! grep -n 'Error parsing' build/layout/$*/$*.log
 	test -s build/layout/$*/$*.gds
 	cp build/layout/$*/$*.gds $@
+
+# The macro reads the four blocks' GDS and writes its LEF abstract beside
+# its own GDS
+$(MACRO): layout/navarch_buffer.tcl layout/draw.tcl $(LAYOUTS)
+	rm -rf build/layout/navarch_buffer
+	mkdir -p build/layout/navarch_buffer
+	cd build/layout/navarch_buffer && $(MAGIC) ../../../layout/navarch_buffer.tcl > navarch_buffer.log 2>&1 || \
+	    { tail -20 navarch_buffer.log; exit 1; }
+	! grep -n 'Error parsing\|^Error:' build/layout/navarch_buffer/navarch_buffer.log
+	test -s build/layout/navarch_buffer/navarch_buffer.gds
+	test -s build/layout/navarch_buffer/navarch_buffer.lef
+	cp build/layout/navarch_buffer/navarch_buffer.lef build/layout/navarch_buffer.lef
+	cp build/layout/navarch_buffer/navarch_buffer.gds $@
 
 # Small arrays that break the facing-drain rule, for tests/dcc.test
 build/dcc_cases/row_pass.gds: tests/cases/dcc_cases.tcl layout/core_pair.tcl layout/draw.tcl
