@@ -13,7 +13,7 @@ PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SPICEINIT := build/spiceinit/spice/.spiceinit
 
-.PHONY: all benches layout model picture test unit signoff pending crossings design clean
+.PHONY: all benches layout model routes views picture test unit signoff pending crossings design clean
 
 all: benches
 
@@ -66,6 +66,41 @@ build/model/navarch_buffer.osdi: models/navarch_buffer.va
 	mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 	test -s $@
+
+# Loads of the routes between the blocks for the configurations that keep
+# the four leaf layouts: each is the macro's extracted net less the blocks'
+# own. ROUTESNAME names the run in the generated include.
+ROUTESNAME ?=
+routes: layout
+	@test -n "$(ROUTESNAME)" || { echo "routes: give ROUTESNAME=run"; exit 1; }
+	mkdir -p build
+	$(SIGNOFF) extract $(CONFIG) > build/routes_extract.log 2>&1 || { tail -20 build/routes_extract.log; exit 1; }
+	$(SIGNOFF) extract signoff/navarch_macro.toml >> build/routes_extract.log 2>&1 || \
+	    { tail -20 build/routes_extract.log; exit 1; }
+	tclsh benches/lib/route_caps.tcl $(ROUTESNAME) build/extracted > build/routes.spice
+	mv build/routes.spice benches/lib/routes.spice
+
+# -----------------------------------------------------------------------------
+# Views of the macro for a chip team
+# -----------------------------------------------------------------------------
+VIEWS     := build/views
+SCHEMATIC := cells/navarch_buffer.spice cells/ref.spice cells/core.spice cells/outstage.spice cells/trimdac.spice
+
+views: layout model
+	rm -rf $(VIEWS)
+	mkdir -p $(VIEWS)
+	cp build/layout/navarch_buffer.gds build/layout/navarch_buffer.lef $(VIEWS)/
+	cat $(SCHEMATIC) > $(VIEWS)/navarch_buffer.spice
+	$(SIGNOFF) extract signoff/navarch_macro.toml --out $(VIEWS)/extract --to $(VIEWS)/extracted \
+	    > $(VIEWS)/extract.log 2>&1 || { tail -20 $(VIEWS)/extract.log; exit 1; }
+	test -s $(VIEWS)/extracted/navarch_buffer.spice
+	cp $(VIEWS)/extracted/navarch_buffer.spice $(VIEWS)/navarch_buffer_extracted.spice
+	rm -rf $(VIEWS)/extracted $(VIEWS)/extract
+	cp models/navarch_buffer.va build/model/navarch_buffer.osdi $(VIEWS)/
+	tclsh models/verilog_stub.tcl cells/navarch_buffer.spice navarch_buffer > $(VIEWS)/navarch_buffer.v
+	yosys -q -p 'read_verilog $(VIEWS)/navarch_buffer.v; hierarchy -top navarch_buffer' > $(VIEWS)/yosys.log 2>&1 || \
+	    { cat $(VIEWS)/yosys.log; exit 1; }
+	ls -l $(VIEWS)
 
 # One picture of each drawn block, doc/BLOCK_layout.png
 picture: layout
@@ -190,7 +225,7 @@ plots:
 # -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
-test: layout model unit signoff pending
+test: layout model unit views signoff pending
 
 # The unit tests' own ngspice runs read the start-up file that signoff
 # writes, which a short bench at tt leaves behind.
