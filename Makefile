@@ -102,9 +102,9 @@ views: layout model
 	    { cat $(VIEWS)/yosys.log; exit 1; }
 	ls -l $(VIEWS)
 
-# One picture of each drawn block, doc/BLOCK_layout.png
+# One picture of each drawn block and of the macro, doc/CELL_layout.png
 picture: layout
-	@for block in $(DRAWN); do \
+	@for block in $(DRAWN) navarch_buffer; do \
 	    echo "$(PYTHON) doc/plots/layout.py build/layout/$$block.gds doc/$${block}_layout.png"; \
 	    $(PYTHON) doc/plots/layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
 	    size=$$(stat -c %s doc/$${block}_layout.png) || exit 1; \

@@ -1,5 +1,7 @@
 # navarch-buffer
 
+![The macro navarch_buffer, 310.12 x 256.73 um](doc/navarch_buffer_layout.png)
+
 navarch-buffer is a radiation-hardened ADC driver macro on SKY130 (sky130A,
 nfet_01v8 and pfet_01v8 with res_high_po and cap_mim_m3_1). It is a
 folded-cascode two-stage amplifier in a non-inverting gain of 10 that settles
@@ -45,7 +47,7 @@ over its corners. Run s6-ci simulates all four blocks (core, ref, outstage
 and trimdac) as extracted from their layouts (capacitance only), joined by
 navarch_amp with estimated wire loads on the routes between them. Run s4-ci
 beside it had the core extracted and the other three blocks as
-schematics (section 5). The rows and their conditions are those of the
+schematics (section 6). The rows and their conditions are those of the
 locked limits.
 
 | Row of the specification | Limit | Run s4-ci, core extracted | Run s6-ci, four blocks extracted | Where (s6-ci) |
@@ -116,7 +118,107 @@ each passed drc, lvs and pex and met its row, as given below.
 | outstage | 7688 um^2 | 605.3 fF | outstage_phase_margin, at least 50 deg | 85.0 deg | ff_cold, 1.3 V |
 | trimdac | 10219 um^2 | 1499.5 fF | trimdac_settling, at most 1000 ns | 389.3 ns | ss_hot |
 
-## 3 Layout
+## 3 Macro
+
+The macro is one cell, navarch_buffer, drawn by layout/navarch_buffer.tcl
+from the four blocks' GDS and signed off alone by
+signoff/navarch_macro.toml. Its routes and straps are drawn by hand-chosen
+coordinates, and every pin lies on the cell's edge. `make layout` builds it
+with the blocks, and Magic writes its LEF abstract beside its GDS.
+
+### 3.1 Floorplan
+
+The cell measures 310.12 x 256.73 um (79617 um^2), of which the four blocks
+take 53593 um^2. The core sits at the right, with its input pair at its top
+edge. The trim DAC lies below the core on the core's vertical axis, so that
+the fold_p and fold_m routes are mirror images of each other, each running
+up a 14 um channel beside the core. The reference and the output stage
+share the left column, both mirrored, the reference at the bottom, away
+from the pair, and the output stage level with the core's o1 pin, its MIM
+about 50 um from the pair's n-well. The DAC's switch drivers face the
+bottom edge, where the code pins enter.
+
+The placements of the blocks are given below, in um from the cell's lower
+left corner.
+
+| Block | x | y | Size | Orientation |
+|---|---|---|---|---|
+| core | 166.54 | 100.95 | 131.58 x 147.78 | as drawn |
+| trimdac | 172.88 | 6.00 | 118.90 x 85.95 | as drawn |
+| outstage | 35.56 | 173.69 | 116.98 x 65.72 | mirrored in x |
+| ref | 14.01 | 40.37 | 138.53 x 117.24 | mirrored in x |
+
+vdd is brought from the top left corner by a 3 um metal2 trunk down the
+left edge, metal3 bands between the output stage and the reference, a
+3 um metal3 bus above the core and a trunk at the core's right, which feeds
+the core's own 3 um vdd track and the DAC. vss runs on a 3 um metal2 trunk
+beside it to a 3 um bus along the bottom edge. The idle supply current is
+0.5 mA, so every strap carries well under its rating.
+
+### 3.2 Pins
+
+The pins lie on the edges in the macro's port order, as listed below.
+
+| # | Pin | Edge | Layer | Position (um) | Width (um) |
+|---|---|---|---|---|---|
+| 1 | vdd | top | metal2 | x 2.00 to 5.00 | 3.0 |
+| 2 | vss | bottom | metal2 | x 7.00 to 10.00 | 3.0 |
+| 3 | inp | top | metal2 | x 224.91 to 225.91 | 1.0 |
+| 4 | out | left | metal3 | y 174.81 to 175.81 | 1.0 |
+| 5 | en | bottom | metal3 | x 231.28 to 231.78 | 0.5 |
+| 6 to 11 | t5 to t0 | bottom | metal3 | x 193.68 to 226.18, on a 6.4 um pitch from t5 | 0.5 |
+
+inm and fb are one net inside the cell, joined by a metal3 route over the
+top of the core from the output stage's divider tap to the core's inm pin.
+
+### 3.3 Routes
+
+Each route's capacitance is the capacitance of its net in the macro's
+extraction less that of the same net in the blocks' own extractions. The
+configurations that keep the four leaf layouts attach these values to the
+routes from benches/lib/routes.spice, which `make routes ROUTESNAME=...`
+generates. They replaced estimates of 10 fF to 30 fF and are given below
+(run s7-routes).
+
+| Route | Joins | Capacitance (fF) |
+|---|---|---|
+| ibias_n | ref to core | 2.8 |
+| ibias_p | ref to core, round the core's bottom | 30.7 |
+| pbias | core to output stage and DAC | 16.1 |
+| fold_p | DAC to core | 15.2 |
+| fold_m | DAC to core | 15.8 |
+| o1 | core to output stage | 1.7 |
+| out | output stage to the pin | 3.6 |
+| fb | output stage's divider tap to the core's inm | 22.5 |
+| inp | pin to the core | 1.7 |
+
+The macro's extraction keeps the coupling between routes and to the
+blocks' inner nets, which the include lumps to vss.
+
+### 3.4 Sign-off of the macro
+
+In run s7-macro the macro passed lock, lef, pex, lvs and drc, and its row
+macro_settling, the settle bench on the whole extracted macro, was met with
+403.64 ns at worst (ss_hot) against the limit of 1000 ns. The extraction
+holds 4900 fF of wiring capacitance. The planted fault fold_crossed, which
+takes the DAC end of each fold route to the other fold's pin in the layout
+script, is caught by lvs.
+
+### 3.5 Views
+
+`make views` builds the views that a chip team integrates into
+build/views, from source, as listed below. None is committed.
+
+| View | File | Made by | Use |
+|---|---|---|---|
+| Layout | navarch_buffer.gds | Magic, layout/navarch_buffer.tcl | placement and streaming out |
+| Abstract | navarch_buffer.lef | Magic's `lef write -hide` | place and route |
+| Schematic | navarch_buffer.spice | the macro's and the four blocks' subcircuits | LVS of the top level, simulation |
+| Extracted netlist | navarch_buffer_extracted.spice | `signoff extract signoff/navarch_macro.toml` (capacitance only) | simulation with the drawn wiring |
+| Behavioural model | navarch_buffer.va, navarch_buffer.osdi | OpenVAF | long simulations in ngspice |
+| Verilog stub | navarch_buffer.v | models/verilog_stub.tcl from the schematic's port list, read back by Yosys | the digital top level, as a black box |
+
+## 4 Blocks
 
 The core is drawn in Magic from the kit's device generators by
 layout/core.tcl, which places three part cells and routes them, and
@@ -127,7 +229,7 @@ cascodes and bias, and the ibias_p diode with its copies in a cell of their
 own. layout/draw.tcl holds the drawing helpers that every block's script
 shares. layout/ref.tcl, layout/outstage.tcl and layout/trimdac.tcl draw the
 other three blocks in the same way, each in a folder of its own under
-build/layout, and each has its own configuration (section 3.4). The
+build/layout, and each has its own configuration (section 4.4). The
 estimated wire loads that stay in navarch_amp are those of the routes
 between blocks, each with its reason in cells/navarch_buffer.spice.
 
@@ -141,7 +243,7 @@ res_high_po with that width, which LVS accepts as the same device.
 
 ![Drawn core](doc/core_layout.png)
 
-### 3.1 Floorplan
+### 4.1 Floorplan
 
 The NMOS group lies at the bottom inside its own vss p+ ring, with a vdd n+
 ring round it. Above it a channel of metal3 tracks joins the parts. The pair
@@ -183,7 +285,7 @@ end on the same bus. There one net crosses the other on a short run of
 metal3, fold_m in the lower sink row and the cascode row and fold_p in the
 upper sink row.
 
-### 3.2 Ports and inner nets
+### 4.2 Ports and inner nets
 
 Every port lies on the cell's edge, numbered in the subcircuit's order, as
 listed below.
@@ -205,7 +307,7 @@ The inner nets tail, mir, pmir1, pmir2, sink_gate, ncas_gate, pcas_gate,
 pcas_head and ncas_foot are labelled in the cell, so that the benches can
 probe and strike them on the extraction.
 
-### 3.3 Figures
+### 4.3 Figures
 
 The figures of the drawn core are given below. They come from run
 s4-layout2 (signoff/navarch_core.toml), and the capacitances of single nets
@@ -228,7 +330,7 @@ are the sums of each net's capacitors in the extraction that
 inp carries 0.42 fF more than inm because, in every row of the pair, the
 fold_p line runs nearer the gate lines than the fold_m line does.
 
-### 3.4 The other blocks
+### 4.4 The other blocks
 
 The reference, the output stage and the trim DAC are drawn by
 layout/ref.tcl, layout/outstage.tcl and layout/trimdac.tcl, and each is
@@ -257,7 +359,7 @@ row catches it. The output stage's configuration adds a layout fault, the
 fb tap strapped one unit low along the divider's top string, which lvs
 catches.
 
-## 4 Use
+## 5 Use
 
 The commands below are run from the project's root.
 
@@ -265,8 +367,10 @@ The commands below are run from the project's root.
 |---|---|
 | `make` | builds the layout and runs every bench at the typical corner through `signoff sim`, then prints the results table |
 | `make test` | builds the layout, runs the unit tests, every configuration in signoff/ through `signoff run`, and prints signoff/pending |
-| `make layout` | draws the four blocks into build/layout |
-| `make picture` | redraws doc/BLOCK_layout.png of each drawn block from its built layout |
+| `make layout` | draws the four blocks and the macro into build/layout |
+| `make picture` | redraws doc/CELL_layout.png of each drawn block and of the macro from its built layout |
+| `make views` | builds the macro's views into build/views (section 3.5) |
+| `make routes ROUTESNAME=...` | extracts the blocks and the macro and regenerates benches/lib/routes.spice (section 3.3) |
 | `make crossings` | runs each block's shortest bench at the crossing corners (doc/crossings.rst) |
 | `make design` | reruns the design decks behind the figures of doc/notes and doc/design_review.rst |
 | `make model` | compiles models/navarch_buffer.va with OpenVAF into build/model |
@@ -284,7 +388,7 @@ that failed is listed in signoff/pending, which `make test` prints at the
 end. The macro has no logic (the code and enable are pins, decoded in
 transistors by the DAC), so there is no RTL and no OpenROAD flow.
 
-## 5 Runs
+## 6 Runs
 
 The figures in this file and in doc/ name the runs below. The datasheet's
 tables and plots were generated from run s6-ci, run s4-ci for comparison,
@@ -341,16 +445,16 @@ dcc_attempt_3.rst and dcc_nodes.rst).
 | s5-trim | `signoff sim signoff/navarch_buffer.toml trim --corner tt --samples 0 -j 2` | ccd0253 | 31 s | nominal sample: code 32, residual 0.002 mV to 0.246 mV, step ratio 0.79 to 1.26 |
 | s3-rec-settling, s3-rec-startup, s3-rec-strike, s3-rec-transfer | `make records-settling`, `make records-startup`, `make records-strike` and `make records-transfer` (doc/records.rst) | 539edb2 with the model and record files of 1a983c1 | not recorded | records only; the hold capacitor misses 1 us at ss_cold on steps that end near 0.9 V |
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level navarch_buffer.spice |
-| layout/ | Magic Tcl scripts that draw the four blocks |
+| layout/ | Magic Tcl scripts that draw the four blocks and the macro |
 | benches/ | ngspice decks, their Tcl measurements (post/, lib/), the trim command bench and the design decks (design/) |
 | tester/ | the tester's trim search |
 | signoff/ | the configurations, the copies of the locked limits and the pending list |
 | crossings/, records/ | configurations of the project's own for `signoff sim` outside CI |
-| models/ | the Verilog-A model of the macro |
+| models/ | the Verilog-A model of the macro and the generator of its Verilog stub |
 | tests/ | unit tests (tcltest), cases written here (cases/) and planted faults (faults/) |
 | doc/ | datasheet (generated by doc/datasheet/ from its template), design review, crossings, records, notes on design failures, plots and the scripts that draw them (plots/) |
