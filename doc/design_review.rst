@@ -19,7 +19,10 @@ of the plan for the drawn core, with their status after the core was drawn
 (run s2-ci, section 3). Rows 20 to 31 are the review of the drawn core and
 of the plan for hardening, with their status after the core was redrawn
 (run s4-ci, section 4). Rows 32 and 33 come from the plan for the three
-other blocks and are covered by their drawing (run s6-ci, section 5).
+other blocks and are covered by their drawing (run s6-ci, section 5). Row 34
+comes from the review of the plan beyond the specification (row 25 of that
+section of the design review of the architecture) and is covered by the
+assembled macro (run s7-macro).
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +377,20 @@ other blocks and are covered by their drawing (run s6-ci, section 5).
      - The locked row is trimdac_settling: the settle bench at four
        corners, where the DAC's switches and buses load the folding nodes.
      - signoff/navarch_trimdac.toml (run s6-ci)
+     - fixed
+   * - 34
+     - The macro's schematic held ten plain capacitors (the route loads in
+       navarch_amp). LVS fails on ideal elements, so the macro could never
+       pass LVS nor catch a planted fault, and its schematic file defined
+       none of the leaf blocks.
+     - blocks the macro's sign-off
+     - The route loads moved to benches/lib/routes.spice, which the benches
+       attach by hierarchical net name and which the macro's configuration
+       replaces by an empty one. Their values are now the route
+       capacitances of the macro's extraction (run s7-routes). The macro's
+       schematic key lists its own file and the four leaf files.
+     - signoff/navarch_macro.toml: lvs passes and the planted fault
+       fold_crossed is caught by lvs (run s7-macro)
      - fixed
 
 2 Status after the first runs
