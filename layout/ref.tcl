@@ -467,9 +467,9 @@ proc ref::draw {} {
     rect m2 30.0 $ring_top 32.0 $top
     via1 30.0 $ring_top 32.0 [expr {$ring_top + 0.41}]
     pin vdd m2 30.0 [expr {$top - 0.5}] 32.0 $top 1
-    rect m2 30.0 0.0 32.0 0.41
+    rect m2 30.0 0.0 32.0 1.0
     via1 30.0 0.0 32.0 0.41
-    pin vss m2 30.0 0.0 32.0 0.41 2
+    pin vss m2 30.0 0.0 32.0 1.0 2
     foreach net {ibias_n ibias_p} index {3 4} {
         set x [column_of $net]
         pin $net m3 $x [expr {$top - 0.8}] [expr {$x + $column_width}] $top $index
