@@ -13,7 +13,7 @@ PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SPICEINIT := build/spiceinit/spice/.spiceinit
 
-.PHONY: all benches layout model routes views picture test unit signoff pending crossings design clean
+.PHONY: all benches layout model routes views antenna picture test unit signoff pending crossings design clean
 
 all: benches
 
@@ -79,6 +79,11 @@ routes: layout
 	    { tail -20 build/routes_extract.log; exit 1; }
 	tclsh benches/lib/route_caps.tcl $(ROUTESNAME) build/extracted > build/routes.spice
 	mv build/routes.spice benches/lib/routes.spice
+
+# signoff runs no antenna rules on analog cells, so Magic's antenna check
+# stands in on each block and the macro, and any violation fails
+antenna: layout
+	tclsh layout/antenna_run.tcl build/antenna $(LAYOUTS) $(MACRO)
 
 # -----------------------------------------------------------------------------
 # Views of the macro for a chip team
@@ -225,7 +230,7 @@ plots:
 # -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
-test: layout model unit views signoff pending
+test: layout model unit views antenna signoff pending
 
 # The unit tests' own ngspice runs read the start-up file that signoff
 # writes, which a short bench at tt leaves behind.
