@@ -5,7 +5,7 @@
 CONFIG    := signoff/navarch_buffer.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS   := records/navarch_records.toml
-BENCHES   := settle loop trim strike biasstrike dcc startup supply refstep model
+BENCHES   := settle loop trim strike biasstrike dcc startup supply refstep noise psrr model
 CORNERS   := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_low,ss_hot_high,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh
 SIGNOFF   ?= signoff
@@ -111,7 +111,7 @@ design: layout model
 # cores free.
 RECORD_JOBS   ?= 3
 STRIKE_CORNER := ss_hot
-.PHONY: records-settling records-startup records-strike records-transfer
+.PHONY: records-settling records-startup records-strike records-transfer records-psrr
 
 records-settling: layout model
 	$(SIGNOFF) sim $(RECORDS) settle_range --corner $(CORNERS) --at vfrom=0.5,1.3 --at vto=0.9 \
@@ -134,6 +134,11 @@ records-strike: layout model
 	$(SIGNOFF) sim $(RECORDS) strike_sweep --corner $(STRIKE_CORNER) --at vhold=0.5,1.3 --at tfall=2e-10,9e-9 \
 	    -j $(RECORD_JOBS) --out build/records/strike
 	cat build/records/strike/spec/table.md
+
+# Supply rejection has no row, so its figures are printed per run and not
+# tabled.
+records-psrr: layout model
+	$(SIGNOFF) sim $(RECORDS) psrr --corner $(CORNERS) -j $(RECORD_JOBS) --out build/records/psrr
 
 # Trim transfer of the model fitted at -40 C, 27 C and 125 C
 records-transfer: layout model
