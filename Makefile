@@ -151,7 +151,7 @@ design: layout model
 # cores free.
 RECORD_JOBS   ?= 3
 STRIKE_CORNER := ss_hot
-.PHONY: records-settling records-startup records-strike records-transfer records-psrr
+.PHONY: records-settling records-startup records-strike records-transfer
 
 records-settling: layout model
 	$(SIGNOFF) sim $(RECORDS) settle_range --corner $(CORNERS) --at vfrom=0.5,1.3 --at vto=0.9 \
@@ -177,9 +177,6 @@ records-strike: layout model
 
 # Supply rejection has no row, so its figures are printed per run and not
 # tabled.
-records-psrr: layout model
-	$(SIGNOFF) sim $(RECORDS) psrr --corner $(CORNERS) -j $(RECORD_JOBS) --out build/records/psrr
-
 # Trim transfer of the model fitted at -40 C, 27 C and 125 C
 records-transfer: layout model
 	$(SIGNOFF) sim $(RECORDS) transfer --corner tt_cold,tt,tt_hot -j $(RECORD_JOBS) \

@@ -132,6 +132,15 @@ test at-between {a level in dB is straight on a logarithmic axis} -body {
 # -----------------------------------------------------------------------------
 # Worst value
 # -----------------------------------------------------------------------------
+test band-one-pole {a pole at 1 MHz ends the band at its last point above -3 dB} -body {
+    set frequencies {1e4 1e5 5e5 9e5 1.1e6 1e7}
+    spectrum::band $frequencies [lmap f $frequencies {expr {10.0 / hypot(1.0, $f / 1e6)}}]
+} -result 4
+
+test band-flat-start {a curve that falls before its second point fails} -body {
+    spectrum::band {1 10 100} {10 1 0.1}
+} -returnCodes error -match glob -result {*before the second point*}
+
 test worst-later {the higher value wins when it comes later} -body {
     spectrum::worst {1 10 100 1000} {-60 -40 -15 -30}
 } -result {-15 100}
@@ -302,10 +311,11 @@ test load-absent-vector {a table without a needed vector fails} -body {
 test psrr-known {the post gives the case's gains in dB and both worst points} -body {
     set result [figures [post psrr.tcl [case_copy psrr psrr_known]]]
     lmap name {psrr_dc_db psrr_1k_db psrr_100k_db psrr_1m_db psrr_worst_db psrr_worst_mhz
-               hold_supply_dc_db hold_supply_1m_db hold_supply_worst_db hold_supply_worst_mhz} {
+               hold_supply_dc_db hold_supply_1m_db hold_supply_worst_db hold_supply_worst_mhz
+               closed_loop_mhz} {
         format %.2f [dict get $result $name]
     }
-} -result {-60.00 -60.00 -60.00 -40.00 1.94 100.00 -40.00 -20.00 -0.00 10.00}
+} -result {-60.00 -60.00 -60.00 -40.00 -40.00 1.00 -40.00 -20.00 -0.00 10.00 1.00}
 
 test psrr-missing {a missing run fails} -body {
     set folder [case_copy psrr psrr_missing]

@@ -113,6 +113,27 @@ proc spectrum::worst {frequencies values} {
     return $result
 }
 
+# Points of a gain curve up to its -3 dB frequency, counted from the first
+# point, which stands for the gain at low frequency
+proc spectrum::band {frequencies gains} {
+    check $frequencies $gains
+    set floor [expr {[lindex $gains 0] / sqrt(2.0)}]
+    if {!($floor > 0)} {
+        error "spectrum: a gain of [lindex $gains 0] has no bandwidth"
+    }
+    set count 0
+    foreach gain $gains {
+        if {$gain < $floor} {
+            break
+        }
+        incr count
+    }
+    if {$count < 2} {
+        error "spectrum: the gain falls 3 dB before the second point"
+    }
+    return $count
+}
+
 # -----------------------------------------------------------------------------
 # Tables written by wrdata
 # -----------------------------------------------------------------------------

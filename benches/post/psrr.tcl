@@ -32,9 +32,9 @@ if {abs([lindex $frequencies 0] - 1.0) > 1e-6 || abs([lindex $frequencies end] /
 }
 
 # Each gain from the supply is printed as it reaches the hold capacitor
-# (hold_supply) and referred to the input (psrr). Past the loop's bandwidth
-# the gain from the input falls, so the referred figure rises to the end of
-# the sweep.
+# (hold_supply) and referred to the input (psrr). Past the closed loop's
+# bandwidth the gain from the input falls, so the referred figure would rise
+# to the end of the sweep. Its worst is taken within that bandwidth.
 set fromSupply [spectrum::transfer $supply v(hold) v(vdd)]
 set fromInput [spectrum::transfer $input v(hold) v(inp)]
 set curves [dict create \
@@ -44,6 +44,9 @@ set levels [dict create \
     psrr        [spectrum::referred_db [list [expr {abs($supply_dc)}]] [list [expr {abs($input_dc)}]]] \
     hold_supply [spectrum::db [list [expr {abs($supply_dc)}]]]]
 
+set band [spectrum::band $frequencies $fromInput]
+measure::figure closed_loop_mhz [expr {[lindex $frequencies [expr {$band - 1}]] * 1e-6}]
+
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
@@ -52,7 +55,8 @@ dict for {prefix curve} $curves {
     foreach {name frequency} {1k 1e3 100k 1e5 1m 1e6} {
         measure::figure ${prefix}_${name}_db [spectrum::at $frequencies $curve $frequency]
     }
-    lassign [spectrum::worst $frequencies $curve] worst frequency
+    set last [expr {$prefix eq "psrr" ? $band - 1 : "end"}]
+    lassign [spectrum::worst [lrange $frequencies 0 $last] [lrange $curve 0 $last]] worst frequency
     measure::figure ${prefix}_worst_db $worst
     measure::figure ${prefix}_worst_mhz [expr {$frequency * 1e-6}]
 }
