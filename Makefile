@@ -175,8 +175,6 @@ records-strike: layout model
 	    -j $(RECORD_JOBS) --out build/records/strike
 	cat build/records/strike/spec/table.md
 
-# Supply rejection has no row, so its figures are printed per run and not
-# tabled.
 # Trim transfer of the model fitted at -40 C, 27 C and 125 C
 records-transfer: layout model
 	$(SIGNOFF) sim $(RECORDS) transfer --corner tt_cold,tt,tt_hot -j $(RECORD_JOBS) \
@@ -198,7 +196,7 @@ TRANSFERNAME ?= $(RECNAME)-transfer
 TRANSFERRUN  ?= $(RECORDS_OUT)/transfer
 STRIKENAME   ?= $(RECNAME)-strike
 STRIKERUN    ?= $(RECORDS_OUT)/strike
-PLOTS    := settling loop_gain trim strike startup
+PLOTS    := settling loop_gain trim strike startup noise psrr
 PREVRUN  ?= build/ci-s4/navarch_buffer
 PREVNAME ?= s4-ci
 TABLES   := signoff=$(RUNNAME):$(RUN) \

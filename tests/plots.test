@@ -465,4 +465,42 @@ test extract-nothing-written {a bad corner leaves no table behind} -body {
          [file exists $out]
 } -result {1 1 0}
 
+test extract-psrr {supply rejection per corner, referred and at the hold capacitor} -body {
+    set run [makeDirectory run_psrr]
+    file mkdir [file join $run spec psrr]
+    foreach corner $plots::corners {
+        set folder [file join $run spec psrr $corner]
+        file copy [file join $here cases psrr] $folder
+        plotcase::write [file join $folder cells.spice] $plotcase::extracted
+    }
+    set tables [plots::extract $run psrr]
+    set rows [lrange [split [string trim [dict get $tables psrr_tt.dat]] \n] 1 end]
+    # 1 Hz: -40 dB at the hold, +20 dB from the input; 1 MHz: -20 dB
+    list [llength [dict keys $tables]] [lindex $rows 0] [lindex $rows 6]
+} -result {6 {1  -60  -40} {1000000.0  -40  -20}}
+
+test extract-noise {noise densities in nV per root hertz at each held level} -body {
+    set run [makeDirectory run_noise]
+    file mkdir [file join $run spec noise]
+    foreach corner $plots::noiseCorners {
+        foreach hold $plots::noiseHolds {
+            set folder [file join $run spec noise ${corner}_vhold_$hold]
+            file mkdir $folder
+            plotcase::write [file join $folder noise_spectra.txt] \
+                " frequency onoise_spectrum inoise_spectrum\n 1 2e-6 2e-7\n 10 3e-8 3e-9\n"
+            plotcase::write [file join $folder cells.spice] $plotcase::extracted
+        }
+    }
+    set tables [plots::extract $run noise]
+    list [llength [dict keys $tables]] [lindex [split [string trim [dict get $tables noise_ss_hot_vhold_0.9.dat]] \n] 2]
+} -result {7 {10  30  3}}
+
+test extract-noise-missing {a missing level fails} -body {
+    set run [makeDirectory run_noise_short]
+    set folder [file join $run spec noise tt_vhold_0.5]
+    file mkdir $folder
+    plotcase::write [file join $folder noise_spectra.txt] " frequency onoise_spectrum inoise_spectrum\n 1 2e-6 2e-7\n 10 3e-8 3e-9\n"
+    plots::extract $run noise
+} -returnCodes error -match glob -result {*holds no run at tt vhold 0.9*}
+
 cleanupTests

@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches lib waveform.tcl]
 source [file join $root benches lib measure.tcl]
+source [file join $root benches lib spectrum.tcl]
 
 namespace eval plots {
     variable corners     {tt ss_cold ss_hot ff_cold ff_hot}
@@ -13,7 +14,9 @@ namespace eval plots {
     variable falls       {2e-10 9e-09}
     variable trimCorners {tt ss_cold ff_hot}
     variable samples     30
-    variable benches     {settle loop trim strike startup}
+    variable noiseCorners {tt ss_hot}
+    variable noiseHolds  {0.5 0.9 1.3}
+    variable benches     {settle loop trim strike startup noise psrr}
 }
 
 # -----------------------------------------------------------------------------
@@ -201,6 +204,36 @@ proc plots::loop {folder} {
 }
 
 # -----------------------------------------------------------------------------
+# Noise and supply rejection
+# -----------------------------------------------------------------------------
+# Output and input-referred noise densities in nV/sqrt(Hz)
+proc plots::noise {folder} {
+    set wave [spectrum::load [file join $folder noise_spectra.txt] onoise_spectrum inoise_spectrum]
+    set rows [lmap frequency [waveform::scale $wave] output [waveform::column $wave onoise_spectrum] \
+                  input [waveform::column $wave inoise_spectrum] {
+        list $frequency [expr {$output * 1e9}] [expr {$input * 1e9}]
+    }]
+    return [table "frequency_hz  output_nv  input_nv" $rows]
+}
+
+# Gain from vdd to the hold capacitor, as it arrives and referred to the input
+proc plots::psrr {folder} {
+    set supply [spectrum::load [file join $folder psrr_supply.txt] v(hold) v(vdd)]
+    set input [spectrum::load [file join $folder psrr_input.txt] v(hold) v(inp)]
+    set frequencies [waveform::scale $supply]
+    if {$frequencies ne [waveform::scale $input]} {
+        error "$folder: the supply and input runs have other frequencies"
+    }
+    set fromSupply [spectrum::transfer $supply v(hold) v(vdd)]
+    set fromInput [spectrum::transfer $input v(hold) v(inp)]
+    set rows [lmap frequency $frequencies referred [spectrum::referred_db $fromSupply $fromInput] \
+                  hold [spectrum::db $fromSupply] {
+        list $frequency $referred $hold
+    }]
+    return [table "frequency_hz  referred_db  hold_db" $rows]
+}
+
+# -----------------------------------------------------------------------------
 # Trimmed residual
 # -----------------------------------------------------------------------------
 # The trim bench prints nine residuals, at 27, -40 and 125 C and within each
@@ -380,6 +413,8 @@ proc plots::extract {run benches} {
     variable ramps
     variable trimCorners
     variable samples
+    variable noiseCorners
+    variable noiseHolds
     set spec [file join $run spec]
     if {![file isdirectory $spec]} {
         error "no folder $spec"
@@ -424,6 +459,22 @@ proc plots::extract {run benches} {
                         lappend used $path
                         dict set tables startup_${corner}_tramp_$ramp.dat [startup $path $ramp]
                     }
+                }
+            }
+            noise {
+                foreach corner $noiseCorners {
+                    foreach hold $noiseHolds {
+                        set path [run_folder $folder $corner vhold $hold]
+                        lappend used $path
+                        dict set tables noise_${corner}_vhold_$hold.dat [noise $path]
+                    }
+                }
+            }
+            psrr {
+                foreach corner $corners {
+                    set path [run_folder $folder $corner]
+                    lappend used $path
+                    dict set tables psrr_$corner.dat [psrr $path]
                 }
             }
             default {
