@@ -188,23 +188,21 @@ records-transfer: layout model
 # record runs, each named on its plot or table. Needs Debian's gnuplot-nox
 # and tcllib, which nothing here installs.
 RUN      ?= build/signoff/navarch_buffer
-RUNNAME  ?= s6-ci
+RUNNAME  ?= s7-ci
 CORERUN  ?= build/signoff/navarch_core
-RECNAME  ?= s4-rec
+RECNAME  ?= s7-rec
 RECORDS_OUT := build/records
 TRANSFERNAME ?= $(RECNAME)-transfer
 TRANSFERRUN  ?= $(RECORDS_OUT)/transfer
 STRIKENAME   ?= $(RECNAME)-strike
 STRIKERUN    ?= $(RECORDS_OUT)/strike
 PLOTS    := settling loop_gain trim strike startup noise psrr
-PREVRUN  ?= build/ci-s4/navarch_buffer
-PREVNAME ?= s4-ci
 TABLES   := signoff=$(RUNNAME):$(RUN) \
-            previous=$(PREVNAME):$(PREVRUN) \
             core=$(RUNNAME):$(CORERUN) \
             ref=$(RUNNAME):$(dir $(CORERUN))navarch_ref \
             outstage=$(RUNNAME):$(dir $(CORERUN))navarch_outstage \
             trimdac=$(RUNNAME):$(dir $(CORERUN))navarch_trimdac \
+            macro=$(RUNNAME):$(dir $(CORERUN))navarch_macro \
             transfer=$(TRANSFERNAME):$(TRANSFERRUN) \
             settling=$(RECNAME)-settling:$(RECORDS_OUT)/settling \
             startup=$(RECNAME)-startup:$(RECORDS_OUT)/startup \

@@ -249,9 +249,9 @@ test fill-unknown-run {a placeholder for a run not given fails} -body {
 
 test fill-unknown-table {a table of an unknown kind fails} -body {
     set template [file join $::scratch template.md]
-    write $template "@table noise signoff@\n"
+    write $template "@table spectrum signoff@\n"
     datasheet::fill $template [dict create signoff {s9-test /nowhere}]
-} -returnCodes error -match glob -result {no table kind noise}
+} -returnCodes error -match glob -result {no table kind spectrum}
 
 test fill-value-order {a row's least and greatest come from its values, in either order} -body {
     set first [fake_run ordered {time tt 400 ns time ss_hot 520.5 ns}]
@@ -283,4 +283,47 @@ test fill-figure {a report figure is written as printed, and a missing one fails
 } 1 {the report of * holds no figure core.height_um}} -match glob
 
 removeDirectory datasheet
+# -----------------------------------------------------------------------------
+# Noise and supply rejection tables
+# -----------------------------------------------------------------------------
+proc noise_run {name {skip {}}} {
+    set run [file join $::scratch $name]
+    file delete -force $run
+    set parts {sinks pair mirror cascodes core_bias divider output_stage source reference dac gate}
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+        foreach hold {0.5 0.9 1.3} {
+            set lines [list "out_noise_uv = 600  estimate from .noise" \
+                           "in_density_1k_nv = 120.04  estimate from .noise" \
+                           "in_density_100k_nv = 27  estimate from .noise"]
+            set value 10
+            foreach part $parts {
+                if {$part ni $skip} {
+                    lappend lines "${part}_uv = $value  estimate from .noise"
+                }
+                incr value 10
+            }
+            write [file join $run spec noise ${corner}_vhold_$hold post.log] "[join $lines \n]\n"
+        }
+    }
+    return $run
+}
+
+test noise-largest {the three largest blocks in falling order, labels after the value read} -body {
+    set text [datasheet::noise [noise_run noise_good]]
+    lindex [split $text \n] 2
+} -result {| tt | 0.5 | 600.0 | 120.0 | 27.0 | gate 110, dac 100, reference 90 |}
+
+test noise-missing-part {a run without one block's figure fails} -body {
+    datasheet::noise [noise_run noise_short pair]
+} -returnCodes error -match glob -result {*printed no pair_uv*}
+
+test contributions-column {each corner's part at 0.5 V, with the total} -body {
+    set lines [split [datasheet::contributions [noise_run noise_parts]] \n]
+    list [lindex $lines 2] [lindex $lines end]
+} -result {{| NMOS sinks | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 |} {| Total | 600.0 | 600.0 | 600.0 | 600.0 | 600.0 |}}
+
+test single-twice {a figure printed twice in one run fails} -body {
+    datasheet::single {psrr_dc_db {-60 -61}} psrr_dc_db tt
+} -returnCodes error -match glob -result {*printed psrr_dc_db 2 times*}
+
 cleanupTests

@@ -63,7 +63,7 @@ proc datasheet::printed {folder} {
     }
     foreach path $logs {
         foreach line [split [text $path] \n] {
-            if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} {
+            if {[regexp {^([a-z][a-z0-9_]*) = (\S+)(?:\s.*)?$} $line -> name value]} {
                 dict lappend figures $name [number $value "$path ($name)"]
             }
         }
@@ -229,6 +229,8 @@ proc datasheet::rows {} {
         supply_current          supply  "Supply current, idle"
         model_settling          model   "Model settling time against the transistors"
         trim_monotonic          model   "Weight of each trim bit against the next lower bit, fitted model"
+        output_noise            noise   "Output noise, 1 Hz to 1 GHz, out held at 0.5 V, 0.9 V and 1.3 V (estimate from .noise)"
+        supply_rejection        psrr    "Supply rejection at 1 kHz referred to the input, out at 0.9 V"
     }
 }
 
@@ -411,6 +413,106 @@ proc datasheet::settling {run} {
         lappend table $row
     }
     return [markdown {Corner {0.5 V and 1.3 V to 0.9 V and back, out / hold (ns)} {0.895 V to 0.905 V and back, out / hold (ns)} {0.5 V to 1.3 V and back, out / hold (ns)}} $table]
+}
+
+# Output noise and input density at each corner and held level, with the
+# three largest blocks
+proc datasheet::noise {run} {
+    set runs [bench $run noise]
+    set parts {sinks pair mirror cascodes core_bias divider output_stage source reference dac gate}
+    set table {}
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+        dict for {folder figures} [at $runs $corner] {
+            if {![regexp {vhold_([0-9.]+)} $folder -> hold]} {
+                error "noise run folder $folder names no vhold"
+            }
+            set shares {}
+            foreach part $parts {
+                lappend shares [list $part [single $figures ${part}_uv $folder]]
+            }
+            set largest [lrange [lsort -real -decreasing -index 1 $shares] 0 2]
+            lappend table [list $corner $hold \
+                [format %.1f [single $figures out_noise_uv $folder]] \
+                [format %.1f [single $figures in_density_1k_nv $folder]] \
+                [format %.1f [single $figures in_density_100k_nv $folder]] \
+                [join [lmap share $largest {format "%s %.0f" {*}$share}] ", "]]
+        }
+    }
+    return [markdown {Corner {out (V)} {Output noise (uV rms)} {Input density at 1 kHz (nV/√Hz)} {At 100 kHz (nV/√Hz)} {Three largest blocks (uV rms)}} $table]
+}
+
+# Every block's part of the output noise at each corner, out held at 0.5 V
+proc datasheet::contributions {run} {
+    set runs [bench $run noise]
+    set parts {
+        sinks        "NMOS sinks"
+        pair         "Input pair"
+        mirror       "PMOS mirror"
+        cascodes     "Cascodes"
+        core_bias    "Core bias"
+        divider      "Feedback divider"
+        output_stage "Output stage"
+        source       "Source resistor, 1 kohm"
+        reference    "Reference"
+        dac          "Trim DAC"
+        gate         "Sampling gate"
+    }
+    set corners {tt ss_cold ss_hot ff_cold ff_hot}
+    set columns {}
+    foreach corner $corners {
+        set chosen [dict filter [at $runs $corner] key *vhold_0.5]
+        if {[dict size $chosen] != 1} {
+            error "noise holds [dict size $chosen] runs at $corner with out at 0.5 V"
+        }
+        lappend columns [lindex $chosen 0] [lindex $chosen 1]
+    }
+    set table {}
+    foreach {part label} $parts {
+        set row [list $label]
+        foreach {folder figures} $columns {
+            lappend row [format %.1f [single $figures ${part}_uv $folder]]
+        }
+        lappend table $row
+    }
+    set row [list "Total"]
+    foreach {folder figures} $columns {
+        lappend row [format %.1f [single $figures out_noise_uv $folder]]
+    }
+    lappend table $row
+    return [markdown [list Block {*}$corners] $table]
+}
+
+# Supply rejection at each corner, out at 0.9 V
+proc datasheet::psrr {run} {
+    set runs [bench $run psrr]
+    set table {}
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+        dict for {folder figures} [at $runs $corner] {
+            set row [list $corner]
+            foreach name {psrr_dc_db psrr_1k_db psrr_100k_db psrr_1m_db} {
+                lappend row [format %.1f [single $figures $name $folder]]
+            }
+            lappend row [format "%.1f at %.2f" [single $figures psrr_worst_db $folder] \
+                             [single $figures psrr_worst_mhz $folder]]
+            lappend row [format %.2f [single $figures closed_loop_mhz $folder]]
+            lappend row [format "%.1f at %.3g" [single $figures hold_supply_worst_db $folder] \
+                             [single $figures hold_supply_worst_mhz $folder]]
+            lappend table $row
+        }
+    }
+    return [markdown {Corner {DC (dB)} {1 kHz (dB)} {100 kHz (dB)} {1 MHz (dB)} {Worst within the bandwidth (dB at MHz)} {Closed-loop bandwidth to the hold capacitor (MHz)} {At the hold capacitor, worst (dB at MHz)}} $table]
+}
+
+# The one value of a figure that a run printed
+proc datasheet::single {figures name folder} {
+    if {![dict exists $figures $name]} {
+        error "run folder $folder printed no $name"
+    }
+    set values [dict get $figures $name]
+    if {[llength $values] != 1} {
+        error "run folder $folder printed $name [llength $values] times"
+    }
+    return [lindex $values 0]
 }
 
 # Start-up time against the supply's ramp time
