@@ -14,8 +14,12 @@ dcc  Charge shared by the two halves of the DCC pair
 .param which=0
 .param share_p={(1-abs(sgn(which-1))) + 0.6*(1-abs(sgn(which-2))) + 0.4*(1-abs(sgn(which-4)))}
 .param share_m={(1-abs(sgn(which-3))) + 0.6*(1-abs(sgn(which-4))) + 0.4*(1-abs(sgn(which-2)))}
+* The charge check's copy carries the sum of both shares, one in every run.
+.param selected={share_p+share_m}
 .csparam charge = {charge}
 .csparam strike_at = {strike_at}
+.param out_set=0.9
+.csparam out_set = {out_set}
 .csparam stop = {stop}
 
 vdd    vdd  0  {vdd}
@@ -29,7 +33,7 @@ vt1    t1   0  0
 vt0    t0   0  0
 
 * output held at mid-scale
-vsource  source  0  0.09
+vsource  source  0  {out_set/10}
 rsource  source  inp  1k
 
 xdut     vdd vss inp out en t5 t4 t3 t2 t1 t0  navarch_buffer
@@ -46,6 +50,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(check)
 echo "strike_at $&strike_at" > dcc.params
+echo "out_set $&out_set" >> dcc.params
 set runs = ( single_p split_p single_m split_m )
 let index = 1
 foreach run $runs

@@ -12,8 +12,15 @@ strike  Single-event strikes on every signal-path drain
 .param rise={tfall > 1n ? 1.9n : 10p}
 .param peak={charge/(tfall-rise)}
 .param which=0
+* Source k is on while which = k. The charge check's copy of the pulse
+* carries the sum of the weights, so a selection that switches no source on
+* delivers no charge and fails the run.
+.param on1={1-abs(sgn(which-1))} on2={1-abs(sgn(which-2))} on3={1-abs(sgn(which-3))} on4={1-abs(sgn(which-4))} on5={1-abs(sgn(which-5))} on6={1-abs(sgn(which-6))} on7={1-abs(sgn(which-7))} on8={1-abs(sgn(which-8))}
+.param on9={1-abs(sgn(which-9))} on10={1-abs(sgn(which-10))} on11={1-abs(sgn(which-11))} on12={1-abs(sgn(which-12))} on13={1-abs(sgn(which-13))} on14={1-abs(sgn(which-14))} on15={1-abs(sgn(which-15))} on16={1-abs(sgn(which-16))}
+.param selected={on1+on2+on3+on4+on5+on6+on7+on8+on9+on10+on11+on12+on13+on14+on15+on16}
 .csparam charge = {charge}
 .csparam strike_at = {strike_at}
+.csparam out_set = {vhold}
 .csparam stop = {stop}
 
 vdd    vdd  0  {vdd}
@@ -53,22 +60,22 @@ xsample  vdd vss out hold                      sampler
 *                    drains of bit 5's steered node
 * Junction k is on while which = k; ngspice 45 mis-evaluates
 * (which == k ? a : b) after alterparam, hence the sgn form.
-ipair_p    xdut.xamp.xcore.tail  xdut.xamp.fold_p        dc 0  exp(0 {peak*(1-abs(sgn(which-1)))}  {strike_at} {rise} {strike_at} {tfall})
-ifold_p    xdut.xamp.fold_p      vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-2)))}  {strike_at} {rise} {strike_at} {tfall})
-ipair_m    xdut.xamp.xcore.tail  xdut.xamp.fold_m        dc 0  exp(0 {peak*(1-abs(sgn(which-3)))}  {strike_at} {rise} {strike_at} {tfall})
-ifold_m    xdut.xamp.fold_m      vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-4)))}  {strike_at} {rise} {strike_at} {tfall})
-itail      vdd                   xdut.xamp.xcore.tail    dc 0  exp(0 {peak*(1-abs(sgn(which-5)))}  {strike_at} {rise} {strike_at} {tfall})
-imirror_1  vdd                   xdut.xamp.xcore.pmir1   dc 0  exp(0 {peak*(1-abs(sgn(which-6)))}  {strike_at} {rise} {strike_at} {tfall})
-imirror_2  vdd                   xdut.xamp.xcore.pmir2   dc 0  exp(0 {peak*(1-abs(sgn(which-7)))}  {strike_at} {rise} {strike_at} {tfall})
-imir_p     vdd                   xdut.xamp.xcore.mir     dc 0  exp(0 {peak*(1-abs(sgn(which-8)))}  {strike_at} {rise} {strike_at} {tfall})
-imir_n     xdut.xamp.xcore.mir   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-9)))}  {strike_at} {rise} {strike_at} {tfall})
-io1_p      vdd                   xdut.xamp.o1            dc 0  exp(0 {peak*(1-abs(sgn(which-10)))} {strike_at} {rise} {strike_at} {tfall})
-io1_n      xdut.xamp.o1          vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-11)))} {strike_at} {rise} {strike_at} {tfall})
-iout_p     vdd                   out                     dc 0  exp(0 {peak*(1-abs(sgn(which-12)))} {strike_at} {rise} {strike_at} {tfall})
-iout_n     out                   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-13)))} {strike_at} {rise} {strike_at} {tfall})
-itail_well xdut.xamp.xcore.tail  vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-14)))} {strike_at} {rise} {strike_at} {tfall})
-ibit5_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit5     dc 0  exp(0 {peak*(1-abs(sgn(which-15)))} {strike_at} {rise} {strike_at} {tfall})
-ibit5_n    xdut.xamp.xdac.bit5   vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-16)))} {strike_at} {rise} {strike_at} {tfall})
+ipair_p    xdut.xamp.xcore.tail  xdut.xamp.fold_p        dc 0  exp(0 {peak*on1}  {strike_at} {rise} {strike_at} {tfall})
+ifold_p    xdut.xamp.fold_p      vss                     dc 0  exp(0 {peak*on2}  {strike_at} {rise} {strike_at} {tfall})
+ipair_m    xdut.xamp.xcore.tail  xdut.xamp.fold_m        dc 0  exp(0 {peak*on3}  {strike_at} {rise} {strike_at} {tfall})
+ifold_m    xdut.xamp.fold_m      vss                     dc 0  exp(0 {peak*on4}  {strike_at} {rise} {strike_at} {tfall})
+itail      vdd                   xdut.xamp.xcore.tail    dc 0  exp(0 {peak*on5}  {strike_at} {rise} {strike_at} {tfall})
+imirror_1  vdd                   xdut.xamp.xcore.pmir1   dc 0  exp(0 {peak*on6}  {strike_at} {rise} {strike_at} {tfall})
+imirror_2  vdd                   xdut.xamp.xcore.pmir2   dc 0  exp(0 {peak*on7}  {strike_at} {rise} {strike_at} {tfall})
+imir_p     vdd                   xdut.xamp.xcore.mir     dc 0  exp(0 {peak*on8}  {strike_at} {rise} {strike_at} {tfall})
+imir_n     xdut.xamp.xcore.mir   vss                     dc 0  exp(0 {peak*on9}  {strike_at} {rise} {strike_at} {tfall})
+io1_p      vdd                   xdut.xamp.o1            dc 0  exp(0 {peak*on10} {strike_at} {rise} {strike_at} {tfall})
+io1_n      xdut.xamp.o1          vss                     dc 0  exp(0 {peak*on11} {strike_at} {rise} {strike_at} {tfall})
+iout_p     vdd                   out                     dc 0  exp(0 {peak*on12} {strike_at} {rise} {strike_at} {tfall})
+iout_n     out                   vss                     dc 0  exp(0 {peak*on13} {strike_at} {rise} {strike_at} {tfall})
+itail_well xdut.xamp.xcore.tail  vss                     dc 0  exp(0 {peak*on14} {strike_at} {rise} {strike_at} {tfall})
+ibit5_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit5     dc 0  exp(0 {peak*on15} {strike_at} {rise} {strike_at} {tfall})
+ibit5_n    xdut.xamp.xdac.bit5   vss                     dc 0  exp(0 {peak*on16} {strike_at} {rise} {strike_at} {tfall})
 
 * Every run's plot is dropped once written, so a transient that fails
 * leaves nothing for the next wrdata but an error.
@@ -78,6 +85,7 @@ set wr_vecnames
 save v(out) v(check)
 echo "strike_at $&strike_at" > strike.params
 echo "stop $&stop" >> strike.params
+echo "out_set $&out_set" >> strike.params
 set junctions = ( pair_p fold_p pair_m fold_m tail mirror_1 mirror_2 mir_p mir_n o1_p o1_n out_p out_n tail_well bit5_p bit5_n )
 let index = 1
 foreach junction $junctions

@@ -141,9 +141,9 @@ test range-garbled {a parameter file without vto fails} -body {
 # Each case is {junction charge height tau}: out sits at 0.5 V and jumps by
 # height at 1 us, then decays with tau. Back within 2 mV after tau ln(|height|
 # / 2 mV).
-proc sweep_folder {name cases {stop 5e-6}} {
+proc sweep_folder {name cases {stop 5e-6} {outSet 0.5}} {
     set folder [makeDirectory $name]
-    set params "strike_at 1e-06\nstop $stop\n"
+    set params "strike_at 1e-06\nstop $stop\nout_set $outSet\n"
     foreach one $cases {
         lassign $one junction charge height tau
         set lines [list " time v(out)"]
@@ -214,9 +214,13 @@ test sweep-missing {a case without its waveform fails} -body {
 
 test sweep-garbled {a case that names no charge fails} -body {
     set folder [sweep_folder garbled $sweep]
-    write [file join $folder strike_sweep.params] "strike_at 1e-06\nstop 5e-06\npair_p 14.1e-15\n"
+    write [file join $folder strike_sweep.params] "strike_at 1e-06\nstop 5e-06\nout_set 0.5\npair_p 14.1e-15\n"
     post strike_sweep.tcl $folder 1 1
 } -returnCodes error -match glob -result {*does not name a junction and its charge*}
+
+test sweep-level {out away from the deck's level before the strike fails} -body {
+    post strike_sweep.tcl [sweep_folder away $sweep 5e-6 0.9] 2 2
+} -returnCodes error -match glob -result {*out sits at 0.5000 V before the strike, not at the deck's 0.9000 V*}
 
 test sweep-arguments {a post without the deck's counts fails} -body {
     post strike_sweep.tcl [sweep_folder bare $sweep]

@@ -15,6 +15,7 @@ dccnodes  Inner nodes of the core under the single and the split strike
 .param which=0
 .param share_p={(1-abs(sgn(which-1))) + 0.6*(1-abs(sgn(which-2))) + 0.4*(1-abs(sgn(which-4)))}
 .param share_m={(1-abs(sgn(which-3))) + 0.6*(1-abs(sgn(which-4))) + 0.4*(1-abs(sgn(which-2)))}
+.param selected={share_p+share_m}
 .csparam charge = {charge}
 .csparam strike_at = {strike_at}
 .csparam stop = {stop}

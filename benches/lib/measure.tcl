@@ -186,6 +186,16 @@ proc measure::levels {wave nodes ends window} {
 # window that ends 1 ns before it. The simulator need not place a sample on
 # the strike itself, and a window reaching it would average in the first
 # step of the pulse.
+# A dead or misbiased amplifier recovers at once to a level of its own, so a
+# run whose out sits more than 50 mV from the deck's level before the strike
+# fails.
+proc measure::at_level {level target} {
+    if {abs($level - $target) > 0.05} {
+        error [format "measure: out sits at %.4f V before the strike, not at the deck's %.4f V" $level $target]
+    }
+    return $level
+}
+
 proc measure::recovery {times values strike tolerance window} {
     set guard 1e-9
     set level [mean $times $values [expr {$strike - $guard - $window}] [expr {$strike - $guard}]]

@@ -11,7 +11,9 @@ vmark   mark   0  pwl(0 0 {strike_at} 0 {strike_at+rise} 1 {strike_at+rise+tfall
 rmark   mark   0  1meg
 
 * A copy of the pulse charges 1 pF on the same time steps, so its final
-* voltage gives the charge that each run delivered.
-icheck  0      check  dc 0  exp(0 {peak} {strike_at} {rise} {strike_at} {tfall})
+* voltage gives the charge that each run delivered. Its amplitude carries
+* the sum of the deck's selection weights (selected), which must be exactly
+* one source on.
+icheck  0      check  dc 0  exp(0 {peak*selected} {strike_at} {rise} {strike_at} {tfall})
 ccheck  check  0      1p
 rcheck  check  0      1t

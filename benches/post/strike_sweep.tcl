@@ -14,15 +14,16 @@ if {$argc != 2 || ![string is integer -strict [lindex $argv 0]]
 lassign $argv junctionCount chargeCount
 
 set folder $::env(SIGNOFF_DIR)
-set params [waveform::params [file join $folder strike_sweep.params] strike_at stop]
+set params [waveform::params [file join $folder strike_sweep.params] strike_at stop out_set]
 set strikeAt [dict get $params strike_at]
+set outSet [dict get $params out_set]
 
 # -----------------------------------------------------------------------------
 # Cases
 # -----------------------------------------------------------------------------
 # Each case is written as "JUNCTION_CHARGE CHARGE", the charge in coulombs.
 set cases [dict create]
-dict for {key charge} [dict remove $params strike_at stop] {
+dict for {key charge} [dict remove $params strike_at stop out_set] {
     if {![regexp {^(\w+)_([^_]+)$} $key -> junction text]
             || ![string is double -strict $text] || $text != $charge || $charge <= 0} {
         error "strike_sweep: the case $key does not name a junction and its charge"
@@ -56,6 +57,7 @@ dict for {junction struck} $cases {
         set times [waveform::scale $wave]
         lassign [measure::recovery $times [waveform::column $wave v(out)] $strikeAt 2e-3 200e-9] \
             back peak level
+        measure::at_level $level $outSet
 
         # A run that ends outside the band gives its own length, a lower
         # bound that is marked as such.

@@ -13,8 +13,14 @@ strike_sweep  Strike charge from 14.1 fC to 538.2 fC on three drains
 .param rise={10p + (1.9n - 10p) * (1 + sgn(tfall - 1n)) / 2}
 .param peak={charge/(tfall-rise)}
 .param which=0
+* Source k is on while which = k. The charge check's copy of the pulse
+* carries the sum of the weights, so a selection that switches no source on
+* delivers no charge and fails the run.
+.param on1={1-abs(sgn(which-1))} on2={1-abs(sgn(which-2))} on3={1-abs(sgn(which-3))}
+.param selected={on1+on2+on3}
 .csparam charge = {charge}
 .csparam strike_at = {strike_at}
+.csparam out_set = {vhold}
 .csparam stop = {stop}
 
 vdd    vdd  0  {vdd}
@@ -40,9 +46,9 @@ xsample  vdd vss out hold                      sampler
 * The three drains with the longest recovery after 201.8 fC in run s2-ci,
 * all at ss_hot: mir (387.6 ns), pmir1 (369.6 ns) and o1 (367.8 ns). Junction
 * k is on while which = k, chosen by sgn as in the strike bench.
-imir_p     vdd                   xdut.xamp.xcore.mir     dc 0  exp(0 {peak*(1-abs(sgn(which-1)))} {strike_at} {rise} {strike_at} {tfall})
-imirror_1  vdd                   xdut.xamp.xcore.pmir1   dc 0  exp(0 {peak*(1-abs(sgn(which-2)))} {strike_at} {rise} {strike_at} {tfall})
-io1_n      xdut.xamp.o1          vss                     dc 0  exp(0 {peak*(1-abs(sgn(which-3)))} {strike_at} {rise} {strike_at} {tfall})
+imir_p     vdd                   xdut.xamp.xcore.mir     dc 0  exp(0 {peak*on1} {strike_at} {rise} {strike_at} {tfall})
+imirror_1  vdd                   xdut.xamp.xcore.pmir1   dc 0  exp(0 {peak*on2} {strike_at} {rise} {strike_at} {tfall})
+io1_n      xdut.xamp.o1          vss                     dc 0  exp(0 {peak*on3} {strike_at} {rise} {strike_at} {tfall})
 
 * -----------------------------------------------------------------------------
 * Sweep
@@ -55,6 +61,7 @@ set wr_vecnames
 save v(out) v(check)
 echo "strike_at $&strike_at" > strike_sweep.params
 echo "stop $&stop" >> strike_sweep.params
+echo "out_set $&out_set" >> strike_sweep.params
 set junctions = ( mir_p mirror_1 o1_n )
 set charges = ( 14.1e-15 50e-15 100e-15 201.8e-15 403.6e-15 538.2e-15 )
 let index = 1
