@@ -5,7 +5,7 @@
 CONFIG    := signoff/navarch_buffer.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS   := records/navarch_records.toml
-BENCHES   := settle loop trim strike biasstrike dcc startup supply refstep noise psrr model
+BENCHES   := settle range loop trim strike biasstrike dcc startup supply refstep noise psrr model
 CORNERS   := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSINGS := ff_hot_low,ss_cold_high,ff_cold_low,ss_hot_high,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh
 SIGNOFF   ?= signoff
@@ -146,12 +146,12 @@ design: layout model
 	$(SIGNOFF) sim $(RECORDS) mirmatch --corner tt,ss_cold,ff_hot --samples 100 -j $(RECORD_JOBS) \
 	    --out build/design/mirmatch
 
-# Settling across the output range, start-up against the supply's ramp time
-# and strikes against charge. Three runs at a time leave the machine's other
-# cores free.
+# Settling across the output range and against the load, start-up against
+# the supply's ramp time and strikes against charge. Three runs at a time
+# leave the machine's other cores free.
 RECORD_JOBS   ?= 3
 STRIKE_CORNER := ss_hot
-.PHONY: records-settling records-startup records-strike records-transfer
+.PHONY: records-settling records-load records-startup records-strike records-transfer
 
 records-settling: layout model
 	$(SIGNOFF) sim $(RECORDS) settle_range --corner $(CORNERS) --at vfrom=0.5,1.3 --at vto=0.9 \
@@ -163,6 +163,11 @@ records-settling: layout model
 	$(SIGNOFF) sim $(RECORDS) settle_range --corner $(CORNERS) --at vfrom=0.5 --at vto=1.3 \
 	    -j $(RECORD_JOBS) --out build/records/settling/full
 	cat build/records/settling/full/spec/table.md
+
+records-load: layout model
+	$(SIGNOFF) sim $(RECORDS) settle_load --corner $(CORNERS) --at cload=1e-12,2e-12,3e-12,4e-12 \
+	    -j $(RECORD_JOBS) --out build/records/load
+	cat build/records/load/spec/table.md
 
 # The mismatch row of the start-up bench is left out by --samples 0.
 records-startup: layout model

@@ -1,5 +1,5 @@
 # =============================================================================
-# measure.tcl  Settling, recovery and loop-gain measurements
+# measure.tcl  Settling, recovery, loop-gain and output-range measurements
 # =============================================================================
 
 namespace eval measure {}
@@ -400,6 +400,99 @@ proc measure::margins {frequencies gains} {
         dict set result gm_bound 1
     }
     return $result
+}
+
+# -----------------------------------------------------------------------------
+# Output range of a DC transfer
+# -----------------------------------------------------------------------------
+# Incremental gain of each interval of a swept transfer, placed at the
+# interval's mean output. Returns the output points and the gains.
+proc measure::incremental {inputs outputs} {
+    if {[llength $inputs] < 3 || [llength $inputs] != [llength $outputs]} {
+        error "measure: a transfer needs three or more points and equal lengths"
+    }
+    set points {}
+    set gains {}
+    foreach i0 [lrange $inputs 0 end-1] i1 [lrange $inputs 1 end] \
+            o0 [lrange $outputs 0 end-1] o1 [lrange $outputs 1 end] {
+        if {$i1 <= $i0} {
+            error "measure: the input does not rise at $i1"
+        }
+        lappend points [expr {0.5 * ($o0 + $o1)}]
+        lappend gains [expr {($o1 - $o0) / ($i1 - $i0)}]
+    }
+    return [list $points $gains]
+}
+
+# Edge of the band on one side of the level: walks the intervals in the
+# given order from the level and returns the output where the gain's
+# relative deviation first reaches tolerance, interpolated from the last
+# interval inside, and whether the band held to the end of the sweep.
+proc measure::band_edge {points deviations order level tolerance} {
+    set inside [list $level 0.0]
+    foreach index $order {
+        set point [lindex $points $index]
+        set deviation [lindex $deviations $index]
+        if {$deviation > $tolerance} {
+            lassign $inside pointIn deviationIn
+            set share [expr {($tolerance - $deviationIn) / ($deviation - $deviationIn)}]
+            return [list [expr {$pointIn + $share * ($point - $pointIn)}] 0]
+        }
+        set inside [list $point $deviation]
+    }
+    return [list [lindex $inside 0] 1]
+}
+
+# Output range over which the incremental gain stays within tolerance
+# (relative) of its value where the output crosses level. Returns a dict of
+# gain, low and high, with low_bound and high_bound set to 1 where the band
+# held to the end of the sweep, so that the edge lies beyond the figure.
+proc measure::linear_range {inputs outputs level tolerance} {
+    if {$tolerance <= 0} {
+        error "measure: tolerance must be positive"
+    }
+    lassign [incremental $inputs $outputs] points gains
+    set count [llength $points]
+
+    # gain where the output first crosses level
+    set cross -1
+    for {set index 0} {$index < $count - 1} {incr index} {
+        set p0 [lindex $points $index]
+        set p1 [lindex $points [expr {$index + 1}]]
+        if {($p0 - $level) * ($p1 - $level) <= 0 && $p0 != $p1} {
+            set cross $index
+            break
+        }
+    }
+    if {$cross < 0} {
+        error "measure: the output never crosses $level V"
+    }
+    set p0 [lindex $points $cross]
+    set p1 [lindex $points [expr {$cross + 1}]]
+    set g0 [lindex $gains $cross]
+    set g1 [lindex $gains [expr {$cross + 1}]]
+    set gain [expr {$g0 + ($g1 - $g0) * ($level - $p0) / ($p1 - $p0)}]
+    if {$gain == 0} {
+        error "measure: the gain at $level V is zero"
+    }
+
+    set deviations [lmap value $gains {expr {abs($value / $gain - 1.0)}}]
+    set below {}
+    for {set index $cross} {$index >= 0} {incr index -1} {
+        lappend below $index
+    }
+    set above {}
+    for {set index [expr {$cross + 1}]} {$index < $count} {incr index} {
+        lappend above $index
+    }
+    lassign [band_edge $points $deviations $below $level $tolerance] first firstBound
+    lassign [band_edge $points $deviations $above $level $tolerance] second secondBound
+
+    # An inverting transfer reaches its low output at the high input.
+    if {$first <= $second} {
+        return [dict create gain $gain low $first high $second low_bound $firstBound high_bound $secondBound]
+    }
+    return [dict create gain $gain low $second high $first low_bound $secondBound high_bound $firstBound]
 }
 
 # -----------------------------------------------------------------------------
