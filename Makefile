@@ -211,7 +211,8 @@ TABLES   := signoff=$(RUNNAME):$(RUN) \
             transfer=$(TRANSFERNAME):$(TRANSFERRUN) \
             settling=$(RECNAME)-settling:$(RECORDS_OUT)/settling \
             startup=$(RECNAME)-startup:$(RECORDS_OUT)/startup \
-            strike=$(STRIKENAME):$(STRIKERUN)
+            strike=$(STRIKENAME):$(STRIKERUN) \
+            load=$(RECNAME)-load:$(RECORDS_OUT)/load
 
 .PHONY: datasheet plots
 

@@ -326,4 +326,35 @@ test single-twice {a figure printed twice in one run fails} -body {
     datasheet::single {psrr_dc_db {-60 -61}} psrr_dc_db tt
 } -returnCodes error -match glob -result {*printed psrr_dc_db 2 times*}
 
+test range-corners {gain and both ends of the range at each corner} -body {
+    set run [file join $::scratch range_run]
+    file delete -force $run
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} low {0.13 0.11 0.165 0.112 0.18} {
+        write [file join $run spec range $corner post.log] \
+            "gain_mid = 9.99945\noutput_range_low = $low\noutput_range_high = 1.7\n"
+    }
+    lindex [split [datasheet::range $run] \n] 4
+} -result {| ss_hot | 9.99945 | 0.165 | 1.700 |}
+
+proc load_run {name loads} {
+    set run [file join $::scratch $name]
+    file delete -force $run
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+        set value 300
+        foreach load $loads {
+            write [file join $run spec settle_load ${corner}_cload_$load post.log] "settle_ns = $value\n"
+            incr value -10
+        }
+    }
+    return $run
+}
+
+test load-columns {a column per capacitor, in rising order} -body {
+    lindex [split [datasheet::load [load_run load_good {1e-12 2e-12 3e-12 4e-12}]] \n] 2
+} -result {| tt | 300.0 | 290.0 | 280.0 | 270.0 |}
+
+test load-missing {a capacitor without its run fails} -body {
+    datasheet::load [load_run load_short {1e-12 2e-12 4e-12}]
+} -returnCodes error -match glob -result {*0 runs at tt with 3e-12 F*}
+
 cleanupTests

@@ -231,6 +231,8 @@ proc datasheet::rows {} {
         trim_monotonic          model   "Weight of each trim bit against the next lower bit, fitted model"
         output_noise            noise   "Output noise, 1 Hz to 1 GHz, out held at 0.5 V, 0.9 V and 1.3 V (estimate from .noise)"
         supply_rejection        psrr    "Supply rejection at 1 kHz referred to the input, out at 0.9 V"
+        output_range_low        range   "Lowest out with the gain within 0.1 % of its value at 0.9 V"
+        output_range_high       range   "Highest out with the gain within 0.1 % of its value at 0.9 V"
     }
 }
 
@@ -501,6 +503,42 @@ proc datasheet::psrr {run} {
         }
     }
     return [markdown {Corner {DC (dB)} {1 kHz (dB)} {100 kHz (dB)} {1 MHz (dB)} {Worst within the bandwidth (dB at MHz)} {Closed-loop bandwidth to the hold capacitor (MHz)} {At the hold capacitor, worst (dB at MHz)}} $table]
+}
+
+# Output range and the gain at mid-scale at each corner
+proc datasheet::range {run} {
+    set runs [bench $run range]
+    set table {}
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+        dict for {folder figures} [at $runs $corner] {
+            lappend table [list $corner \
+                [format %.5f [single $figures gain_mid $folder]] \
+                [format %.3f [single $figures output_range_low $folder]] \
+                [format %.3f [single $figures output_range_high $folder]]]
+        }
+    }
+    return [markdown {Corner {Gain at 0.9 V} {Lowest out (V)} {Highest out (V)}} $table]
+}
+
+# Settling against the capacitor behind the sampling gate, worst of out and
+# the capacitor over both edges, a column per capacitor
+proc datasheet::load {run} {
+    set runs [bench $run settle_load]
+    set loads {1e-12 2e-12 3e-12 4e-12}
+    set table {}
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+        set row [list $corner]
+        set chosen [at $runs $corner]
+        foreach load $loads {
+            set found [dict filter $chosen key *cload_$load]
+            if {[dict size $found] != 1} {
+                error "settle_load holds [dict size $found] runs at $corner with $load F"
+            }
+            lappend row [format %.1f [single [lindex $found 1] settle_ns [lindex $found 0]]]
+        }
+        lappend table $row
+    }
+    return [markdown {Corner {1 pF (ns)} {2 pF (ns)} {3 pF (ns)} {4 pF (ns)}} $table]
 }
 
 # The one value of a figure that a run printed
