@@ -153,6 +153,9 @@ if {![dict get $found in_range]} {
 }
 measure::figure code $code
 
+# The gain of the sample from the tester's two readings at its code
+measure::figure gain [dict get $found slope]
+
 # -----------------------------------------------------------------------------
 # Residual and step ratio over temperature and supply
 # -----------------------------------------------------------------------------
