@@ -40,7 +40,7 @@ assembled macro (run s7-macro).
        residual reaches 1.4 to 2.0 mV.
      - blocks offset_trimmed
      - Reference with a flat output (PTAT core plus a V_GS/R part). Sinks and
-       mirror sized by hand for about 0.5 mV sigma at the input. Range of 63
+       mirror sized by calculation for about 0.5 mV sigma at the input. Range of 63
        steps of about 0.22 mV.
      - trim bench (residual_mv and step_ratio at nine supply and temperature
        points, 30 samples at tt, ss_cold and ff_hot)
@@ -370,8 +370,8 @@ assembled macro (run s7-macro).
      - fixed, 3 of 3 caught
    * - 33
      - The first row planned for the trim DAC ran the trim bench with 10
-       samples at tt only. That bench reads operating points, which a
-       capacitance-only extraction cannot move, and its command bench cannot
+       samples at tt only. That bench reads operating points, on which the
+       DAC's extracted capacitance has no effect, and its command bench cannot
        drop duplicate cells, so the row would have gated nothing new.
      - wastes CI time
      - The locked row is trimdac_settling: the settle bench at four
@@ -499,3 +499,26 @@ capacitance at zero (run s6-full), so c2 is now raised from zero in steps
 of 0.1 pF until it does (0.2 pF at ff_cold). The stretch row reads 60.3 %
 with the 200 ps pulse and stays open (row 15).
 
+
+6 Status on the assembled macro
+===============================
+
+Run s7-ci is ``.ci/run`` in a fresh clone of commit b66cfe7, with the four
+blocks extracted from their layouts and the route capacitances of the
+macro's extraction attached by hierarchical net name (row 34), and the
+macro signed off as one cell by signoff/navarch_macro.toml. It took
+25 min 32 s on 8 cores, with 349 unit tests passed, and all six
+configurations ended in SIGNOFF PASS. The macro passed lock, lef, drc, lvs
+and pex, its row macro_settling read 403.64 ns at ss_hot on the whole
+extracted cell, and its planted fault fold_crossed was caught by lvs.
+
+The figures of the leaf-layout configuration moved little with the drawn
+routes in place of the estimates: settling 403.61 ns (403.5 ns in run
+s6-ci), phase margin 83.81 deg, trimmed offset 1.009 mV. The noise, output
+range, supply rejection and gain-spread rows added since run s6-ci were met
+(output noise 778.7 uV rms at worst, ff_hot with out at 0.5 V, against
+781 uV). The stretch row reads 60.8 % with the 200 ps pulse and 24.2 % at
+worst with the 9 ns pulse, and stays open (row 15). CI took 8 min more
+than run s6-ci, with the noise, output range and supply-rejection benches
+and the macro's configuration added. The time of each part was not
+measured.

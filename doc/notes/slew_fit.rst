@@ -13,7 +13,7 @@ edge at ss_hot the Miller current that this slope implies is more than gm1
 times the pair's input at that instant, so the edge is not slew limited:
 the pair stays in its linear range, and a short peak of current rides on
 top, which a first stage of one transconductance cannot give. A deck that
-saved o1 through that edge was run once by hand and not kept, so its
+saved o1 through that edge was run once from the command line and not kept, so its
 figures are not given here.
 
 No finite limit reproduces such an edge, so the fit marks it as not slew
