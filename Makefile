@@ -133,7 +133,7 @@ crossings: layout model
 	    --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
 
-# Design decks behind the figures of doc/notes and doc/design_review.rst.
+# Design decks behind the figures of the notes and the design review.
 design: layout model
 	$(SIGNOFF) sim $(RECORDS) headroom --corner $(CORNERS) --at vhold=0.5,1.3 --out build/design/headroom
 	$(SIGNOFF) sim $(RECORDS) devices --corner $(CORNERS) --out build/design/devices

@@ -422,7 +422,7 @@ the mirror's diode and the other is o1.
 
 The crossings that the ranges allow were not run on the assembled macro in
 run s1-ci. They were run later, and run s4-crossings repeats them on the
-redrawn core (doc/crossings.rst), where every row held.
+redrawn core (navarch-buffer crossings), where every row held.
 
 3 Status on the extracted core
 ==============================
@@ -449,7 +449,7 @@ with the 9 ns pulse. Row 15 stays open.
 The layout draws every wide device of the core as fingers of 5 to 20 um,
 which the kit's models bin differently from the schematic's single
 devices, so the extraction moves the operating point as well as the
-poles (doc/notes/finger_width.rst). The supply current at tt reads
+poles (note Finger width of the pbias family). The supply current at tt reads
 0.453 mA on the extraction and 0.494 mA on the schematic.
 
 4 Status on the redrawn core
