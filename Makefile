@@ -139,8 +139,8 @@ design: layout model
 	$(SIGNOFF) sim $(RECORDS) devices --corner $(CORNERS) --out build/design/devices
 	$(SIGNOFF) sim $(RECORDS) fingers --corner $(CORNERS) --out build/design/fingers
 	$(SIGNOFF) sim $(RECORDS) refflat --corner $(CORNERS) --schematic --out build/design/refflat
-	$(SIGNOFF) sim $(RECORDS) bitstrike --corner tt --at vhold=0.5,1.3 --at tfall=2e-10,9e-9 \
-	    --out build/design/bitstrike
+	$(SIGNOFF) sim $(RECORDS) bitstrike --corner $(CORNERS) --at vhold=0.5,1.3 --at tfall=2e-10,9e-9 \
+	    -j $(RECORD_JOBS) --out build/design/bitstrike
 	$(SIGNOFF) sim $(RECORDS) dccnodes --corner ss_hot,tt --schematic --at tfall=2e-10 \
 	    --at tailcap=0,2e-12,1e-11 -j $(RECORD_JOBS) --out build/design/dccnodes
 	$(SIGNOFF) sim $(RECORDS) mirmatch --corner tt,ss_cold,ff_hot --samples 100 -j $(RECORD_JOBS) \

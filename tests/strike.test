@@ -94,6 +94,16 @@ test strike-no-level {a parameter file without the deck's level fails} -body {
     post strike.tcl $folder 2
 } -returnCodes error -match glob -result {*does not give out_set*}
 
+test strike-missing {a junction without its waveform fails} -body {
+    set folder [strike_folder missing 1.3 1.3]
+    file delete [file join $folder strike_o1_n.txt]
+    post strike.tcl $folder 2
+} -returnCodes error -match glob -result {*no file*strike_o1_n.txt*}
+
+test strike-count {a deck that strikes fewer junctions than named fails} -body {
+    post strike.tcl [strike_folder short 1.3 1.3] 12
+} -returnCodes error -match glob -result {*2 junctions were struck, not 12*}
+
 # -----------------------------------------------------------------------------
 # Split strike
 # -----------------------------------------------------------------------------

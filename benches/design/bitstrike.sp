@@ -1,6 +1,6 @@
-bitstrike  Single-event strikes on the smaller trim DAC nodes
+bitstrike  Single-event strikes on the trim DAC's bits 0 to 4 and its common node
 * =============================================================================
-* bitstrike.sp  201.8 fC on the steered nodes of bits 0 to 4
+* bitstrike.sp  201.8 fC on the DAC's small steered nodes and common
 * =============================================================================
 .include ../../cells/navarch_buffer.spice
 .include ../lib/fixture.spice
@@ -16,8 +16,8 @@ bitstrike  Single-event strikes on the smaller trim DAC nodes
 * carries the sum of the weights, so a selection that switches no source on
 * delivers no charge and fails the run.
 .param on1={1-abs(sgn(which-1))} on2={1-abs(sgn(which-2))} on3={1-abs(sgn(which-3))} on4={1-abs(sgn(which-4))} on5={1-abs(sgn(which-5))} on6={1-abs(sgn(which-6))} on7={1-abs(sgn(which-7))} on8={1-abs(sgn(which-8))}
-.param on9={1-abs(sgn(which-9))} on10={1-abs(sgn(which-10))}
-.param selected={on1+on2+on3+on4+on5+on6+on7+on8+on9+on10}
+.param on9={1-abs(sgn(which-9))} on10={1-abs(sgn(which-10))} on11={1-abs(sgn(which-11))} on12={1-abs(sgn(which-12))}
+.param selected={on1+on2+on3+on4+on5+on6+on7+on8+on9+on10+on11+on12}
 .csparam charge = {charge}
 .csparam strike_at = {strike_at}
 .csparam out_set = {vhold}
@@ -43,18 +43,27 @@ xsample  vdd vss out hold                      sampler
 * -----------------------------------------------------------------------------
 * Junctions
 * -----------------------------------------------------------------------------
-* Each steered node has p+ splitter drains (well on common) and the n+ drains
-* of its two switches. Bit 5 is struck in CI by the strike bench.
-ibit0_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit0     dc 0  exp(0 {peak*on1} {strike_at} {rise} {strike_at} {tfall})
-ibit0_n    xdut.xamp.xdac.bit0   vss                     dc 0  exp(0 {peak*on2} {strike_at} {rise} {strike_at} {tfall})
-ibit1_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit1     dc 0  exp(0 {peak*on3} {strike_at} {rise} {strike_at} {tfall})
-ibit1_n    xdut.xamp.xdac.bit1   vss                     dc 0  exp(0 {peak*on4} {strike_at} {rise} {strike_at} {tfall})
-ibit2_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit2     dc 0  exp(0 {peak*on5} {strike_at} {rise} {strike_at} {tfall})
-ibit2_n    xdut.xamp.xdac.bit2   vss                     dc 0  exp(0 {peak*on6} {strike_at} {rise} {strike_at} {tfall})
-ibit3_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit3     dc 0  exp(0 {peak*on7} {strike_at} {rise} {strike_at} {tfall})
-ibit3_n    xdut.xamp.xdac.bit3   vss                     dc 0  exp(0 {peak*on8} {strike_at} {rise} {strike_at} {tfall})
-ibit4_p    xdut.xamp.xdac.common xdut.xamp.xdac.bit4     dc 0  exp(0 {peak*on9} {strike_at} {rise} {strike_at} {tfall})
-ibit4_n    xdut.xamp.xdac.bit4   vss                     dc 0  exp(0 {peak*on10} {strike_at} {rise} {strike_at} {tfall})
+* Each run strikes one node with one polarity. Bit 5 is struck in CI by the
+* strike bench.
+*   bitk_p        p+ splitter drains of bit k, in the splitter well on common
+*   bitk_n        n+ drains of bit k's two switches
+*   common_p      p+ drains of the two source fingers, in their well on vdd
+*   common_well   the splitter well to the substrate, from common into vss,
+*                 with the dump unit's p+ drain on vss in the same well
+* The splitter sources and the dummies sit on common in a well on common, so
+* they have no junction of their own to strike.
+ibit0_p      xdut.xamp.xdac.common   xdut.xamp.xdac.bit0     dc 0  exp(0 {peak*on1}  {strike_at} {rise} {strike_at} {tfall})
+ibit0_n      xdut.xamp.xdac.bit0     vss                     dc 0  exp(0 {peak*on2}  {strike_at} {rise} {strike_at} {tfall})
+ibit1_p      xdut.xamp.xdac.common   xdut.xamp.xdac.bit1     dc 0  exp(0 {peak*on3}  {strike_at} {rise} {strike_at} {tfall})
+ibit1_n      xdut.xamp.xdac.bit1     vss                     dc 0  exp(0 {peak*on4}  {strike_at} {rise} {strike_at} {tfall})
+ibit2_p      xdut.xamp.xdac.common   xdut.xamp.xdac.bit2     dc 0  exp(0 {peak*on5}  {strike_at} {rise} {strike_at} {tfall})
+ibit2_n      xdut.xamp.xdac.bit2     vss                     dc 0  exp(0 {peak*on6}  {strike_at} {rise} {strike_at} {tfall})
+ibit3_p      xdut.xamp.xdac.common   xdut.xamp.xdac.bit3     dc 0  exp(0 {peak*on7}  {strike_at} {rise} {strike_at} {tfall})
+ibit3_n      xdut.xamp.xdac.bit3     vss                     dc 0  exp(0 {peak*on8}  {strike_at} {rise} {strike_at} {tfall})
+ibit4_p      xdut.xamp.xdac.common   xdut.xamp.xdac.bit4     dc 0  exp(0 {peak*on9}  {strike_at} {rise} {strike_at} {tfall})
+ibit4_n      xdut.xamp.xdac.bit4     vss                     dc 0  exp(0 {peak*on10} {strike_at} {rise} {strike_at} {tfall})
+icommon_p    vdd                     xdut.xamp.xdac.common   dc 0  exp(0 {peak*on11} {strike_at} {rise} {strike_at} {tfall})
+icommon_well xdut.xamp.xdac.common   vss                     dc 0  exp(0 {peak*on12} {strike_at} {rise} {strike_at} {tfall})
 
 * Every run's plot is dropped once written, so a transient that fails
 * leaves nothing for the next wrdata but an error.
@@ -65,7 +74,7 @@ save v(out) v(check)
 echo "strike_at $&strike_at" > strike.params
 echo "stop $&stop" >> strike.params
 echo "out_set $&out_set" >> strike.params
-set junctions = ( bit0_p bit0_n bit1_p bit1_n bit2_p bit2_n bit3_p bit3_n bit4_p bit4_n )
+set junctions = ( bit0_p bit0_n bit1_p bit1_n bit2_p bit2_n bit3_p bit3_n bit4_p bit4_n common_p common_well )
 let index = 1
 foreach junction $junctions
   alterparam which = $&index
