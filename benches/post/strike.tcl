@@ -11,7 +11,7 @@ set params [waveform::params [file join $folder strike.params] strike_at stop ou
 set strikeAt [dict get $params strike_at]
 set outSet [dict get $params out_set]
 set junctions [dict keys [dict remove $params strike_at stop out_set]]
-# The deck's junction count is the script's argument (18 for the strike bench).
+# The deck's junction count is the script's argument (16 for the strike bench).
 if {$argc != 1 || ![string is integer -strict [lindex $argv 0]]} {
     error "strike: give the number of junctions that the deck strikes"
 }
