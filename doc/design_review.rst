@@ -136,7 +136,7 @@ assembled macro (run s7-macro).
        nor did it strike the DAC's steered nodes.
      - a signal-path junction unjudged
      - The strike bench strikes the tail well (into vss) and both junctions of
-       bit 5's steered node, 18 junctions in all; the smaller bit nodes are
+       bit 5's steered node, 16 junctions in all; the smaller bit nodes are
        struck once in the design deck bitstrike.
      - strike bench; run s2-design (deck bitstrike)
      - fixed
@@ -262,8 +262,9 @@ assembled macro (run s7-macro).
        pending lists the undrawn blocks, the macro and the record rows
        range_hold_rise and range_hold_fall.
      - tests/datasheet.test (fill-value-order, fill-value-missing,
-       fill-figure); signoff/pending; bits 0 to 4 at the five corners
-       (run s4-bitstrike, 208.2 ns at worst)
+       fill-figure); signoff/pending; bits 0 to 4 and the common node on
+       the extracted DAC at the five corners (run s7-bits-dac, 219.2 ns
+       at worst)
      - fixed
    * - 24
      - ``make`` in a fresh clone ended in an error (the reference's step

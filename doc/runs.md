@@ -69,3 +69,4 @@ The table lists each run, in the order of the sessions.
 | s7-nosel | a copy of the dcc deck with its selection switched off (no source on), `signoff sim ... dcc --corner tt` | 9259e49 with that copy | under 1 min | the post fails the run: "dcc: run single_p delivered 0 C" (the intended failure) |
 | s7-strike-tt, s7-dcc-tt | `signoff sim signoff/navarch_buffer.toml strike --corner tt -j 2`, then `dcc` and `biasstrike` at tt | 9259e49 | not recorded | strike_recovery 151.8 ns; dcc split 21.78 % with the 9 ns fall; bias strike 780.9 ns |
 | s7-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, four blocks extracted with the macro's route capacitances, the macro signed off as one cell | b66cfe7 | 25 min 32 s | navarch_buffer, navarch_core, navarch_macro, navarch_outstage, navarch_ref and navarch_trimdac SIGNOFF PASS (dcc_split stretch printed as missed, 60.8 %), 349 unit tests passed, antenna count 0 on five cells |
+| s7-bits-dac | `signoff sim records/navarch_records.toml bitstrike --corner C --at vhold=0.5,1.3 --at tfall=2e-10,9e-9 -j 2` for each of the five corners, steered nodes of bits 0 to 4 and the DAC's common node, all four blocks extracted | dde6dba | 21 min in all on 2 cores (2452 CPU-s) | record only: every strike back within 219.2 ns (ss_hot, bit4_p, 9 ns fall), common node within 10.6 ns, peaks up to 90.0 mV |
