@@ -10,7 +10,7 @@ settle_range  Output step from vfrom to vto and back into the sampling gate
 * a shorter phase would leave its settled level, averaged at the end, biased.
 .param edge=5n step_at=0.5u back_at=6.5u stop=12.5u
 .csparam step_at = {step_at}
-.csparam run_to = {stop+100n}
+.csparam run_to = {stop+1.5n}
 .csparam back_at = {back_at}
 .csparam stop = {stop}
 .csparam vfrom = {vfrom}
@@ -39,9 +39,10 @@ xsample  vdd vss out hold                      sampler
 .control
 save v(inp) v(out) v(hold)
 * With the four blocks extracted ngspice aborted some runs on their very
-* last step (timestep too small on vt0, at tt and ff_cold from 1.3 V, with
-* the run ending at stop and at 10 ns past it), so the run ends 100 ns past
-* stop. The post judges up to stop alone.
+* last step (timestep too small on vt0, at tt and ff_cold from 1.3 V) when
+* the run ended on a multiple of the 2 ns step limit, at stop and at 10 ns
+* and 100 ns past it. The run ends 1.5 ns past stop, off that grid, and the
+* post judges up to stop alone.
 tran 0.5n $&run_to 0 2n
 set wr_singlescale
 set wr_vecnames
