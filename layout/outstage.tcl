@@ -8,13 +8,15 @@ source [file join $here draw.tcl]
 namespace eval outstage {
     namespace import ::draw::*
 
-    # NMOS drive, eight 10/1 fingers in one row inside its vss ring
-    variable drive_x      2.0
+    # NMOS drive, eight 10/1 fingers in one row inside its vss ring, under
+    # the Miller capacitor
+    variable drive_x      38.0
     variable drive_y      1.8
-    variable drive_ring   {0.0 0.0 14.22 13.85}
+    variable drive_ring   {36.0 0.0 50.22 13.85}
 
-    # PMOS load, four rows of twenty 10/1 fingers in an n-well
-    variable load_y       14.85
+    # PMOS load, four rows of twenty 10/1 fingers in an n-well, with an n+
+    # tap bar between each two rows
+    variable load_y       2.8
     variable load_x       3.6
     variable load_rows    4
     variable load_fingers 20
@@ -23,12 +25,12 @@ namespace eval outstage {
     variable load_height  50.62
 
     # Nulling resistor, 1.41/7.5
-    variable null_x       18.0
+    variable null_x       53.0
     variable null_y       1.0
 
     # Miller capacitor, 2 x 2 units of 18 um square, lower-left of the plates
     variable miller_x     36.0
-    variable miller_y     4.2
+    variable miller_y     15.2
     variable miller_unit  18.0
 
     # Divider row: ring's left edge, unit pitch and the units' lower edge
@@ -42,7 +44,6 @@ namespace eval outstage {
 
     # Vertical tracks
     variable out_x        {33.0 34.0}
-    variable miller_drop  {34.6 35.4}
     variable vdd_x        {24.0 27.0}
 
     # Horizontal tracks along the lower edge
@@ -109,29 +110,33 @@ proc outstage::drive {} {
     variable drive_y
     variable drive_ring
     variable o1_track
-    variable out_x
+    variable out_track
 
     set nf 8
     device sky130_fd_pr__nfet_01v8 drive [mos sky130_fd_pr__nfet_01v8 10 1 $nf] $drive_x $drive_y
     set stripes [stripes $drive_x 1 $nf]
     set bottom [expr {$drive_y + 0.44}]
     ring p {*}$drive_ring
+    lassign $drive_ring left - right
 
     # Gate bar out to the o1 via
     set pad [list [expr {$drive_y + 0.05}] [expr {$drive_y + 0.28}]]
-    rect m1 0.9 {*}[lindex $pad 0] [expr {[lindex $stripes end] - 0.16}] [lindex $pad 1]
+    set gate_x [expr {$left + 0.9}]
+    rect m1 $gate_x {*}[lindex $pad 0] [expr {[lindex $stripes end] - 0.16}] [lindex $pad 1]
     lassign $o1_track y0 y1
-    rect m1 0.9 $y0 1.5 $y1
-    via1 0.9 $y0 1.5 $y1
+    rect m1 $gate_x $y0 [expr {$gate_x + 0.6}] $y1
+    via1 $gate_x $y0 [expr {$gate_x + 0.6}] $y1
 
-    # Straps: vss low to the ring, out high and out through the ring
+    # Straps: vss low to the ring, out high through the ring and down to
+    # the out track on m3
     set vss_strap [list [expr {$bottom + 0.8}] [expr {$bottom + 2.0}]]
     set out_strap [list [expr {$bottom + 6.8}] [expr {$bottom + 8.0}]]
-    rect m2 0.0 {*}[lindex $vss_strap 0] [expr {[lindex $stripes end] + 0.3}] [lindex $vss_strap 1]
-    via1 0.0 [expr {[lindex $vss_strap 0] + 0.1}] 0.41 [expr {[lindex $vss_strap 1] - 0.1}]
-    rect m2 [expr {[lindex $stripes 1] - 0.3}] [lindex $out_strap 0] 15.6 [lindex $out_strap 1]
-    via2 14.8 {*}[lindex $out_strap 0] 15.6 [lindex $out_strap 1]
-    rect m3 14.8 [lindex $out_strap 0] [lindex $out_x 1] [lindex $out_strap 1]
+    set riser [list [expr {$right + 0.58}] [expr {$right + 1.38}]]
+    rect m2 $left {*}[lindex $vss_strap 0] [expr {[lindex $stripes end] + 0.3}] [lindex $vss_strap 1]
+    via1 $left [expr {[lindex $vss_strap 0] + 0.1}] [expr {$left + 0.41}] [expr {[lindex $vss_strap 1] - 0.1}]
+    rect m2 [expr {[lindex $stripes 1] - 0.3}] [lindex $out_strap 0] [lindex $riser 1] [lindex $out_strap 1]
+    via2 [lindex $riser 0] {*}[lindex $out_strap 0] [lindex $riser 1] [lindex $out_strap 1]
+    rect m3 [lindex $riser 0] [lindex $out_track 0] [lindex $riser 1] [lindex $out_strap 1]
     set index 0
     foreach x $stripes {
         stripe_via $x [expr {$index % 2 ? $out_strap : $vss_strap}]
@@ -187,6 +192,15 @@ proc outstage::load {} {
         set top_strap [lindex $out_strap 1]
     }
 
+    # n+ tap bars between the rows, on li into the ring's sides, so that no
+    # load finger is more than about 6 um from an n-tap
+    for {set row 1} {$row < $load_rows} {incr row} {
+        set bar [expr {$load_y + 3.2 + $row * $load_pitch - 1.25}]
+        rect nsd 1.01 $bar [expr {$x1 - 1.01}] [expr {$bar + 0.41}]
+        rect li  1.01 $bar [expr {$x1 - 1.01}] [expr {$bar + 0.41}]
+        rect nsc 1.61 [expr {$bar + 0.12}] [expr {$x1 - 1.61}] [expr {$bar + 0.29}]
+    }
+
     # pbias line and its exit through the rings on m2
     set exit [list [expr {$y0 + 1.9}] [expr {$y0 + 2.5}]]
     rect m1 {*}[lindex $line 0] [lindex $exit 0] [lindex $line 1] [expr {$y - 0.205}]
@@ -201,14 +215,13 @@ proc outstage::load {} {
 # The generator joins each column's top plates and bottom plates on m4.
 # The two columns' bottom plates are joined on m3 between them, and their
 # top plates by an m4 bar below the array, clear of the bottom plates' m4.
+# The bar lies over the drive's ring and meets the nulling resistor's pad.
 proc outstage::miller {} {
     variable miller_x
     variable miller_y
     variable miller_unit
     variable null_x
     variable null_y
-    variable miller_drop
-    variable out_x
     variable out_track
 
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -225,7 +238,7 @@ proc outstage::miller {} {
     foreach offset {-11.52 9.54} {
         rect m4 [expr {$cx + $offset}] [lindex $bar 0] [expr {$cx + $offset + 0.52}] [expr {$cy - 19.6 + 0.1}]
     }
-    rect m4 [lindex $miller_drop 0] {*}[lindex $bar 0] [expr {$cx + 10.06}] [lindex $bar 1]
+    rect m4 [expr {$cx - 11.52}] {*}[lindex $bar 0] [expr {$cx + 10.06}] [lindex $bar 1]
 
     # Bottom plates onto the out track
     rect m3 [expr {$miller_x + 1.0}] [lindex $out_track 0] [expr {$miller_x + 3.0}] [expr {$miller_y + 1.0}]
@@ -240,8 +253,7 @@ proc outstage::miller {} {
     via1 {*}$stack
     via2 {*}$stack
     via3 {*}$stack
-    rect m4 [lindex $stack 0] [lindex $stack 1] [lindex $miller_drop 1] [lindex $stack 3]
-    rect m4 [lindex $miller_drop 0] [lindex $bar 0] [lindex $miller_drop 1] [lindex $stack 3]
+    rect m4 [lindex $stack 0] [lindex $stack 1] [lindex $stack 2] [lindex $bar 1]
     pin miller m4 {*}$stack
     return [expr {$null_y + 0.03}]
 }
@@ -392,9 +404,10 @@ proc outstage::draw {} {
     set null_bottom [miller]
     lassign [divider] ring fb_x fb_y
     set width [lindex $ring 2]
-    set height [expr {$load_y + $load_height}]
+    set height [expr {max($load_y + $load_height, [lindex $ring 3])}]
 
-    # o1 from the drive's gate to the nulling resistor's lower pad
+    # o1 along the lower edge past the drive's gate to the nulling
+    # resistor's lower pad
     lassign $o1_track y0 y1
     rect m2 0.0 $y0 [expr {$null_x + 1.1}] $y1
     via1 [expr {$null_x + 0.3}] $y0 [expr {$null_x + 1.1}] $y1
@@ -403,17 +416,22 @@ proc outstage::draw {} {
     rect m3 [lindex $out_x 0] [lindex $out_track 0] [lindex $out_x 1] $top_strap
     rect m3 [lindex $out_x 0] {*}[lindex $out_track 0] $width [lindex $out_track 1]
 
-    # vss track along the lower edge, onto the drive's ring
+    # vss track along the lower edge, onto the drive's ring and down from
+    # the load's ring on m1
+    set drive_x0 [lindex $drive_ring 0]
     rect m2 0.0 {*}[lindex $vss_track 0] [expr {$divider_x + 1.4}] [lindex $vss_track 1]
-    via1 3.0 0.0 5.0 0.41
-    rect m1 5.0 [expr {[lindex $drive_ring 3] - 0.41}] 7.0 [expr {$load_y + 0.41}]
+    via1 [expr {$drive_x0 + 3.0}] 0.0 [expr {$drive_x0 + 5.0}] 0.41
+    rect m1 5.0 0.0 7.0 [expr {$load_y + 0.41}]
+    via1 5.0 0.0 7.0 0.41
 
-    # vdd from the load's n+ ring down to the lower edge, m3 under the tracks
+    # vdd from the load's n+ ring down to the lower edge, m3 over the
+    # o1 and vss tracks
     lassign $vdd_x x0 x1
-    rect m2 $x0 1.2 $x1 [expr {$load_y + 1.42}]
+    set low [expr {[lindex $o1_track 1] + 0.2}]
+    rect m2 $x0 $low $x1 [expr {$load_y + 1.42}]
     via1 $x0 [expr {$load_y + 1.01}] $x1 [expr {$load_y + 1.42}]
-    via2 $x0 1.2 $x1 1.8
-    rect m3 $x0 0.0 $x1 1.8
+    via2 $x0 $low $x1 [expr {$low + 0.6}]
+    rect m3 $x0 0.0 $x1 [expr {$low + 0.6}]
 
     # fb up to the upper edge
     rect m3 [expr {$fb_x - 0.4}] $fb_y [expr {$fb_x + 0.4}] $height

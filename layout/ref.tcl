@@ -19,7 +19,7 @@ namespace eval ref {
 
     # Rows of devices start right of the channel
     variable row_x        19.5
-    variable gap          0.4
+    variable gap          {nfet 0.4 pfet 0.0}
     variable track_pitch  1.2
     variable track_width  0.6
 
@@ -153,9 +153,9 @@ proc ref::row {kind y devices gates nets supply} {
         dict set result nets [list $left $right]
         lappend placed $result
         set top [expr {max($top, [dict get $result top])}]
-        set x [expr {$x + [dict get $result width] + $gap}]
+        set x [expr {$x + [dict get $result width] + [dict get $gap $kind]}]
     }
-    set right_end [expr {$x - $gap}]
+    set right_end [expr {$x - [dict get $gap $kind]}]
 
     # Dummy ties and gate bars, one bar a run of equal gates
     set run {}
@@ -321,6 +321,7 @@ proc ref::draw {} {
         set y [expr {$y + 0.8}]
     }
     lassign $results row1 row2 row3
+    set nmos_taps $taps
 
     # Resistor bank right of the rows, and the routes of rtop and ctat
     set rtop_x [expr {$right + 1.5}]
@@ -328,11 +329,7 @@ proc ref::draw {} {
     set units [bank [expr {$ctat_x + 1.5}] $bank_y]
     set width [expr {[lindex $units end 1] + 2.5}]
     set height [expr {$bank_y + 64.16 + 1.6}]
-
-    ring p 0 0 $width $height
-    foreach tap [lrange $taps 0 end-1] {
-        tap_bar p 0 [expr {$rtop_x - 1.0}] $tap
-    }
+    set rows_top [expr {[lindex $taps end] + 0.41}]
 
     # Chains: straps between heads, vss ends to the ring's lower side
     set bottom_strap [list [expr {$bank_y + 0.5}] [expr {$bank_y + 1.5}]]
@@ -417,7 +414,7 @@ proc ref::draw {} {
         [list xpullup2 0.5 20 $pullup_gate pullup1 pullup2] \
         [list xpullup3 0.5 20 $pullup_gate pullup2 sense]]
 
-    set frame [expr {$height - 0.41}]
+    set frame [expr {$rows_top - 0.41}]
     set y [expr {$frame + 1.92}]
     set supply {vdd 1.01 vss 0.0}
     set taps {}
@@ -433,6 +430,19 @@ proc ref::draw {} {
     set stack $result
     set frame_width [expr {$wide + 2.5}]
     set top [expr {[lindex $taps end] + 1.92}]
+
+    # The bank's ring shares its left side with the rows' rings, so the PMOS
+    # rings sit on the NMOS rows rather than on the taller bank. rtop and
+    # ctat cross that side on m2.
+    set side [expr {$frame_width - 0.41}]
+    if {$side < $right + 0.3 || $frame_width > $ctat_x - 0.32 || $top < $height} {
+        error "ref: PMOS ring ends at $frame_width, rows at $right, ctat riser at $ctat_x"
+    }
+    ring p 0 0 $frame_width $rows_top
+    ring p $side 0 $width $height
+    foreach tap [lrange $nmos_taps 0 end-1] {
+        tap_bar p 0 [expr {$rtop_x - 1.0}] $tap
+    }
     ring p 0 $frame $frame_width $top
     rect nwell 0.71 [expr {$frame + 0.71}] [expr {$frame_width - 0.71}] [expr {$top - 0.71}]
     ring n 1.01 [expr {$frame + 1.01}] [expr {$frame_width - 1.01}] [expr {$top - 1.01}]
@@ -466,7 +476,7 @@ proc ref::draw {} {
     set ring_top [expr {$top - 1.42}]
     rect m2 30.0 $ring_top 32.0 $top
     via1 30.0 $ring_top 32.0 [expr {$ring_top + 0.41}]
-    pin vdd m2 30.0 [expr {$top - 0.5}] 32.0 $top 1
+    pin vdd m2 30.0 [expr {$top - 1.0}] 32.0 $top 1
     rect m2 30.0 0.0 32.0 1.0
     via1 30.0 0.0 32.0 0.41
     pin vss m2 30.0 0.0 32.0 1.0 2
