@@ -12,7 +12,9 @@ namespace eval macro {
     variable vdd_trunk {2.0 5.0}
     variable vss_trunk {7.0 10.0}
 
-    # Left column of reference and output stage, both flipped left to right
+    # Left column of reference and output stage, right-aligned. The output
+    # stage is flipped left to right, the reference turned a quarter turn
+    # clockwise, so that its channel edge faces the core's ibias pins.
     variable column_left 14.0
 
     # Channel between the column and the core, and its mirror on the right.
@@ -45,7 +47,7 @@ namespace eval macro {
     variable blocks  {ref core outstage trimdac}
     variable bbox
     variable origin
-    variable flipped
+    variable orientation
     variable found_labels {}
     variable top_cell ""
 }
@@ -86,14 +88,16 @@ proc macro::labels {cell net} {
     return $found
 }
 
-# A block's box placed in the macro
+# A block's box placed in the macro. Magic's 90 turns a cell clockwise, so
+# its point (x, y) lands at (y, -x) from the origin.
 proc macro::place_box {cell box} {
     variable origin
-    variable flipped
+    variable orientation
     lassign $box x0 y0 x1 y1
     lassign [dict get $origin $cell] ox oy
-    if {[dict get $flipped $cell]} {
-        return [list [expr {$ox - $x1}] [expr {$oy + $y0}] [expr {$ox - $x0}] [expr {$oy + $y1}]]
+    switch [dict get $orientation $cell] {
+        h  {return [list [expr {$ox - $x1}] [expr {$oy + $y0}] [expr {$ox - $x0}] [expr {$oy + $y1}]]}
+        90 {return [list [expr {$ox + $y0}] [expr {$oy - $x1}] [expr {$ox + $y1}] [expr {$oy - $x0}]]}
     }
     return [list [expr {$ox + $x0}] [expr {$oy + $y0}] [expr {$ox + $x1}] [expr {$oy + $y1}]]
 }
@@ -128,13 +132,14 @@ proc macro::mid {a b} {
 # -----------------------------------------------------------------------------
 # The DAC sits below the core on its axis, so that fold_p and fold_m run
 # as a mirrored pair. The reference and the output stage share the left
-# column, the reference low and far from the pair at the core's top, and
-# the output stage level with o1, its MIM some 50 um from the pair's well.
+# column, the reference low and far from the pair at the core's top, its
+# bank at the bottom, and the output stage level with o1, its MIM about
+# 110 um from the pair's well.
 proc macro::floorplan {} {
     variable blocks
     variable bbox
     variable origin
-    variable flipped
+    variable orientation
     variable column_left
     variable channel
     variable dac_bottom
@@ -146,16 +151,18 @@ proc macro::floorplan {} {
         select top cell
         dict set bbox $cell [to_um [box values]]
         select clear
-        dict set flipped $cell [expr {$cell in {ref outstage}}]
+        dict set orientation $cell [dict get {ref 90 core "" outstage h trimdac ""} $cell]
         dict set origin $cell {0.0 0.0}
     }
     lassign [dict get $bbox core] - - core_width core_height
     lassign [dict get $bbox trimdac] - - dac_width dac_height
-    lassign [dict get $bbox ref] ref_x0 - ref_x1 ref_y1
+    lassign [dict get $bbox ref] ref_x0 ref_y0 - ref_y1
+    lassign [dict get $bbox outstage] stage_x0 - stage_x1
 
     # Column, right-aligned
-    set ref_x [expr {$column_left + $ref_x1}]
-    set column_right [expr {$ref_x - $ref_x0}]
+    set column_width [expr {max($ref_y1 - $ref_y0, $stage_x1 - $stage_x0)}]
+    set column_right [expr {$column_left + $column_width}]
+    set stage_x [expr {$column_right + $stage_x0}]
     set core_x [expr {$column_right + $channel}]
     set dac_x [expr {$core_x + ($core_width - $dac_width) / 2.0}]
     set core_y [expr {$dac_bottom + $dac_height + $dac_gap}]
@@ -163,27 +170,31 @@ proc macro::floorplan {} {
     dict set origin trimdac [list $dac_x $dac_bottom]
 
     # Output stage's o1 level with the core's
-    dict set origin outstage [list $ref_x 0.0]
+    dict set origin outstage [list $stage_x 0.0]
     set core_o1 [pin_at core o1]
     set stage_o1 [pin_at outstage o1]
     set stage_y [expr {[mid [lindex $core_o1 1] [lindex $core_o1 3]] - [mid [lindex $stage_o1 1] [lindex $stage_o1 3]]}]
-    dict set origin outstage [list $ref_x $stage_y]
+    dict set origin outstage [list $stage_x $stage_y]
 
     # Reference top below the core's ibias pins
     set ibias_y [lindex [pin_at core ibias_n] 1]
-    dict set origin ref [list $ref_x [expr {$ibias_y - $ref_drop - $ref_y1}]]
+    dict set origin ref [list [expr {$column_right - $ref_y1}] [expr {$ibias_y - $ref_drop + $ref_x0}]]
 
     variable top_cell navarch_buffer
     load navarch_buffer
     foreach cell $blocks name {xref xcore xout xdac} {
         lassign [dict get $origin $cell] x y
         box values 0 0 1 1
-        if {[dict get $flipped $cell]} {
-            getcell $cell h child 0 0 parent [um $x] [um $y]
-        } else {
-            getcell $cell child 0 0 parent [um $x] [um $y]
-        }
+        getcell $cell {*}[dict get $orientation $cell] child 0 0 parent [um $x] [um $y]
         identify $name
+
+        # The placed box must be the one that the routes are drawn from
+        set placed [to_um [box values]]
+        foreach value $placed expected [extent $cell] {
+            if {abs($value - $expected) > 0.01} {
+                error "block $cell placed at $placed, routes expect [extent $cell]"
+            }
+        }
     }
 }
 
@@ -287,7 +298,7 @@ proc macro::signals {} {
     via2 [expr {$x_via - 0.4}] [lindex $stage_pin 1] [expr {$x_via + 0.4}] [lindex $stage_pin 3]
     rect m2 [lindex $stage_pin 0] [lindex $stage_pin 1] [expr {$x_via + 0.4}] [lindex $stage_pin 3]
 
-    # ibias_n straight up from the reference, then across on m3
+    # ibias_n up from the reference's edge, then across on m3
     set ref_pin [pin_at ref ibias_n]
     set core_pin [pin_at core ibias_n]
     set x [mid [lindex $ref_pin 0] [lindex $ref_pin 2]]
@@ -297,14 +308,13 @@ proc macro::signals {} {
     corner $x $y_core
     h3 [lindex $ref_pin 0] [lindex $core_pin 2] $y_core 1.0
 
-    # ibias_p up on m3, down the left channel, under the DAC's top and up
-    # the right channel to the core's far side
+    # ibias_p across on m3 below ibias_n, down the left channel, under the
+    # DAC's top and up the right channel to the core's far side
     set ref_pin [pin_at ref ibias_p]
     set core_pin [pin_at core ibias_p]
-    set y_top [expr {[lindex $ref_pin 3] + 1.4}]
+    set y_top [mid [lindex $ref_pin 1] [lindex $ref_pin 3]]
     set y_low [expr {$core_y0 - 1.3}]
     set y_core [mid [lindex $core_pin 1] [lindex $core_pin 3]]
-    rect m3 [lindex $ref_pin 0] [lindex $ref_pin 1] [lindex $ref_pin 2] [expr {$y_top + $track / 2.0}]
     h3 [lindex $ref_pin 0] $left(ibias) $y_top
     corner $left(ibias) $y_top
     v2 $left(ibias) $y_top $y_low
@@ -374,18 +384,22 @@ proc macro::supplies {top} {
     rect m3 [lindex $vdd_trunk 0] $vdd_y0 [lindex $stage_vdd 2] $vdd_y1
     via2 [lindex $vdd_trunk 0] $vdd_y0 [lindex $vdd_trunk 1] $vdd_y1
     rect m3 [lindex $stage_vdd 0] $vdd_y0 [lindex $stage_vdd 2] [lindex $stage_vdd 3]
-    rect m2 [lindex $ref_vdd 0] [lindex $ref_vdd 1] [lindex $ref_vdd 2] $vdd_y1
-    via2 [lindex $ref_vdd 0] $vdd_y0 [lindex $ref_vdd 2] $vdd_y1
+    set riser [expr {[lindex $ref_vdd 2] + 1.4}]
+    rect m2 [lindex $ref_vdd 0] [lindex $ref_vdd 1] [expr {$riser + 1.0}] [lindex $ref_vdd 3]
+    rect m2 [expr {$riser - 1.0}] [lindex $ref_vdd 1] [expr {$riser + 1.0}] $vdd_y1
+    via2 [expr {$riser - 1.0}] $vdd_y0 [expr {$riser + 1.0}] $vdd_y1
+    rect m3 [lindex $stage_vdd 2] $vdd_y0 [expr {$riser + 1.0}] $vdd_y1
 
     rect m3 [lindex $vss_trunk 0] $vss_y0 [lindex $stage_vss 2] $vss_y1
     via2 [lindex $vss_trunk 0] $vss_y0 [lindex $vss_trunk 1] $vss_y1
     rect m2 [lindex $stage_vss 0] $vss_y0 [lindex $stage_vss 2] [lindex $stage_vss 3]
     via2 [lindex $stage_vss 0] $vss_y0 [lindex $stage_vss 2] $vss_y1
 
-    # Ground bus under the reference and the DAC's left side
+    # Reference's vss across to the trunk, ground bus under the reference
+    # and the DAC's left side
+    rect m2 [lindex $vss_trunk 0] [lindex $ref_vss 1] [lindex $ref_vss 2] [lindex $ref_vss 3]
     set dac_vss [pin_at trimdac vss]
     rect m2 [lindex $vss_trunk 0] $bus_y0 [lindex $dac_vss 2] $bus_y1
-    rect m2 [lindex $ref_vss 0] $bus_y0 [lindex $ref_vss 2] [lindex $ref_vss 3]
     rect m1 [lindex $dac_vss 0] $bus_y0 [lindex $dac_vss 2] [lindex $dac_vss 3]
     via1 [lindex $dac_vss 0] $bus_y0 [lindex $dac_vss 2] $bus_y1
 
