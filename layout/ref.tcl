@@ -17,7 +17,8 @@ namespace eval ref {
     variable column_pitch 1.4
     variable column_width 0.8
 
-    # Rows of devices start right of the channel
+    # Rows of devices start right of the channel. The pfet cells abut,
+    # because each already keeps 0.18 um round its diffusion.
     variable row_x        19.5
     variable gap          {nfet 0.4 pfet 0.0}
     variable track_pitch  1.2
