@@ -70,3 +70,8 @@ The table lists each run, in the order of the sessions.
 | s7-strike-tt, s7-dcc-tt | `signoff sim signoff/navarch_buffer.toml strike --corner tt -j 2`, then `dcc` and `biasstrike` at tt | 9259e49 | not recorded | strike_recovery 151.8 ns; dcc split 21.78 % with the 9 ns fall; bias strike 780.9 ns |
 | s7-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, four blocks extracted with the macro's route capacitances, the macro signed off as one cell | b66cfe7 | 25 min 32 s | navarch_buffer, navarch_core, navarch_macro, navarch_outstage, navarch_ref and navarch_trimdac SIGNOFF PASS (dcc_split stretch printed as missed, 60.8 %), 349 unit tests passed, antenna count 0 on five cells |
 | s7-bits-dac | `signoff sim records/navarch_records.toml bitstrike --corner C --at vhold=0.5,1.3 --at tfall=2e-10,9e-9 -j 2` for each of the five corners, steered nodes of bits 0 to 4 and the DAC's common node, all four blocks extracted | dde6dba | 21 min in all on 2 cores (2452 CPU-s) | record only: every strike back within 219.2 ns (ss_hot, bit4_p, 9 ns fall), common node within 10.6 ns, peaks up to 90.0 mV |
+| s7-layout-ref, s7-layout-outstage | `signoff run signoff/navarch_ref.toml -j 2` and `navarch_outstage.toml`, the compacted reference and output stage | 1fd62b4 | not recorded | SIGNOFF PASS; ref_startup 15.309 us (ss_cold, 10 us ramp), outstage_phase_margin 85.04 deg |
+| s7-layout-macro | `signoff run signoff/navarch_macro.toml -j 2`, the macro re-assembled with the reference turned a quarter turn | d3095e6 | not recorded | SIGNOFF PASS; macro_settling 403.48 ns (ss_hot), fold_crossed caught; 288.57 x 256.73 um |
+| s7-layout-routes | `make routes ROUTESNAME=s7-layout-routes` | d3095e6 | not recorded | route capacitances 1.6 fF to 29.8 fF (benches/lib/routes.spice at e7b0a12) |
+| s7-layout-ref-routes, s7-layout-outstage-routes | the two block sign-offs again with the new route capacitances | e7b0a12 | not recorded | SIGNOFF PASS; 15.289 us and 85.026 deg |
+| s7-layout-settle, s7-layout-loop, s7-layout-startup | `signoff sim signoff/navarch_buffer.toml settle --corner tt,ss_hot -j 2`, `loop --corner tt` and `startup --corner ss_cold -j 2` | e7b0a12 | not recorded | settling 403.45 ns (ss_hot), phase margin 85.12 deg at tt, start-up 12.357 us and 14.035 us with mismatch at ss_cold |
