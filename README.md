@@ -1,6 +1,6 @@
 # navarch-buffer
 
-![The macro navarch_buffer, 310.12 x 256.73 um](doc/navarch_buffer_layout.png)
+![The macro navarch_buffer, 288.57 x 256.73 um](doc/navarch_buffer_layout.png)
 
 navarch-buffer is a radiation-hardened ADC driver macro on SKY130 (sky130A,
 nfet_01v8 and pfet_01v8 with res_high_po and cap_mim_m3_1). It is a
