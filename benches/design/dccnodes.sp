@@ -9,7 +9,7 @@ dccnodes  Inner nodes of the core under the single and the split strike
 * Runs and pulses as in the dcc bench: 1 all on fold_p, 2 split 60/40 toward
 * fold_p, 3 all on fold_m, 4 split 60/40 toward fold_m. tfall and tailcap
 * come from the command line.
-.param charge=403.6f strike_at=1u stop=4u maxstep=2n
+.param charge=403.6f strike_at=1u stop=4u maxstep=2n foldcap=0 ffcap=0
 .param rise={tfall > 1n ? 1.9n : 10p}
 .param peak={charge/(tfall-rise)}
 .param which=0
@@ -21,6 +21,8 @@ dccnodes  Inner nodes of the core under the single and the split strike
 .csparam stop = {stop}
 .csparam maxstep = {maxstep}
 .csparam tailcap = {tailcap}
+.csparam foldcap = {foldcap}
+.csparam ffcap = {ffcap}
 
 vdd    vdd  0  {vdd}
 vss    vss  0  0
@@ -55,6 +57,22 @@ xtailcap   xdut.xamp.xcore.tail  tailcap_foot  sky130_fd_pr__cap_mim_m3_1  w={ta
 etailcap   tailcap_foot  vdd  xdut.xamp.xcore.tail  vdd  {tailcap > 0 ? 0 : 1}
 
 * -----------------------------------------------------------------------------
+* Optional fold and feedback capacitors
+* -----------------------------------------------------------------------------
+* foldcap adds one MIM square from each fold to vss, on top of what the core
+* holds, and ffcap one across the divider's top from fb to out. Each is
+* sized and switched off as the tail capacitor is.
+.param foldcap_side={sqrt(max(foldcap, 2e-12) / 2e-15) - 0.15}
+xfoldcap_p  xdut.xamp.fold_p  foldcap_p_foot  sky130_fd_pr__cap_mim_m3_1  w={foldcap_side}  l={foldcap_side}
+efoldcap_p  foldcap_p_foot  vss  xdut.xamp.fold_p  vss  {foldcap > 0 ? 0 : 1}
+xfoldcap_m  xdut.xamp.fold_m  foldcap_m_foot  sky130_fd_pr__cap_mim_m3_1  w={foldcap_side}  l={foldcap_side}
+efoldcap_m  foldcap_m_foot  vss  xdut.xamp.fold_m  vss  {foldcap > 0 ? 0 : 1}
+
+.param ffcap_side={sqrt(max(ffcap, 2e-12) / 2e-15) - 0.15}
+xffcap      xdut.fb  ffcap_foot  sky130_fd_pr__cap_mim_m3_1  w={ffcap_side}  l={ffcap_side}
+effcap      ffcap_foot  out  xdut.fb  out  {ffcap > 0 ? 0 : 1}
+
+* -----------------------------------------------------------------------------
 * Runs
 * -----------------------------------------------------------------------------
 * Named vectors keep the columns' names the same on the schematic and on the
@@ -66,6 +84,8 @@ save v(out) v(xdut.xamp.xcore.tail) v(xdut.xamp.fold_p) v(xdut.xamp.fold_m) v(xd
 + v(inp) v(xdut.fb) v(check)
 echo "strike_at $&strike_at" > dccnodes.params
 echo "tailcap $&tailcap" >> dccnodes.params
+echo "foldcap $&foldcap" >> dccnodes.params
+echo "ffcap $&ffcap" >> dccnodes.params
 set runs = ( single_p split_p single_m split_m )
 let index = 1
 foreach run $runs
