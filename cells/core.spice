@@ -258,4 +258,15 @@ xpcas2_6      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7  
 xpcas2_7      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
 xpcas2_8      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7     l=0.5  ad=2.03   as=2.03   pd=14.58  ps=14.58
 
+* -----------------------------------------------------------------------------
+* Fold capacitors
+* -----------------------------------------------------------------------------
+* The split strike lifts both folds at once and cuts off both NMOS cascodes.
+* About 2 pF on each fold, top plate on the fold, keeps them on for most of
+* the charge. Two units a side fill the core's top corners, mirrored.
+xfold_cap_p_1 fold_p    vss                       sky130_fd_pr__cap_mim_m3_1 w=27.4  l=23.6     $ 1.94 pF a side, as much as the corners hold
+xfold_cap_p_2 fold_p    vss                       sky130_fd_pr__cap_mim_m3_1 w=22.5  l=12.95
+xfold_cap_m_1 fold_m    vss                       sky130_fd_pr__cap_mim_m3_1 w=27.4  l=23.6
+xfold_cap_m_2 fold_m    vss                       sky130_fd_pr__cap_mim_m3_1 w=22.5  l=12.95
+
 .ends core

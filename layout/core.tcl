@@ -39,6 +39,15 @@ namespace eval core {
     variable spacing     0.8
     variable margin      1.2
 
+    # Fold capacitors in the top corners, a large unit in the corner and a
+    # low one beside it on each side, mirrored about the axis. Each is w, l
+    # and the lower-left corner of its bottom plate, x measured from the
+    # core's outer edge.
+    variable cap_corner  {27.4  23.6   0.3   123.6}
+    variable cap_arm     {22.5  12.95  30.66 134.25}
+    variable cap_drop    {5.0 6.0}
+    variable cap_tie     {8.0 9.5}
+
     # Ports in the subcircuit's order, and the edges that each leaves by.
     # vdd leaves on its own track, so that the parts draw their current
     # straight from the pin. pbias leaves on both sides, because the DAC
@@ -63,6 +72,90 @@ proc core::track_of {net} {
         ibias_n - ibias_p {return ibias}
         default {return $net}
     }
+}
+
+# -----------------------------------------------------------------------------
+# Fold capacitors
+# -----------------------------------------------------------------------------
+# Places one kit MIM with the lower-left corner of its bottom plate at (x, y)
+# and gives its cell the core's prefix. The generator's bottom plate reaches
+# 1.86 um past the top plate's w, for its contact strip on the right, and
+# 0.4 um past l. A flipped unit has the strip on the left.
+proc core::mim {name w l x y flip} {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $l
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    set old [instance list celldef $name]
+    if {![string match core_* $old]} {
+        cellname rename $old core_$name
+    }
+    if {$flip} {
+        select clear
+        select cell $name
+        sideways
+    }
+    select clear
+    return [list $x $y [expr {$x + $w + 1.86}] [expr {$y + $l + 0.4}]]
+}
+
+# Both units of one side, joined on m4 (top plates, the fold) and on m3
+# (bottom plates, vss), with the fold dropped on m4 to its channel track and
+# vss tied down to the ring of the part below.  sign is 1 on the left and -1
+# on the right, where x is mirrored about the core's width.
+proc core::fold_caps {side net width fold_track ring_top} {
+    variable cap_corner
+    variable cap_arm
+    variable cap_drop
+    variable cap_tie
+
+    set sign [expr {$side eq "left" ? 1 : -1}]
+    set edge [expr {$side eq "left" ? 0.0 : $width}]
+    set suffix [expr {$net eq "fold_p" ? "p" : "m"}]
+
+    # Units: the corner's strip faces the edge, the arm's faces the axis
+    set boxes {}
+    foreach unit [list $cap_corner $cap_arm] index {1 2} {
+        lassign $unit w l offset y
+        set span [expr {$w + 1.86}]
+        if {$sign > 0} {
+            set x $offset
+            set flip [expr {$index == 1}]
+        } else {
+            set x [expr {$width - $offset - $span}]
+            set flip [expr {$index == 2}]
+        }
+        lappend boxes [mim xfold_cap_${suffix}_$index $w $l $x $y $flip]
+    }
+    lassign $boxes corner arm
+
+    # Plates joined across the gap between the units
+    set gap_left [expr {$sign > 0 ? [lindex $corner 2] : [lindex $arm 2]}]
+    set gap_right [expr {$sign > 0 ? [lindex $arm 0] : [lindex $corner 0]}]
+    set low [lindex $arm 1]
+    set high [lindex $arm 3]
+    rect m3 [expr {$gap_left - 0.2}] $low [expr {$gap_right + 0.2}] $high
+    rect m4 [expr {$gap_left - 0.6}] [expr {$low + 0.4}] [expr {$gap_right + 0.6}] [expr {$high - 0.8}]
+
+    # Fold down to its track
+    set x0 [expr {$edge + $sign * [lindex $cap_drop 0]}]
+    set x1 [expr {$edge + $sign * [lindex $cap_drop 1]}]
+    lassign [lsort -real [list $x0 $x1]] x0 x1
+    lassign $fold_track y0 y1
+    rect m4 $x0 $y0 $x1 [expr {[lindex $corner 1] + 0.5}]
+    rect m3 $x0 $y0 $x1 $y1
+    rect via3 [expr {$x0 + 0.09}] [expr {$y0 + 0.09}] [expr {$x1 - 0.09}] [expr {$y1 - 0.09}]
+
+    # vss onto the ring below.  A via2 box as low as the ring's 0.41 um
+    # draws no cut, so it reaches 0.6 um above the ring on m2.
+    set x0 [expr {$edge + $sign * [lindex $cap_tie 0]}]
+    set x1 [expr {$edge + $sign * [lindex $cap_tie 1]}]
+    lassign [lsort -real [list $x0 $x1]] x0 x1
+    set ring_low [expr {$ring_top - 0.41}]
+    rect m3 $x0 $ring_low $x1 [expr {[lindex $corner 1] + 0.2}]
+    via1 $x0 $ring_low $x1 $ring_top
+    via2 $x0 $ring_low $x1 [expr {$ring_top + 0.6}]
 }
 
 # -----------------------------------------------------------------------------
@@ -209,6 +302,12 @@ proc core::draw {} {
         rect m3 $x0 [expr {$c - $t / 2.0}] $x1 [expr {$c + $t / 2.0}]
         dict set span $net [list $x0 $x1]
     }
+
+    # Fold capacitors in the top corners
+    set c [dict get $centre fold]
+    set fold_track [list [expr {$c - 0.5}] [expr {$c + 0.5}]]
+    fold_caps left  fold_p $width $fold_track [expr {$top + [dict get $mirror height]}]
+    fold_caps right fold_m $width $fold_track [expr {$top + [dict get $bias height]}]
 
     # Ports in order, each on the cell's edge
     set cell_top [expr {$pair_y + [dict get $pair top]}]

@@ -233,7 +233,7 @@ test sweep-arguments {a post without the deck's counts fails} -body {
 # and on the tail, of the given heights and delays after the strike at 1 us.
 set nodeLevels {out 0.9 tail 1.0 fold_p 0.22 fold_m 0.22 mir 0.6 o1 0.68 inp 0.09 fb 0.09}
 
-proc nodes_folder {name runs {params "strike_at 1e-06\ntailcap 2e-12\nfoldcap 1.8e-12\nffcap 5e-13\n"}} {
+proc nodes_folder {name runs {params "strike_at 1e-06\ntailcap 2e-12\nfoldcap 1.8e-12\nffcap 5e-13\ngatecap 1e-12\n"}} {
     set folder [makeDirectory $name]
     foreach {run outHeight outDelay tailHeight} $runs {
         set lines [list " time [dict keys $::nodeLevels]"]
@@ -281,8 +281,9 @@ test nodes-excursion {a node's peak is printed with its sign, time and value at 
         [string match {*peak  -1200.00 mV at     1.00 ns  at the peak of out   -600.00 mV} [lindex $lines 1]] \
         [string match {*tail capacitor 2 pF*} $text] \
         [string match {*fold capacitors added 1.8 pF each*} $text] \
-        [string match {*feedback capacitor 0.5 pF*} $text]
-} -result {4 1 1 1 1 1}
+        [string match {*feedback capacitor 0.5 pF*} $text] \
+        [string match {*gate capacitor 1 pF*} $text]
+} -result {4 1 1 1 1 1 1}
 
 test nodes-still {a single strike that moves nothing fails} -body {
     post dccnodes.tcl [nodes_folder still {single_p 0 3e-9 -1.0  split_p -0.03 2e-9 -1.2  single_m 0.05 3e-9 -1.0  split_m -0.04 2e-9 -1.2}]
@@ -299,7 +300,7 @@ test nodes-garbled {a parameter file without the tail capacitor fails} -body {
 } -returnCodes error -match glob -result {*does not give tailcap*}
 
 test nodes-garbled-feedback {a parameter file without the feedback capacitor fails} -body {
-    post dccnodes.tcl [nodes_folder unfed $nodeRuns "strike_at 1e-06\ntailcap 0\nfoldcap 0\n"]
+    post dccnodes.tcl [nodes_folder unfed $nodeRuns "strike_at 1e-06\ntailcap 0\nfoldcap 0\ngatecap 0\n"]
 } -returnCodes error -match glob -result {*does not give ffcap*}
 
 cleanupTests

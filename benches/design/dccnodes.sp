@@ -9,7 +9,7 @@ dccnodes  Inner nodes of the core under the single and the split strike
 * Runs and pulses as in the dcc bench: 1 all on fold_p, 2 split 60/40 toward
 * fold_p, 3 all on fold_m, 4 split 60/40 toward fold_m. tfall and tailcap
 * come from the command line.
-.param charge=403.6f strike_at=1u stop=4u maxstep=2n foldcap=0 ffcap=0
+.param charge=403.6f strike_at=1u stop=4u maxstep=2n foldcap=0 ffcap=0 gatecap=0
 .param rise={tfall > 1n ? 1.9n : 10p}
 .param peak={charge/(tfall-rise)}
 .param which=0
@@ -23,6 +23,7 @@ dccnodes  Inner nodes of the core under the single and the split strike
 .csparam tailcap = {tailcap}
 .csparam foldcap = {foldcap}
 .csparam ffcap = {ffcap}
+.csparam gatecap = {gatecap}
 
 vdd    vdd  0  {vdd}
 vss    vss  0  0
@@ -57,20 +58,25 @@ xtailcap   xdut.xamp.xcore.tail  tailcap_foot  sky130_fd_pr__cap_mim_m3_1  w={ta
 etailcap   tailcap_foot  vdd  xdut.xamp.xcore.tail  vdd  {tailcap > 0 ? 0 : 1}
 
 * -----------------------------------------------------------------------------
-* Optional fold and feedback capacitors
+* Optional fold, feedback and gate capacitors
 * -----------------------------------------------------------------------------
 * foldcap adds one MIM square from each fold to vss, on top of what the core
-* holds, and ffcap one across the divider's top from fb to out. Each is
-* sized and switched off as the tail capacitor is.
-.param foldcap_side={sqrt(max(foldcap, 2e-12) / 2e-15) - 0.15}
+* holds, ffcap one across the divider's top from fb to out, and gatecap one
+* between the pair's gates (inp to fb). Each is a square of at least 0.1 pF,
+* switched off as the tail capacitor is.
+.param foldcap_side={sqrt(max(foldcap, 1e-13) / 2e-15) - 0.15}
 xfoldcap_p  xdut.xamp.fold_p  foldcap_p_foot  sky130_fd_pr__cap_mim_m3_1  w={foldcap_side}  l={foldcap_side}
 efoldcap_p  foldcap_p_foot  vss  xdut.xamp.fold_p  vss  {foldcap > 0 ? 0 : 1}
 xfoldcap_m  xdut.xamp.fold_m  foldcap_m_foot  sky130_fd_pr__cap_mim_m3_1  w={foldcap_side}  l={foldcap_side}
 efoldcap_m  foldcap_m_foot  vss  xdut.xamp.fold_m  vss  {foldcap > 0 ? 0 : 1}
 
-.param ffcap_side={sqrt(max(ffcap, 2e-12) / 2e-15) - 0.15}
+.param ffcap_side={sqrt(max(ffcap, 1e-13) / 2e-15) - 0.15}
 xffcap      xdut.fb  ffcap_foot  sky130_fd_pr__cap_mim_m3_1  w={ffcap_side}  l={ffcap_side}
 effcap      ffcap_foot  out  xdut.fb  out  {ffcap > 0 ? 0 : 1}
+
+.param gatecap_side={sqrt(max(gatecap, 1e-13) / 2e-15) - 0.15}
+xgatecap    inp  gatecap_foot  sky130_fd_pr__cap_mim_m3_1  w={gatecap_side}  l={gatecap_side}
+egatecap    gatecap_foot  xdut.fb  inp  xdut.fb  {gatecap > 0 ? 0 : 1}
 
 * -----------------------------------------------------------------------------
 * Runs
@@ -86,6 +92,7 @@ echo "strike_at $&strike_at" > dccnodes.params
 echo "tailcap $&tailcap" >> dccnodes.params
 echo "foldcap $&foldcap" >> dccnodes.params
 echo "ffcap $&ffcap" >> dccnodes.params
+echo "gatecap $&gatecap" >> dccnodes.params
 set runs = ( single_p split_p single_m split_m )
 let index = 1
 foreach run $runs

@@ -7,7 +7,7 @@ source [file join $root benches lib waveform.tcl]
 source [file join $root benches lib measure.tcl]
 
 set folder $::env(SIGNOFF_DIR)
-set params [waveform::params [file join $folder dccnodes.params] strike_at tailcap foldcap ffcap]
+set params [waveform::params [file join $folder dccnodes.params] strike_at tailcap foldcap ffcap gatecap]
 set strikeAt [dict get $params strike_at]
 set nodes {out tail fold_p fold_m mir o1 inp fb}
 set window 200e-9
@@ -16,6 +16,7 @@ set guard 1e-9
 puts [format "tail capacitor %.3g pF" [expr {[dict get $params tailcap] * 1e12}]]
 puts [format "fold capacitors added %.3g pF each" [expr {[dict get $params foldcap] * 1e12}]]
 puts [format "feedback capacitor %.3g pF" [expr {[dict get $params ffcap] * 1e12}]]
+puts [format "gate capacitor %.3g pF" [expr {[dict get $params gatecap] * 1e12}]]
 
 # Each node against its mean over the window that ends 1 ns before the
 # strike, the same level that the dcc bench takes for out.
