@@ -269,4 +269,12 @@ xfold_cap_p_2 fold_p    vss                       sky130_fd_pr__cap_mim_m3_1 w=2
 xfold_cap_m_1 fold_m    vss                       sky130_fd_pr__cap_mim_m3_1 w=27.4  l=23.6
 xfold_cap_m_2 fold_m    vss                       sky130_fd_pr__cap_mim_m3_1 w=22.5  l=12.95
 
+* With the folds held by their capacitors, noise on ncas_gate reaches o1
+* above about 1 MHz, so the cascodes' gate line is bypassed to vss.
+xncas_cap_1   vss       ncas_gate vss       vss   sky130_fd_pr__nfet_01v8  w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58   $ 2 pF of gate, five 12/4 fingers
+xncas_cap_2   vss       ncas_gate vss       vss   sky130_fd_pr__nfet_01v8  w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58
+xncas_cap_3   vss       ncas_gate vss       vss   sky130_fd_pr__nfet_01v8  w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58
+xncas_cap_4   vss       ncas_gate vss       vss   sky130_fd_pr__nfet_01v8  w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58
+xncas_cap_5   vss       ncas_gate vss       vss   sky130_fd_pr__nfet_01v8  w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58
+
 .ends core

@@ -48,6 +48,11 @@ namespace eval core {
     variable cap_drop    {5.0 6.0}
     variable cap_tie     {8.0 9.5}
 
+    # ncas_gate bypass above the bias cell: five 12/4 fingers with their
+    # lower-left corner here, and its drop to the channel track
+    variable bypass_at   {108.0 101.5}
+    variable bypass_drop {127.2 128.0}
+
     # Ports in the subcircuit's order, and the edges that each leaves by.
     # vdd leaves on its own track, so that the parts draw their current
     # straight from the pin. pbias leaves on both sides, because the DAC
@@ -156,6 +161,44 @@ proc core::fold_caps {side net width fold_track ring_top} {
     rect m3 $x0 $ring_low $x1 [expr {[lindex $corner 1] + 0.2}]
     via1 $x0 $ring_low $x1 $ring_top
     via2 $x0 $ring_low $x1 [expr {$ring_top + 0.6}]
+}
+
+# -----------------------------------------------------------------------------
+# ncas_gate bypass
+# -----------------------------------------------------------------------------
+# NMOS gate capacitance from ncas_gate to vss in its own p+ ring, which is
+# tied on m1 to the bias cell's ring below it. The gate row goes up through
+# a via stack and down on m4 to the ncas_gate track.
+proc core::ncas_bypass {ncas_track bias_ring_top} {
+    variable bypass_at
+    variable bypass_drop
+
+    lassign $bypass_at x y
+    set device [core_fold::fet xncas_cap 12 4 5 top $x $y]
+    set stripes [dict get $device stripes]
+    lassign [dict get $device pad] pad_low pad_high
+    set right [expr {$x + [dict get $device width]}]
+
+    set ring [list [expr {$x - 1.01}] [expr {$y - 1.01}] [expr {$right + 1.01}] [expr {$pad_high + 1.8}]]
+    ring p {*}$ring
+    foreach stripe $stripes {
+        core_fold::extend $stripe [expr {[lindex $ring 1] + 0.2}] [dict get $device bottom]
+    }
+    foreach tie [list [expr {$x + 2.0}] [expr {$right - 8.0}]] {
+        rect m1 $tie [expr {$bias_ring_top - 0.41}] [expr {$tie + 1.0}] [expr {[lindex $ring 1] + 0.41}]
+    }
+
+    # Gate row, via stack and drop
+    core_fold::gate_row [expr {$x + 0.31}] $right $device
+    lassign $bypass_drop x0 x1
+    set stack [list $x0 $pad_low $x1 [expr {$pad_low + 0.8}]]
+    via1 {*}$stack
+    via2 {*}$stack
+    rect via3 [expr {$x0 + 0.09}] [expr {$pad_low + 0.09}] [expr {$x1 - 0.09}] [expr {$pad_low + 0.71}]
+    lassign $ncas_track y0 y1
+    rect m4 $x0 $y0 $x1 [lindex $stack 3]
+    rect m3 $x0 $y0 $x1 $y1
+    rect via3 [expr {$x0 + 0.09}] [expr {$y0 + 0.09}] [expr {$x1 - 0.09}] [expr {$y1 - 0.09}]
 }
 
 # -----------------------------------------------------------------------------
@@ -308,6 +351,8 @@ proc core::draw {} {
     set fold_track [list [expr {$c - 0.5}] [expr {$c + 0.5}]]
     fold_caps left  fold_p $width $fold_track [expr {$top + [dict get $mirror height]}]
     fold_caps right fold_m $width $fold_track [expr {$top + [dict get $bias height]}]
+    set c [dict get $centre ncas_gate]
+    ncas_bypass [list [expr {$c - 0.5}] [expr {$c + 0.5}]] [expr {$top + [dict get $bias height]}]
 
     # Ports in order, each on the cell's edge
     set cell_top [expr {$pair_y + [dict get $pair top]}]
