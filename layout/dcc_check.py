@@ -16,6 +16,8 @@ DIFF = (65, 20)
 POLY = (66, 20)
 NWELL = (64, 20)
 PSDM = (94, 20)
+CAPM = (89, 44)
+VIA3 = (70, 44)
 CONDUCTORS = [(66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44),
               (70, 20), (70, 44), (71, 20)]
 LABELS = {(67, 20): [(67, 5), (67, 16)], (68, 20): [(68, 5), (68, 16)],
@@ -58,6 +60,13 @@ def extract(layout, cell):
     l2n.register(sd_only, "sd")
     layers = [sd_only] + [l2n.make_polygon_layer(layout.layer(*spec), f"c{spec[0]}_{spec[1]}")
                           for spec in CONDUCTORS]
+
+    # A via3 on capm is a MIM's top-plate contact and does not reach the
+    # metal3 bottom plate under it, so it is dropped from the stack.
+    capm = l2n.make_polygon_layer(layout.layer(*CAPM), "capm")
+    index = 1 + CONDUCTORS.index(VIA3)
+    layers[index] = layers[index] - capm
+    l2n.register(layers[index], "via3_off_capm")
     for lower, upper in zip(layers, layers[1:]):
         l2n.connect(lower)
         l2n.connect(lower, upper)

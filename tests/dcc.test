@@ -65,6 +65,14 @@ test dcc-flipped {one flipped finger fails both of the drains it leaves alone} -
     dcc [built one_flipped]
 } -result {1 {dcc: FAIL, 2 of 4 drains}}
 
+test dcc-mim {a MIM between the two halves keeps them apart} -body {
+    set gds [file join [temporaryDirectory] row_mim.gds]
+    exec $::env(PYTHON_EXE) [file join $here cases dcc_mim_case.py] [built row_pass] $gds
+    dcc $gds --drains 2
+} -cleanup {
+    file delete $gds
+} -result {0 {dcc: PASS, 2 drains, each facing the other half at 0.27 um}}
+
 test dcc-missing {a missing layout fails} -body {
     dcc [file join [temporaryDirectory] no_such_layout.gds]
 } -match glob -result {2 {dcc: cannot read *}}

@@ -27,6 +27,12 @@ given below.
      - fall time of the pulse, 200 ps (rise 10 ps) or 9 ns (rise 1.9 ns), from the command line
    * - tailcap
      - MIM capacitor (cap_mim_m3_1) from the tail to vdd in farads, attached in the deck by hierarchical name, from the command line; 0 leaves it without effect
+   * - foldcap
+     - MIM square from each fold to vss in farads, added to what the core holds, 0 unless given
+   * - ffcap
+     - MIM square across the divider's top, from fb to out, in farads, 0 unless given
+   * - gatecap
+     - MIM square between the pair's gates, from inp to fb, in farads, 0 unless given
    * - maxstep
      - largest time step, 2 ns as in the dcc bench unless given
    * - stop
@@ -282,12 +288,16 @@ and 31.6 % on the extraction (56.1 % and 45.0 % with the old mirror at tt,
 43.3 % and 34.5 % with the new one). mir now moves by 28 mV to 38 mV,
 against 11 mV to 13 mV.
 
-What is left shows on the inputs. The tail falls by about 0.6 V within
-0.6 ns and pulls both gates down through the pair's gate capacitance. inp is
-held by the 1 kohm source and falls by about 207 mV, fb only by the
-divider's 9 kohm and falls by about 355 mV, so the pair meets some 150 mV of
-differential input when it turns on again. That path does not pass the
-mirror.
+What is left comes from the tail's fall, which does two things. It turns
+the pair off for a few nanoseconds, and the sinks then pull both folds below
+their level, which takes part of the struck charge back. The review's run
+with the pair's n-well on vdd, where the tail does not fall, raised the
+ratio from 51.7 % to 58.1 % at ss_hot (schematic, 200 ps), and the tail
+capacitor below makes it worse for the same reason. The fall also pulls both
+gates down through the pair's gate capacitance. inp is held by the 1 kohm
+source and falls by about 207 mV, fb only by the divider's 9 kohm and falls
+by about 355 mV, so the pair meets some 150 mV of differential input when it
+turns on again. That path does not pass the mirror.
 
 The tail capacitor was tried again on the redrawn core with the corrected
 pulse (run s4-nodes). At ss_hot the worst ratio reads 47.0 % with none,
@@ -310,3 +320,38 @@ The runs of this section are given below.
    * - s4-nodes-old
      - the same with ``--schematic --at tailcap=0`` on a copy whose mirror is thirty 10/3 fingers a side
      - 5c55193
+
+7 Sequence with the fold capacitors
+-----------------------------------
+
+With 1.94 pF of MIM on each fold and the bypass on ncas_gate (note DCC split
+strike, attempt 4), the struck fold rises by only 43 mV to 50 mV under the
+split strike on the extraction, against 176 mV to 192 mV without the
+capacitors on the schematic. The tail still falls by about 0.62 V within
+0.6 ns, and both of its effects remain. At ss_cold the fold_p side peaks at
+1.8 ns (-80 mV), while the tail is still 0.43 V down and the pair is off,
+with o1 20 mV up. fb falls by 343 mV and inp by 229 mV at 0.3 ns, and the
+fold_m side peaks at 5 ns (+56 mV), when fb has overshot its level by
+97 mV. mir moves by -22 mV to -24 mV about 9 ns after the strike on the
+fold_p side.
+
+With 1 pF between the pair's gates (gatecap), fb and inp fall together and
+the late excursion of mir is gone, but the split peaks stay and the ratio
+rises, because the kick also enlarges the single strikes. The runs of this
+section are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+   * - s7-dcc4-nodes-after
+     - ``signoff sim records/navarch_records.toml dccnodes --corner ss_cold,tt --at tfall=2e-10 --at tailcap=0 -j 2``
+     - ad0ac85
+   * - s7-dcc4-nodes-fold
+     - ``signoff sim records/navarch_records.toml dccnodes --schematic --corner ss_cold,tt --at tfall=2e-10 --at tailcap=0 --at foldcap=0,1.9e-12 --at ffcap=0 -j 2``
+     - 0b93234
+   * - s7-dcc4-nodes-gate
+     - ``signoff sim records/navarch_records.toml dccnodes --schematic --corner ss_cold,tt --at tfall=2e-10 --at tailcap=0 --at gatecap=0,2.5e-13,1e-12 -j 2``
+     - ad0ac85
