@@ -83,6 +83,12 @@ runs is that of commit b66cfe7.
    * - s7-dcc4-strike, s7-dcc4-biasstrike, s7-dcc4-startup
      - strike at ss_hot (tfall 200 ps, vhold 0.5 V and 1.3 V), biasstrike at ss_cold (tfall 200 ps) and startup at ss_cold (tramp 10 us and 1 ms)
      - ad0ac85
+   * - s7-dcc4-macro
+     - ``signoff run signoff/navarch_macro.toml -j 1``
+     - ad0ac85
+   * - s7-dcc4-headroom
+     - ``signoff sim records/navarch_records.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vhold=0.5,1.3 -j 2``
+     - ad0ac85
    * - s7-dcc4-noise-sch-none, -fold, -ncas, -mos50, -mos100
      - ``signoff sim signoff/navarch_buffer.toml noise --schematic --corner ff_hot --at vhold=0.5``, schematic runs on copies of the core's schematic (section 3)
      - ddd96b5
@@ -282,9 +288,10 @@ MIM's top-plate contact, so the check now leaves it out, and the built core
 passes it with its 16 drains.
 
 The capacitors and the bypass carry no current at DC, so the operating
-points, the headroom table, the output range and the offset and trim rows
-are not moved by them. The trim bench, the range bench and the headroom
-deck were not run again.
+points, the output range and the offset rows are not moved by them. The
+headroom deck reads mir at 0.318 V with fold_m at 0.150 V at ss_cold and
+0.5 V out, as before (run s7-dcc4-headroom). The trim and range benches
+were not run on this branch; the CI run on the merged main gives them.
 
 4 Nodes under the split strike
 ------------------------------
