@@ -11,6 +11,8 @@ import sys
 
 import klayout.db as db
 
+from gds_read import Unreadable, load
+
 # sky130 GDS layers as Magic writes them
 DIFF = (65, 20)
 POLY = (66, 20)
@@ -27,23 +29,6 @@ LABELS = {(67, 20): [(67, 5), (67, 16)], (68, 20): [(68, 5), (68, 16)],
 # difftap.3, and the snapping tolerance of the reading
 MINIMUM_UM = 0.27
 TOLERANCE_UM = 0.005
-
-
-class Unreadable(Exception):
-    pass
-
-
-def load(path, cellname):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise Unreadable(f"cannot read {path}: {error}")
-    cell = layout.cell(cellname) if cellname else layout.top_cell()
-    if cell is None:
-        raise Unreadable(f"{path} has no cell {cellname}")
-    cell.flatten(True)
-    return layout, cell
 
 
 def extract(layout, cell):
@@ -139,7 +124,7 @@ def main(argv):
     options = parser.parse_args(argv)
     halves = options.halves.split(",")
     try:
-        layout, cell = load(options.gds, options.cell)
+        layout, cell = load(options.gds, options.cell, flatten=True)
         pieces, islands = extract(layout, cell)
         faults = check(pieces, islands, halves, options.drains, layout.dbu)
     except Unreadable as error:

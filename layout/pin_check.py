@@ -12,6 +12,8 @@ import sys
 
 import klayout.db as db
 
+from gds_read import Unreadable, load
+
 # sky130 layers as Magic writes them: drawing, label and pin datatypes
 METALS = {67: "li", 68: "metal1", 69: "metal2", 70: "metal3", 71: "metal4", 72: "metal5"}
 DRAWING = 20
@@ -20,22 +22,6 @@ PIN = 16
 
 MINIMUM_UM = 0.5
 TOLERANCE_UM = 0.005
-
-
-class Unreadable(Exception):
-    pass
-
-
-def load(path, cellname):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise Unreadable(f"cannot read {path}: {error}")
-    cell = layout.cell(cellname) if cellname else layout.top_cell()
-    if cell is None:
-        raise Unreadable(f"{path} has no cell {cellname}")
-    return layout, cell
 
 
 def find_pins(layout, cell):
