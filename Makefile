@@ -193,9 +193,9 @@ records-transfer: layout model
 # record runs, each named on its plot or table. Needs Debian's gnuplot-nox
 # and tcllib, which nothing here installs.
 RUN      ?= build/signoff/navarch_buffer
-RUNNAME  ?= s7-ci
+RUNNAME  ?= s8-ci
 CORERUN  ?= build/signoff/navarch_core
-RECNAME  ?= s7-rec
+RECNAME  ?= s8-rec
 RECORDS_OUT := build/records
 TRANSFERNAME ?= $(RECNAME)-transfer
 TRANSFERRUN  ?= $(RECORDS_OUT)/transfer

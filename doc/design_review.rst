@@ -22,7 +22,9 @@ of the plan for hardening, with their status after the core was redrawn
 other blocks and are covered by their drawing (run s6-ci, section 5). Row 34
 comes from the review of the plan beyond the specification (row 25 of that
 section of the design review of the architecture) and is covered by the
-assembled macro (run s7-macro).
+assembled macro (run s7-macro). Rows 35 to 48 come from the review of the
+four drawn blocks and of the plan for noise, fast DCC and power-down, with
+their status after the repairs (run s8-ci, section 7).
 
 .. list-table::
    :header-rows: 1
@@ -173,14 +175,16 @@ assembled macro (run s7-macro).
        against 10.6 ns, within the 0.6 mV offset cap. With the corrected
        pulse (row 26) the two split strikes now move out in opposite
        directions, and the schematic reads 64.8 % at worst against 88.3 %
-       with the old mirror (run s4-dcc-rerun). What is left enters at the
-       inputs: the tail's fall couples through the pair's gates, and fb
-       behind the divider's 9 kohm moves about 150 mV more than inp behind
-       1 kohm. Three attempts recorded.
+       with the old mirror (run s4-dcc-rerun). What is left comes from the
+       tail's fall, which does two things: it turns the pair off, which
+       takes part of the charge back, and it kicks both inputs through the
+       pair's gates, fb behind the divider's 9 kohm far more than inp
+       behind 1 kohm. Four attempts recorded, the fourth with capacitance
+       on the folds (row 37).
      - stretch row dcc_split in every run; dcc node deck (runs s4-nodes,
-       s4-nodes-old); notes on the three split-strike attempts;
-       signoff/pending
-     - open (stretch), 62.7 % on the extraction
+       s4-nodes-old, s7-dcc4-nodes-after); notes on the four split-strike
+       attempts; signoff/pending
+     - open (stretch), 45.2 % on the extraction (run s8-ci)
    * - 16
      - An analog configuration listing all four blocks, three without
        layout, fails every row whose bench holds an undrawn block.
@@ -393,6 +397,181 @@ assembled macro (run s7-macro).
      - signoff/navarch_macro.toml: lvs passes and the planted fault
        fold_crossed is caught by lvs (run s7-macro)
      - fixed
+   * - 35
+     - Output noise at the hold capacitor was never measured. A review run
+       read 617 uV rms (tt) to 696 uV rms (ss_hot, out at 0.5 V and
+       1.3 V), 0.8 to 0.9 LSB of a 10-bit conversion of 0.8 V, with the
+       folding sinks giving 476 uV and the divider 315 uV at ss_hot.
+     - the figure that a user of an ADC driver reads first was missing
+     - Noise bench: .noise of the closed loop from the input source to
+       the hold capacitor, input through 1 kohm, code 32, at every corner
+       with out held at 0.5 V, 0.9 V and 1.3 V. It prints the output
+       noise from 1 Hz to 1 GHz, the input-referred density at 1 kHz and
+       100 kHz, and each block's share from the per-device spectra, each
+       labelled an estimate from .noise. Project row output_noise at most
+       781 uV rms, one LSB; a noise section in the datasheet.
+     - row output_noise (run s8-ci); tests/spectrum.test
+     - fixed, 769.7 uV rms at worst (ff_hot, out at 0.5 V)
+   * - 36
+     - Supply rejection was never measured. A review run read -37 dB to
+       -45 dB at 1 kHz, -34 dB to -40 dB at 1 MHz, and -15 dB to -20 dB at
+       worst near 80 MHz.
+     - a datasheet figure missing
+     - Supply-rejection bench from vdd to the hold capacitor, referred to
+       the input, printed at every corner at DC, 1 kHz, 100 kHz, 1 MHz and
+       its worst frequency within the closed loop's bandwidth; the
+       datasheet's noise and supply rejection section. The specification
+       sets no limit, so the row gates nothing.
+     - row supply_rejection, printed (run s8-ci); tests/spectrum.test
+     - fixed, -57.5 dB to -68.1 dB at 1 kHz referred to the input,
+       -52.5 dB at worst within the closed loop's bandwidth (ff_cold,
+       6.3 MHz)
+   * - 37
+     - The pending list and the note on the inner nodes gave the tail's
+       kick into fb as the split strike's remaining error. The tail's fall
+       also turns the pair off, which takes charge back: with the pair's
+       well on vdd the tail does not fall, and the schematic's ratio rose
+       from 51.7 % to 58.1 % at ss_hot.
+     - the stated cause of a stretch row was half of it
+     - signoff/pending, row 15 and the note on the inner nodes state both
+       effects. Fourth attempt: 1.94 pF of cap_mim_m3_1 from each fold to
+       vss in the core's top corners, matched and mirrored, with five
+       12/4 um nfet fingers bypassing ncas_gate to vss, which keeps the
+       bias noise off the held folds. Two levers on the kick, a capacitor
+       from fb to out and one between the pair's gates, did not lower the
+       ratio and were not kept.
+     - note DCC split strike, attempt 4 (runs s7-dcc4-before and
+       s7-dcc4-after); stretch row dcc_split (run s8-ci)
+     - both effects stated; stretch row open, 45.2 % with the 200 ps
+       pulse (ss_cold) and 22.7 % with the 9 ns pulse
+   * - 38
+     - The strike, dcc and bias strike posts never checked out's level
+       before the strike, so an amplifier whose reference stayed off
+       passed every strike row. The pulse's charge check integrated a copy
+       of the nominal pulse, so a selection that switched no source on
+       passed it too.
+     - a sign-off row that could not fail on a dead circuit
+     - Each post fails a run whose out level before the strike is more
+       than 50 mV from the deck's level. The charge check integrates a
+       copy whose amplitude is the sum of the selection's weights: one
+       source on in the strike decks, weights that sum to one in the dcc
+       deck.
+     - tests/strike.test (strike-dead, strike-low, dcc-dead, dcc-away and
+       their passing cases); run s7-nosel, a copy of the dcc deck with no
+       source on, fails
+     - fixed
+   * - 39
+     - The core's vdd pin came out 0.03 um wide (the strap under the pin
+       box stopped short), and the core's whole supply ran through the
+       NMOS group's 0.41 um ring, about 28 ohm (estimate).
+     - the macro could not connect the pin
+     - A full-width vdd pin, with the core's vdd on its own 3 um metal3
+       track straight from it. Every port's pin shape of every block and
+       of the macro is checked for width (at least 0.5 um), metal and
+       edge.
+     - layout/pin_check.py with tests/pins.test on the built cells and on
+       failing Magic cases; signoff/navarch_core.toml (run s8-ci)
+     - fixed
+   * - 40
+     - Empty area: the reference 20 % (the resistor bank set the NMOS
+       ring's height), the output stage 18 % above the MIM, the core's top
+       corners 2626 um^2.
+     - macro area
+     - The reference's bank has a ring of its own and the PMOS rings sit
+       on the NMOS rows (16241 um^2 to 14076 um^2). The output stage's
+       drive and nulling resistor moved under the Miller capacitor (7688
+       um^2 to 6351 um^2). The fold capacitors fill the core's top
+       corners. The macro, re-assembled with the reference turned a
+       quarter turn, is 288.57 x 256.73 um (74085 um^2, was 79617 um^2).
+     - signoff/navarch_ref.toml, signoff/navarch_outstage.toml and
+       signoff/navarch_macro.toml (run s8-ci)
+     - fixed
+   * - 41
+     - The gain over 30 mismatch samples at tt read 9.9505 to 10.032
+       (sigma 0.18 %), just inside the window of the function rows, which
+       are judged without mismatch.
+     - a function figure at its edge under mismatch
+     - The trim bench prints the gain of each sample from its two
+       readings, and project row trim_gain holds it within 9.95 to 10.05
+       over its 90 samples.
+     - row trim_gain (run s8-ci)
+     - fixed, 9.970 to 10.020
+   * - 42
+     - Documents: DRC ran without antenna and density rules and no
+       document said so; stale figures; a claim that a capacitance-only
+       extraction cannot move an operating point while the trimmed offset
+       moved with the same seeds; the DAC bit strikes quoted as current
+       though run on the schematic DAC; a first feature wider than its
+       run; runs on branches that no longer exist; wording that a person
+       did the work; documents cited by file name; a README that was
+       mostly a run log.
+     - honesty of the records, and the README as a product page
+     - The README is the IP's front page and the run log a document of
+       its own (navarch-buffer run log), with runs on uncommitted trees
+       or lost branches marked not reproducible. Each claim follows its
+       run. signoff/pending holds a 'tool:' row for the antenna rules,
+       with Magic's antenna check on each block and on the macro
+       standing in (make antenna, printed by CI).
+     - README; navarch-buffer run log; tests/antenna.test; the antenna
+       count in run s8-ci
+     - fixed; antenna rules open as a 'tool:' row
+   * - 43
+     - The output stage's middle load rows lay 14.74 um from an n-tap,
+       against the 15 um figure that the notes cite.
+     - latch-up margin
+     - An n+ tap bar between each two load rows, on li into the ring's
+       sides, so that every load finger lies within 6.03 um of an n-tap
+       (datasheet, layout section).
+     - signoff/navarch_outstage.toml, drc and lvs (run s8-ci)
+     - fixed
+   * - 44
+     - The first plan for noise aimed at 350 uV rms at every corner.
+       Recomputed at ss_hot the levers give about 510 uV (557 uV with the
+       specified divider); 350 uV would need a crossover near 1 MHz and
+       settling near 1 us.
+     - a planned row that fails at its own corner, or pushes the binding
+       settling row to its limit
+     - Noise published with a project row at one LSB (781 uV rms); no
+       redesign for noise.
+     - row output_noise (run s8-ci)
+     - fixed as planned, 769.7 uV rms at worst
+   * - 45
+     - The first plan halved the divider to 45k over 5k, while the
+       specification fixes a res_high_po network of 90k and 10k.
+     - the macro would no longer be the specified circuit
+     - Divider kept at 90k over 10k.
+     - cells/outstage.spice; lvs of the output stage and of the macro (run
+       s8-ci)
+     - kept
+   * - 46
+     - Folds raised to about 0.3 V would leave about 18 mV across the
+       mirror-side NMOS cascode at ss_cold, in triode; fold_m would leave
+       ncas_gate's control and a fold capacitor would load mir.
+     - a headroom failure at the worst corner
+     - Folds kept at their level; the fold capacitors go on the folds as
+       they are.
+     - headroom record: mir 0.318 V with fold_m at 0.150 V at ss_cold, out
+       at 0.5 V (run s7-dcc4-headroom)
+     - kept
+   * - 47
+     - A crossover held near 3 MHz over temperature needs a tail that
+       follows gm1, which widens r(T) to about 0.71 to 1.39 and moves the
+       worst trimmed residual from 1.009 mV to about 1.4 mV to 1.5 mV.
+     - the binding offset row at risk
+     - No bandwidth lever; the tail stays flat.
+     - trimmed offset row (run s8-ci)
+     - kept, trimmed offset 0.805 mV at worst
+   * - 48
+     - In power-down with a code or enable pin between the rails, each of
+       the DAC's decoders (minimum devices) would conduct about a
+       microampere or more, against 1 uA for the whole macro, and a bench
+       that held every input at a rail would not show it.
+     - the power-down limit would fail on the present DAC
+     - Decoders on a supply that pd cuts, steering gates pulled to a
+       rail, a bench that steps every input with pd high, the limit stated
+       with the inputs at the rails.
+     - not yet built: the power-down pin is the next piece of work
+     - open
 
 2 Status after the first runs
 =============================
@@ -523,3 +702,37 @@ worst with the 9 ns pulse, and stays open (row 15). CI took 8 min more
 than run s6-ci, with the noise, output range and supply-rejection benches
 and the macro's configuration added. The time of each part was not
 measured.
+
+7 Status after the repairs
+==========================
+
+Run s8-ci is ``.ci/run`` in a fresh clone of commit 365a5d0, with the four
+blocks extracted from their layouts, the compacted reference and output
+stage, the fold capacitors and the ncas_gate bypass in the core, and the
+macro re-assembled from them (288.57 x 256.73 um, 74085 um^2, against
+79617 um^2 in run s7-ci). It took 27 min 2 s on 8 cores, with 368 unit
+tests passed, and all six configurations ended in SIGNOFF PASS. The
+planted faults were caught: startup_disabled, miller_to_vss and
+trim_bits_swapped by their rows, the core's and the output stage's layout
+faults and the macro's crossed folds by lvs. Magic's antenna check counted
+no violation on the four blocks and the macro.
+
+Settling reads 390.41 ns at worst (ss_hot), 13 ns less than in run s7-ci,
+and the phase margin 81.72 deg (ff_cold, out at 1.3 V), 2.1 deg less, both
+with the fold capacitors in place. The output noise reads 769.7 uV rms at
+worst (ff_hot, out at 0.5 V) against the 781 uV row, an estimate from
+.noise; the folding sinks (539.7 uV), the divider (356.1 uV) and the pair
+(234.5 uV) give the most at that point. The gain of the 90 trimmed samples
+lies within 9.970 to 10.020.
+
+The trimmed offset reads 0.805 mV at worst (tt sample 4), against 1.009 mV
+in run s7-ci with the same seeds. The untrimmed offsets moved as much
+(-3.01 to 2.45 mV, against -2.56 to 3.54 mV), which points to other
+mismatch draws once the core holds more devices rather than to a better
+trim; this was not checked further, and the offset budget is still judged
+on the run's own figure.
+
+The stretch row reads 45.2 % with the 200 ps pulse (ss_cold) and 22.7 %
+at worst with the 9 ns pulse, against 60.8 % and 24.2 % in run s7-ci, and
+stays open after four recorded attempts (row 15). The power-down finding
+(row 48) waits for the power-down pin, which is not built yet.

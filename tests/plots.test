@@ -119,6 +119,25 @@ test view-schematic {cells without extraction are the schematic core} -body {
     plots::core_view $folder
 } -result {schematic core}
 
+test view-four {cells with all four blocks from Magic are four extracted blocks} -body {
+    set folder [makeDirectory view_four]
+    set text "* The cells of bench settle\n"
+    foreach block {ref core outstage trimdac} {
+        append text "* $block, extracted by Magic\n.subckt $block vdd vss\n.ends $block\n"
+    }
+    plotcase::write [file join $folder cells.spice] $text
+    plots::core_view $folder
+} -result {four extracted blocks}
+
+test view-some {cells with two blocks from Magic name both, core first} -body {
+    set folder [makeDirectory view_some]
+    set text "* The cells of bench settle\n.subckt ref vdd vss\n.ends ref\n"
+    append text "* trimdac, extracted by Magic\n.subckt trimdac vdd vss\n.ends trimdac\n"
+    append text "* core, extracted by Magic\n.subckt core vdd vss\n.ends core\n"
+    plotcase::write [file join $folder cells.spice] $text
+    plots::core_view $folder
+} -result {extracted core, trimdac}
+
 test view-none {cells without a core fail} -body {
     set folder [makeDirectory view_none]
     plotcase::write [file join $folder cells.spice] "* The cells of bench settle\n.subckt ref vdd vss\n.ends ref\n"

@@ -131,17 +131,28 @@ proc plots::run_folder {bench corner args} {
     return [lindex $matches 0]
 }
 
-# Extracted or schematic core, from the cells that signoff gave the run.
+# Which of the four blocks the run simulated as extracted, from the cells
+# that signoff gave it: "four extracted blocks", "extracted core" (or
+# another list), or "schematic core" when none was extracted.
 proc plots::core_view {folder} {
     set path [file join $folder cells.spice]
     set text [text $path]
-    if {[regexp -line {^\* core, extracted by } $text]} {
-        return "extracted core"
+    if {![regexp -nocase -line {^\s*\.subckt\s+core\s} $text]} {
+        error "$path holds no core"
     }
-    if {[regexp -nocase -line {^\s*\.subckt\s+core\s} $text]} {
+    set extracted {}
+    foreach block {core ref outstage trimdac} {
+        if {[regexp -line "^\\* $block, extracted by " $text]} {
+            lappend extracted $block
+        }
+    }
+    if {[llength $extracted] == 4} {
+        return "four extracted blocks"
+    }
+    if {[llength $extracted] == 0} {
         return "schematic core"
     }
-    error "$path holds no core"
+    return "extracted [join $extracted {, }]"
 }
 
 # One view for every run of a bench, or an error.

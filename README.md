@@ -51,7 +51,7 @@ switch drivers inside the DAC, so the macro holds no logic.
 ## 3 Results
 
 The table below gives the worst figure of each row of the specification
-over its corners in run s7-ci, `.ci/run` in a fresh clone of commit b66cfe7.
+over its corners in run s8-ci, `.ci/run` in a fresh clone of commit 365a5d0.
 All four blocks are simulated as extracted from their layouts (capacitance
 only), with the route capacitances that the macro's extraction gives them.
 The rows and their conditions are those of the locked limits. Earlier runs
@@ -61,49 +61,50 @@ are named in the navarch-buffer run log.
 |---|---|---|---|
 | Closed-loop gain, typical corner | 9.95 to 10.05 | 9.9994 | tt |
 | Closed-loop gain, every corner | 9.95 to 10.05 | 9.9992 | ss_hot |
-| Settling of 0.5 V to 1.3 V and back to 0.1 %, on out and on the hold capacitor | at most 1000 ns | 403.61 ns | ss_hot |
-| Phase margin, loop broken at fb, out held at 0.5 V and 1.3 V | at least 50 deg | 83.81 deg | ff_cold, 1.3 V |
-| Reference start-up after the supply reaches 1.62 V, 10 us and 1 ms ramps | at most 50 us | 10.90 us | ss_cold, 10 us ramp |
-| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | at most 1.5 mV | 1.009 mV | tt sample 2 |
-| Untrimmed input offset, 30 samples (printed) | none | -2.56 to 3.54 mV | tt, ss_cold, ff_hot |
-| Recovery within 2 mV after 201.8 fC on any single drain | at most 3000 ns | 215.8 ns | ss_hot, 200 ps fall, out at 0.5 V |
-| Split strike against single drain, 403.6 fC (stretch, estimate), 200 ps fall | at most 35 % | 60.8 % (missed) | ss_cold |
-| The same, 9 ns fall | at most 35 % | 24.2 % | ss_cold |
+| Settling of 0.5 V to 1.3 V and back to 0.1 %, on out and on the hold capacitor | at most 1000 ns | 390.41 ns | ss_hot |
+| Phase margin, loop broken at fb, out held at 0.5 V and 1.3 V | at least 50 deg | 81.72 deg | ff_cold, 1.3 V |
+| Reference start-up after the supply reaches 1.62 V, 10 us and 1 ms ramps | at most 50 us | 12.34 us | ss_cold, 10 us ramp |
+| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | at most 1.5 mV | 0.805 mV | tt sample 4 |
+| Untrimmed input offset, 30 samples (printed) | none | -3.01 to 2.45 mV | ff_hot sample 24, ss_cold sample 4 |
+| Recovery within 2 mV after 201.8 fC on any single drain | at most 3000 ns | 211.8 ns | ss_hot, 200 ps fall, out at 0.5 V |
+| Split strike against single drain, 403.6 fC (stretch, estimate), 200 ps fall | at most 35 % | 45.2 % (missed) | ss_cold |
+| The same, 9 ns fall | at most 35 % | 22.7 % | ss_cold |
 | Supply current, idle | at most 0.8 mA | 0.494 mA | tt |
-| Model settling against the transistors | at most 15 % | 5.78 % | ss_cold |
-| Macro settling, the whole macro extracted as one cell | at most 1000 ns | 403.64 ns | ss_hot |
+| Model settling against the transistors | at most 15 % | 6.72 % | ss_cold |
+| Macro settling, the whole macro extracted as one cell | at most 1000 ns | 390.42 ns | ss_hot |
 
-The stretch row stays open after three recorded attempts on the mirror (the
-notes DCC split strike, attempts 1 to 3). The project's own rows are given
+The stretch row stays open after four recorded attempts, three on the
+mirror and one with capacitance on the folds (the notes DCC split strike,
+attempts 1 to 4). The project's own rows are given
 below for the same run.
 
 | Row of the project | Limit | Worst | Where |
 |---|---|---|---|
-| Output noise at the hold capacitor, 1 Hz to 1 GHz, out at 0.5 V, 0.9 V and 1.3 V (estimate from .noise) | at most 781 uV rms | 778.7 uV | ff_hot, 0.5 V |
+| Output noise at the hold capacitor, 1 Hz to 1 GHz, out at 0.5 V, 0.9 V and 1.3 V (estimate from .noise) | at most 781 uV rms | 769.7 uV | ff_hot, 0.5 V |
 | Lowest output with the incremental gain within 0.1 % of its value at 0.9 V | at most 0.5 V | 0.179 V | ff_hot |
 | Highest output with the incremental gain within 0.1 % of its value at 0.9 V | at least 1.3 V | 1.503 V | ss_hot |
-| Gain of each trimmed mismatch sample, 90 samples | 9.95 to 10.05 | 9.967 to 10.026 | tt |
-| Start-up with 10 fixed-seed mismatch samples at ss_cold, both ramps | at most 50 us | 15.74 us | sample 1, 10 us ramp |
-| pbias and sink_gate within 1 % after the supply reaches 1.62 V | at most 50 us | 11.28 us | ss_cold, 10 us ramp |
-| Reference current back within 1 % after a 0.1 V supply step in 1 ns | at most 50 us | 0.281 us | ss_cold |
-| Ringing of the reference current after that step | at most 10 % | 0.054 % | ss_cold |
-| Recovery within 2 mV after 201.8 fC on any junction of the reference or the core's bias, out at 0.9 V | at most 3000 ns | 1205.7 ns | ss_cold, 200 ps fall |
+| Gain of each trimmed mismatch sample, 90 samples | 9.95 to 10.05 | 9.970 to 10.020 | ff_hot, samples 14 and 28 |
+| Start-up with 10 fixed-seed mismatch samples at ss_cold, both ramps | at most 50 us | 14.00 us | sample 10, 10 us ramp |
+| pbias and sink_gate within 1 % after the supply reaches 1.62 V | at most 50 us | 12.73 us | ss_cold, 10 us ramp |
+| Reference current back within 1 % after a 0.1 V supply step in 1 ns | at most 50 us | 0.268 us | ss_cold |
+| Ringing of the reference current after that step | at most 10 % | 0.053 % | ss_cold |
+| Recovery within 2 mV after 201.8 fC on any junction of the reference or the core's bias, out at 0.9 V | at most 3000 ns | 1205.4 ns | ss_cold, 200 ps fall |
 | Weight of each trim bit against the next lower bit, fitted model | 1.5 to 2.5 | 1.9989 to 1.9999 | tt |
 | Supply rejection at 1 kHz, referred to the input (printed) | none | -57.5 dB | ss_cold |
 
 Each drawn block is signed off alone as well, on its own extraction with
-the other blocks as schematics, and the macro as one cell. In run s7-ci
+the other blocks as schematics, and the macro as one cell. In run s8-ci
 every configuration passed drc, lvs and pex and met its row, as given below.
 
 | Cell | Area | Wiring capacitance | Row | Worst | Where |
 |---|---|---|---|---|---|
-| core | 19445 um^2 | 1588.1 fF | core_settling, at most 1000 ns | 387.9 ns | ss_hot |
-| ref | 16241 um^2 | 1012.4 fF | ref_startup, at most 50 us | 11.01 us | ss_cold, 10 us ramp |
-| outstage | 7688 um^2 | 605.3 fF | outstage_phase_margin, at least 50 deg | 85.06 deg | ff_cold, 1.3 V |
-| trimdac | 10219 um^2 | 1499.5 fF | trimdac_settling, at most 1000 ns | 389.4 ns | ss_hot |
-| navarch_buffer | 79617 um^2 | 4899.6 fF | macro_settling, at most 1000 ns | 403.6 ns | ss_hot |
+| core | 19445 um^2 | 1803.4 fF | core_settling, at most 1000 ns | 374.6 ns | ss_hot |
+| ref | 14076 um^2 | 975.9 fF | ref_startup, at most 50 us | 15.33 us | ss_cold, 10 us ramp |
+| outstage | 6351 um^2 | 609.9 fF | outstage_phase_margin, at least 50 deg | 83.07 deg | ff_cold, 1.3 V |
+| trimdac | 10219 um^2 | 1499.5 fF | trimdac_settling, at most 1000 ns | 376.7 ns | ss_hot |
+| navarch_buffer | 74085 um^2 | 5082.4 fF | macro_settling, at most 1000 ns | 390.4 ns | ss_hot |
 
-Run s7-ci took 25 min 32 s on 8 cores, with 349 unit tests passed, and every
+Run s8-ci took 27 min 2 s on 8 cores, with 368 unit tests passed, and every
 configuration ended in SIGNOFF PASS. The planted faults were caught:
 startup_disabled, miller_to_vss and trim_bits_swapped by their rows, the
 core's and the output stage's layout faults and the macro's crossed folds

@@ -17,15 +17,16 @@ the production tester.
 
 - Gain of 10 set by a 90 kohm and 10 kohm res_high_po divider
 - Output step of 0.5 V to 1.3 V settled to 0.1 % within 1 us into a
-  sampling gate and 2 pF, over process, 1.62 V to 1.98 V and -40 C to 125 C
-- Phase margin of at least 83.802 deg at every corner (run
-  s6-ci, as every figure of this list)
+  sampling gate and 2 pF at the five corners of section 4 (tt, ss at
+  1.62 V and ff at 1.98 V, each at -40 C and 125 C)
+- Phase margin of at least 81.721 deg at every corner (run
+  s8-ci, as every figure of this list)
 - Input offset trimmed to within 1.5 mV over supply and temperature, with a
   6-bit offset-binary code and an enable pin
 - Sixteen-finger DCC input pair and a self-biased reference with start-up
-- Recovery within 2 mV in at most 215.94 ns after 201.8 fC on each of
+- Recovery within 2 mV in at most 211.83 ns after 201.8 fC on each of
   the 16 signal-path junction groups of the strike bench (section 8), and in
-  at most 1206.1 ns on each junction of the reference and the core's bias
+  at most 1205.3 ns on each junction of the reference and the core's bias
 - 0.49408 mA idle supply current at 1.8 V
 - Behavioural Verilog-A model fitted at each corner
 
@@ -74,7 +75,7 @@ The macro is specified and simulated under the conditions below.
 |---|---|
 | Supply voltage | 1.62 V to 1.98 V |
 | Temperature | -40 C to 125 C |
-| Corners | tt at 1.8 V and 27 C; ss at 1.62 V with high resistors and capacitors, and ff at 1.98 V with low ones, each at -40 C and 125 C; the crossings of doc/crossings.rst outside CI |
+| Corners | tt at 1.8 V and 27 C; ss at 1.62 V with high resistors and capacitors, and ff at 1.98 V with low ones, each at -40 C and 125 C; the crossing corners of navarch-buffer crossings, run outside CI |
 | Input range | 50 mV to 130 mV |
 | Output range | 0.5 V to 1.3 V |
 | Source | 1 kohm with 5 ns edges |
@@ -84,71 +85,146 @@ The macro is specified and simulated under the conditions below.
 ## 5 Electrical characteristics
 
 The table below gives each row of the specification and of the project over
-the corners of section 4, from run s6-ci. Minimum and maximum are
+the corners of section 4, from run s8-ci. Minimum and maximum are
 taken over every corner, condition and mismatch sample of the row, and the
 typical figure over the tt runs. All four blocks (core, ref, outstage and
-trimdac) are simulated as extracted from their layouts (capacitance only),
-and the routes between them carry estimated wire loads until the macro is
-assembled.
+trimdac) are simulated as extracted from their layouts (capacitance only).
+The routes between them carry the capacitances that the macro's own
+extraction gives them (section 9.1). The row macro_settling judges the
+settle bench on the whole macro extracted as one cell (section 9.1).
 
 | Parameter | Minimum | Typical | Maximum | Unit | Limit | Worst at | From |
 |---|---|---|---|---|---|---|---|
 | Closed-loop gain, typical corner | 9.9994 | 9.9994 | 9.9994 | V/V | at least 9.95, at most 10.05 | tt | four extracted blocks |
 | Closed-loop gain | 9.9992 | 9.9994 | 9.9997 | V/V | at least 9.95, at most 10.05 | ss_hot | four extracted blocks |
-| Settling of 0.5 V to 1.3 V and back to 0.1 %, out and hold capacitor | 174.64 | 261.59 to 275.69 | 403.53 | ns | at most 1000 | ss_hot | four extracted blocks |
-| Phase margin, out held at 0.5 V and 1.3 V | 83.802 | 85.138 to 85.319 | 86.108 | deg | at least 50 | ff_cold vhold=1.3 | four extracted blocks |
-| Reference start-up after the supply reaches 1.62 V | 0 | 0 to 7.9967 | 10.923 | us | at most 50 | ss_cold tramp=1e-05 | four extracted blocks |
-| Start-up with 10 mismatch samples a ramp at ss_cold | 0 | - | 15.597 | us | at most 50 | ss_cold tramp=1e-05 sample 1 | four extracted blocks |
-| Core bias (pbias, sink_gate) after the supply reaches 1.62 V | 0 | 0 to 8.3499 | 11.293 | us | at most 50 | ss_cold tramp=1e-05 | four extracted blocks |
-| Reference back within 1 % after a 0.1 V supply step | 0 | 0 to 0.18197 | 0.28113 | us | at most 50 | ss_cold | four extracted blocks |
-| Ringing of the reference after that step | 0.00045562 | 0.00052572 to 0.02945 | 0.053918 | % | at most 10 | ss_cold | four extracted blocks |
-| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | 0.00012936 | 0.00012936 to 1.0088 | 1.0088 | mV | at most 1.5 | tt sample 2 | four extracted blocks |
-| Input offset before trim, 30 samples | -2.5609 | -2.5606 to 3.5245 | 3.5422 | mV | printed | ss_cold sample 2 | four extracted blocks |
-| Recovery within 2 mV after 201.8 fC on one drain | 3.5808 | 12.037 to 153.22 | 215.94 | ns | at most 3000 | ss_hot tfall=2e-10 vhold=0.5 | four extracted blocks |
-| Recovery within 2 mV after 201.8 fC on one bias junction, out at 0.9 V | 0 | 0 to 800.25 | 1206.1 | ns | at most 3000 | ss_cold tfall=2e-10 | four extracted blocks |
-| Split strike of 403.6 fC against one drain (estimate) | 20.169 | 20.169 to 43.017 | 60.282 | % | at most 35, stretch | ss_cold tfall=2e-10 | four extracted blocks |
+| Settling of 0.5 V to 1.3 V and back to 0.1 %, out and hold capacitor | 167.74 | 251.83 to 266.93 | 390.41 | ns | at most 1000 | ss_hot | four extracted blocks |
+| Phase margin, out held at 0.5 V and 1.3 V | 81.721 | 83.187 to 83.363 | 84.147 | deg | at least 50 | ff_cold vhold=1.3 | four extracted blocks |
+| Reference start-up after the supply reaches 1.62 V | 0 | 0 to 7.0446 | 12.34 | us | at most 50 | ss_cold tramp=1e-05 | four extracted blocks |
+| Start-up with 10 mismatch samples a ramp at ss_cold | 0 | - | 14.002 | us | at most 50 | ss_cold tramp=1e-05 sample 10 | four extracted blocks |
+| Core bias (pbias, sink_gate) after the supply reaches 1.62 V | 0 | 0 to 7.431 | 12.727 | us | at most 50 | ss_cold tramp=1e-05 | four extracted blocks |
+| Reference back within 1 % after a 0.1 V supply step | 0 | 0 to 0.16967 | 0.26783 | us | at most 50 | ss_cold | four extracted blocks |
+| Ringing of the reference after that step | 0.00049476 | 0.00059294 to 0.029171 | 0.053339 | % | at most 10 | ss_cold | four extracted blocks |
+| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | 2.63e-05 | 2.63e-05 to 0.80513 | 0.80513 | mV | at most 1.5 | tt sample 4 | four extracted blocks |
+| Input offset before trim, 30 samples | -3.0085 | -2.9968 to 2.4391 | 2.4468 | mV | printed | ss_cold sample 4 | four extracted blocks |
+| Recovery within 2 mV after 201.8 fC on one drain | 1.2953 | 13.6 to 150.51 | 211.83 | ns | at most 3000 | ss_hot tfall=2e-10 vhold=0.5 | four extracted blocks |
+| Recovery within 2 mV after 201.8 fC on one bias junction, out at 0.9 V | 0 | 0 to 796.18 | 1205.3 | ns | at most 3000 | ss_cold tfall=2e-10 | four extracted blocks |
+| Split strike of 403.6 fC against one drain (estimate) | 20.163 | 20.163 to 41.836 | 45.175 | % | at most 35, stretch | ss_cold tfall=2e-10 | four extracted blocks |
 | Supply current, idle | 0.49408 | 0.49408 | 0.49408 | mA | at most 0.8 | tt | four extracted blocks |
-| Model settling time against the transistors | 2.3601 | 3.0941 | 5.7337 | % | at most 15 | ss_cold | model against the four extracted blocks |
+| Model settling time against the transistors | 3.4167 | 4.103 | 6.7154 | % | at most 15 | ss_cold | model against the four extracted blocks |
 | Weight of each trim bit against the next lower bit, fitted model | 1.9989 | 1.9989 to 1.9999 | 1.9999 |  | at least 1.5, at most 2.5 | tt | model against the four extracted blocks |
+| Output noise, 1 Hz to 1 GHz, out held at 0.5 V, 0.9 V and 1.3 V (estimate from .noise) | 209.79 | 614.92 to 642.88 | 769.68 | uV | at most 781 | ff_hot vhold=0.5 | four extracted blocks |
+| Supply rejection at 1 kHz referred to the input, out at 0.9 V | -68.109 | -65.301 | -57.484 | dB | printed | ss_cold | four extracted blocks |
+| Lowest out with the gain within 0.1 % of its value at 0.9 V | 0.10904 | 0.13283 | 0.17858 | V | at most 0.5 | ff_hot | four extracted blocks |
+| Highest out with the gain within 0.1 % of its value at 0.9 V | 1.503 | 1.7038 | 1.8954 | V | at least 1.3 | ss_hot | four extracted blocks |
 
-The same rows from run s4-ci, with the core extracted and ref,
-outstage and trimdac as schematics, are given below for comparison.
-
-| Parameter | Minimum | Typical | Maximum | Unit | Limit | Worst at | From |
-|---|---|---|---|---|---|---|---|
-| Closed-loop gain, typical corner | 9.9994 | 9.9994 | 9.9994 | V/V | at least 9.95, at most 10.05 | tt | extracted core |
-| Closed-loop gain | 9.9992 | 9.9994 | 9.9997 | V/V | at least 9.95, at most 10.05 | ss_hot | extracted core |
-| Settling of 0.5 V to 1.3 V and back to 0.1 %, out and hold capacitor | 168.06 | 252.7 to 260.33 | 382.5 | ns | at most 1000 | ss_hot | extracted core |
-| Phase margin, out held at 0.5 V and 1.3 V | 84.049 | 85.38 to 85.575 | 86.343 | deg | at least 50 | ff_cold vhold=1.3 | extracted core |
-| Reference start-up after the supply reaches 1.62 V | 0 | 0 to 6.7184 | 12.52 | us | at most 50 | ss_cold tramp=1e-05 | extracted core |
-| Start-up with 10 mismatch samples a ramp at ss_cold | 0 | - | 13.421 | us | at most 50 | ss_cold tramp=1e-05 sample 1 | extracted core |
-| Core bias (pbias, sink_gate) after the supply reaches 1.62 V | 0 | 0 to 7.1003 | 12.901 | us | at most 50 | ss_cold tramp=1e-05 | extracted core |
-| Reference back within 1 % after a 0.1 V supply step | 0 | 0 to 0.0046855 | 0.014776 | us | at most 50 | ss_cold | extracted core |
-| Ringing of the reference after that step | 0.0019636 | 0.0043262 to 0.0060491 | 0.014205 | % | at most 10 | ss_cold | extracted core |
-| Trimmed input offset, 30 samples, -40 C to 125 C, 1.62 V to 1.98 V | 0.00014446 | 0.00062306 to 0.84033 | 0.84033 | mV | at most 1.5 | tt sample 25 | extracted core |
-| Input offset before trim, 30 samples | -3.0008 | -2.9821 to 2.6931 | 2.7132 | mV | printed | ss_cold sample 25 | extracted core |
-| Recovery within 2 mV after 201.8 fC on one drain | 10.665 | 12.019 to 148.25 | 208.26 | ns | at most 3000 | ss_hot tfall=2e-10 vhold=0.5 | extracted core |
-| Recovery within 2 mV after 201.8 fC on one bias junction, out at 0.9 V | 0 | 0 to 783.02 | 1192.3 | ns | at most 3000 | ss_cold tfall=2e-10 | extracted core |
-| Split strike of 403.6 fC against one drain (estimate) | 20.146 | 20.146 to 43.33 | 62.742 | % | at most 35, stretch | ss_cold tfall=2e-10 | extracted core |
-| Supply current, idle | 0.49408 | 0.49408 | 0.49408 | mA | at most 0.8 | tt | extracted core |
-| Model settling time against the transistors | 1.4807 | 2.1753 | 5.1387 | % | at most 15 | ss_cold | model against the extracted core |
-| Weight of each trim bit against the next lower bit, fitted model | 1.9989 | 1.9989 to 1.9999 | 1.9999 |  | at least 1.5, at most 2.5 | tt | model against the extracted core |
+The same rows from earlier runs, with fewer blocks drawn, are named in the
+navarch-buffer run log.
 
 Further figures of the same run, which no row judges, are given below.
 
 | Figure | Minimum | Typical | Maximum | Unit | From |
 |---|---|---|---|---|---|
-| Loop crossover | 2.5998 | 3.838 to 3.8423 | 5.7397 | MHz | four extracted blocks |
-| Gain margin | 23.296 | 24.533 to 24.995 | 26.155 | dB | four extracted blocks |
+| Loop crossover | 2.5962 | 3.8319 to 3.8362 | 5.7279 | MHz | four extracted blocks |
+| Gain margin | 22.859 | 24.127 to 24.406 | 25.68 | dB | four extracted blocks |
 | Loop gain at low frequency (open-loop gain is 20 dB more) | 80.344 | 84.424 to 84.756 | 86.647 | dB | four extracted blocks |
-| Settling time of each edge | 174.64 | 261.59 to 275.69 | 403.53 | ns | four extracted blocks |
-| Current in the reference resistor | 0.76319 | 1.0694 | 1.5568 | uA | four extracted blocks |
-| Correction ratio of the trim, -40 C and 125 C against 27 C | 0.7866 | 0.79559 to 1.2458 | 1.2598 |  | four extracted blocks |
-| Trim code chosen by the tester | 20 | 20 to 48 | 48 |  | four extracted blocks |
-| Peak output error of a 201.8 fC strike | 5.6689 | 6.8616 to 307.67 | 438.56 | mV | four extracted blocks |
-| Split strike against one drain, each pulse and side | 20.169 | 20.169 to 43.017 | 60.282 | % | four extracted blocks |
+| Settling time of each edge | 167.74 | 251.83 to 266.93 | 390.41 | ns | four extracted blocks |
+| Current in the reference resistor | 0.76933 | 1.0694 | 1.5568 | uA | four extracted blocks |
+| Correction ratio of the trim, -40 C and 125 C against 27 C | 0.80327 | 0.80522 to 1.2353 | 1.2362 |  | four extracted blocks |
+| Trim code chosen by the tester | 18 | 18 to 43 | 43 |  | four extracted blocks |
+| Peak output error of a 201.8 fC strike | 5.604 | 6.7656 to 317.95 | 453.52 | mV | four extracted blocks |
+| Split strike against one drain, each pulse and side | 20.163 | 20.163 to 41.836 | 45.175 | % | four extracted blocks |
 
-### 5.1 Model
+### 5.1 Noise
+
+The noise is an estimate from .noise, because ngspice's devices are silent
+in transient. The closed loop is driven from a 1 kohm source at code 32 and
+read at the hold capacitor, with out held at 0.5 V, 0.9 V and 1.3 V. The
+output noise is integrated from 1 Hz to 1 GHz, and the row output_noise
+holds it to 781 uV rms, one LSB of a 10-bit conversion of the 0.8 V range.
+The figures of run s8-ci are given below, with the input-referred
+density at 1 kHz and 100 kHz.
+
+| Corner | out (V) | Output noise (uV rms) | Input density at 1 kHz (nV/√Hz) | At 100 kHz (nV/√Hz) | Three largest blocks (uV rms) |
+|---|---|---|---|---|---|
+| tt | 0.5 | 642.9 | 121.3 | 27.0 | sinks 441, divider 311, pair 195 |
+| tt | 0.9 | 614.9 | 121.5 | 27.0 | sinks 429, divider 304, pair 192 |
+| tt | 1.3 | 636.5 | 121.6 | 27.0 | sinks 440, divider 310, pair 195 |
+| ss_cold | 0.5 | 540.2 | 112.0 | 23.9 | sinks 358, divider 278, pair 166 |
+| ss_cold | 0.9 | 209.8 | 112.2 | 24.2 | sinks 144, pair 95, divider 93 |
+| ss_cold | 1.3 | 533.1 | 112.3 | 23.9 | sinks 356, divider 276, pair 165 |
+| ss_hot | 0.5 | 687.0 | 135.8 | 33.9 | sinks 479, divider 321, pair 211 |
+| ss_hot | 0.9 | 662.5 | 136.0 | 33.9 | sinks 468, divider 315, pair 208 |
+| ss_hot | 1.3 | 687.6 | 136.1 | 33.9 | sinks 480, divider 321, pair 211 |
+| ff_cold | 0.5 | 603.8 | 108.8 | 21.7 | sinks 399, divider 308, pair 185 |
+| ff_cold | 0.9 | 596.2 | 108.9 | 21.8 | sinks 397, divider 307, pair 185 |
+| ff_cold | 1.3 | 592.3 | 109.1 | 21.8 | sinks 395, divider 306, pair 185 |
+| ff_hot | 0.5 | 769.7 | 131.6 | 30.7 | sinks 540, divider 356, pair 235 |
+| ff_hot | 0.9 | 768.4 | 131.8 | 30.7 | sinks 540, divider 356, pair 235 |
+| ff_hot | 1.3 | 768.9 | 131.9 | 30.7 | sinks 540, divider 357, pair 235 |
+
+Each block's part, integrated from the spectra of its own devices, is given
+below in uV rms with out held at 0.5 V. The parts add in power to the
+total. The divider and the source resistor are the res_high_po units of the
+schematic, and each of them makes noise in .noise.
+
+| Block | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| NMOS sinks | 441.5 | 358.2 | 479.1 | 398.9 | 539.7 |
+| Input pair | 195.5 | 166.3 | 210.9 | 185.5 | 234.5 |
+| PMOS mirror | 173.6 | 146.2 | 192.7 | 158.2 | 209.1 |
+| Cascodes | 114.5 | 98.3 | 113.8 | 112.3 | 125.1 |
+| Core bias | 76.0 | 70.9 | 72.0 | 80.5 | 83.3 |
+| Feedback divider | 311.4 | 278.4 | 321.1 | 308.3 | 356.1 |
+| Output stage | 106.3 | 84.5 | 105.3 | 105.5 | 125.4 |
+| Source resistor, 1 kohm | 103.1 | 88.0 | 97.2 | 111.6 | 123.5 |
+| Reference | 100.6 | 76.1 | 127.6 | 79.8 | 137.0 |
+| Trim DAC | 37.1 | 31.3 | 38.9 | 36.7 | 45.1 |
+| Sampling gate | 22.3 | 22.1 | 29.7 | 16.9 | 28.2 |
+| Total | 642.9 | 540.2 | 687.0 | 603.8 | 769.7 |
+
+The NMOS sinks of the folded cascode lead at every corner, ahead of the
+divider, whose 90 kohm and 10 kohm set about 330 uV by themselves together
+with the source. At ss_cold with out at 0.9 V the sampling gate is close to
+cut-off and filters the output noise, so that corner reads low (section
+7.2). The output noise density is drawn in section 6.
+
+### 5.2 Supply rejection
+
+The gain from vdd to the hold capacitor is divided by the closed-loop gain
+from the input, so that it is referred to the input. Both are measured by
+AC analysis with out at 0.9 V, the en and t5 pins on vdd and the sampling
+gate's own drive held quiet. The figures of run s8-ci are given
+below. Past the closed loop's bandwidth the gain from the input falls, so
+the referred worst is taken within that bandwidth. The last column gives
+the gain from vdd as it reaches the hold capacitor, at its worst frequency
+over the whole sweep.
+
+| Corner | DC (dB) | 1 kHz (dB) | 100 kHz (dB) | 1 MHz (dB) | Worst within the bandwidth (dB at MHz) | Closed-loop bandwidth to the hold capacitor (MHz) | At the hold capacitor, worst (dB at MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | -65.3 | -65.3 | -64.9 | -59.0 | -55.8 at 3.98 | 3.98 | -22.6 at 251 |
+| ss_cold | -57.5 | -57.5 | -57.3 | -52.7 | -55.1 at 0.45 | 0.45 | -37.5 at 0.158 |
+| ss_hot | -62.2 | -62.2 | -61.7 | -56.1 | -54.3 at 2.82 | 2.82 | -23.5 at 224 |
+| ff_cold | -67.5 | -67.5 | -67.1 | -61.7 | -52.5 at 6.31 | 6.31 | -17.3 at 224 |
+| ff_hot | -68.1 | -68.1 | -67.6 | -62.1 | -54.8 at 4.47 | 4.47 | -17.6 at 200 |
+
+### 5.3 Output range
+
+The closed loop is swept at DC from a 1 kohm source at code 32, and the
+incremental gain at each output is compared with its value at 0.9 V. The
+rows output_range_low and output_range_high hold the outputs where it
+leaves a band of 0.1 % to at most 0.5 V and at least 1.3 V, so that the
+specified range of 0.5 V to 1.3 V is linear to that band. The figures of
+run s8-ci are given below.
+
+| Corner | Gain at 0.9 V | Lowest out (V) | Highest out (V) |
+|---|---|---|---|
+| tt | 9.99945 | 0.133 | 1.704 |
+| ss_cold | 9.99968 | 0.109 | 1.540 |
+| ss_hot | 9.99921 | 0.165 | 1.503 |
+| ff_cold | 9.99955 | 0.112 | 1.895 |
+| ff_hot | 9.99945 | 0.179 | 1.857 |
+
+### 5.4 Model
 
 The Verilog-A model (models/navarch_buffer.va) has the macro's pins and is
 compiled with OpenVAF. Its parameters are fitted at each corner from
@@ -162,33 +238,33 @@ figure of the row model_settling. The output node's own capacitance (c2)
 starts at zero and is raised in steps of 0.1 pF until the fitted loop meets
 both the phase margin and the phase at four times the crossover, which the
 drawn output stage needs at the fast corners. The parameters fitted in run
-s6-ci are given below. Where an edge of the large step is not slew
+s8-ci are given below. Where an edge of the large step is not slew
 limited, its limit is set to ten times the largest linear current of the
 step.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| First-stage transconductance gm1 | uS | 675.33 | 709.63 | 506 | 900.72 | 650 |
-| Resistance at o1 | Mohm | 3.0483 | 2.63 | 3.0107 | 2.6437 | 2.6718 |
-| Output-stage transconductance gm2 | uS | 2397.4 | 2772.7 | 1283.5 | 3467.6 | 2018.5 |
-| Output resistance | kohm | 52.368 | 44.869 | 132.3 | 33.416 | 59.071 |
-| Second pole with 2 pF | MHz | 19.671 | 18.633 | 19.087 | 21.508 | 20.38 |
-| First-stage limit, out rising | uA | 73.737 | 70.686 | 68.963 | 80.495 | 83.97 |
-| First-stage limit, out falling | uA | 156.94 | 989.93 | 711.09 | 144.42 | 166.02 |
-| Output limit below vdd | mV | 5.0348 | 4.0049 | 4.7762 | 6.3131 | 9.9172 |
-| Output limit above vss | mV | 11.606 | 8.6186 | 18.924 | 7.8802 | 17.867 |
+| First-stage transconductance gm1 | uS | 681.72 | 712.79 | 501.02 | 926.5 | 680.33 |
+| Resistance at o1 | Mohm | 3.0197 | 2.6184 | 3.0407 | 2.5701 | 2.5527 |
+| Output-stage transconductance gm2 | uS | 2972.9 | 2985.4 | 731.53 | 5435 | 4476 |
+| Output resistance | kohm | 38.343 | 40.38 | 1.32e+05 | 19.02 | 20.115 |
+| Second pole with 2 pF | MHz | 15.971 | 15.485 | 18.157 | 18.062 | 15.672 |
+| First-stage limit, out rising | uA | 71.031 | 65.132 | 67.426 | 78.574 | 78.357 |
+| First-stage limit, out falling | uA | 119.93 | 220.35 | 703.75 | 116.39 | 120.2 |
+| Output limit below vdd | mV | 5.0349 | 4.0049 | 4.7762 | 6.3179 | 9.9545 |
+| Output limit above vss | mV | 11.606 | 8.6187 | 18.924 | 7.8802 | 17.867 |
 | Offset with en low | mV | 0.062984 | 0.29424 | 0.09778 | 0.020955 | -0.10428 |
 | Shift from en low to code 0 | mV | 6.9869 | 5.5985 | 8.3287 | 5.9654 | 8.7416 |
 | Weight of t0 | mV | -0.22224 | -0.17847 | -0.26494 | -0.18967 | -0.27777 |
 | Weight of t5 | mV | -7.1022 | -5.7031 | -8.468 | -6.0623 | -8.8789 |
-| Settling time, transistors | ns | 262.11 to 275.69 | 283.99 to 299.78 | 388.2 to 403.53 | 174.89 to 185.99 | 236.84 to 247.41 |
-| Settling time, model | ns | 264 to 267.16 | 277.7 to 282.59 | 390.25 to 394 | 175.98 to 178.75 | 239.04 to 241 |
-| Settling time difference | % | 3.0941 | 5.7337 | 2.3601 | 3.8916 | 2.5878 |
+| Settling time, transistors | ns | 252.34 to 266.93 | 273.45 to 290.35 | 373.89 to 390.41 | 168 to 179.88 | 227.58 to 239.01 |
+| Settling time, model | ns | 252.94 to 255.98 | 265.27 to 270.86 | 372.29 to 376.52 | 169.32 to 171.84 | 228.8 to 230.84 |
+| Settling time difference | % | 4.103 | 6.7154 | 3.5585 | 4.4711 | 3.4167 |
 
 ## 6 Typical curves
 
 The settling of the output step at the five corners is drawn below, on out
-and on the hold capacitor, from run s6-ci with all four blocks extracted.
+and on the hold capacitor, from run s8-ci with all four blocks extracted.
 
 ![Settling](plot_settling.png)
 
@@ -196,6 +272,17 @@ The loop gain and phase with the loop broken at the divider and out held at
 0.5 V and 1.3 V are drawn below.
 
 ![Loop gain](plot_loop_gain.png)
+
+The output noise density at the hold capacitor at tt and ss_hot, with out
+held at each of the three levels of the noise row, is drawn below (an
+estimate from .noise).
+
+![Output noise density](plot_noise.png)
+
+The gain from vdd at each corner, referred to the input and as it reaches
+the hold capacitor, is drawn below.
+
+![Supply rejection](plot_psrr.png)
 
 The trimmed residual offset of the 30 mismatch samples against temperature,
 worst over the supply range, is drawn below for tt, ss_cold and ff_hot.
@@ -208,7 +295,7 @@ row, is drawn below.
 ![Start-up](plot_startup.png)
 
 The trim transfer of the fitted model at three temperatures (nominal
-devices, record run s6-rec-transfer) is drawn below.
+devices, record run s8-rec-transfer) is drawn below.
 
 ![Trim transfer](plot_transfer.png)
 
@@ -218,22 +305,37 @@ devices, record run s6-rec-transfer) is drawn below.
 
 The input must stay between 50 mV and 130 mV, so that out stays between
 0.5 V and 1.3 V. The output stage swings to within a few millivolts of
-either rail at DC (the output limits of section 5.1), but no row is judged
+either rail at DC (the output limits of section 5.4), but no row is judged
 outside the specified range, so no figure of this datasheet holds there.
 
 Settling across the output range is given below from record run
-s4-rec-settling, for steps that end at mid-scale, a 10 mV step and the full
-step, on out and on the hold capacitor. That record was made with the core
-extracted and the other three blocks as schematics, and was not run again
-on the four extracted blocks.
+s8-rec-settling, for steps that end at mid-scale, a 10 mV step and the full
+step, on out and on the hold capacitor, with all four blocks extracted.
 
 | Corner | 0.5 V and 1.3 V to 0.9 V and back, out / hold (ns) | 0.895 V to 0.905 V and back, out / hold (ns) | 0.5 V to 1.3 V and back, out / hold (ns) |
 |---|---|---|---|
-| tt | 256.33 / 259.2 | 253.93 / 256.94 | 259.42 / 260.33 |
-| ss_cold | 280.03 / 1996.9 | 275.91 / 2450.3 | 281.79 / 283.19 |
-| ss_hot | 378.23 / 381.52 | 374.86 / 379.05 | 381.52 / 382.5 |
-| ff_cold | 171.13 / 171.78 | 169.31 / 169.94 | 173.48 / 174.31 |
-| ff_hot | 230.8 / 231.45 | 229.01 / 229.67 | 232.82 / 233.42 |
+| tt | 260.91 / 263.79 | 256.6 / 259.6 | 266.02 / 266.93 |
+| ss_cold | 285.01 / 2000.3 | 278.61 / 2452.3 | 288.96 / 290.35 |
+| ss_hot | 383.74 / 387.11 | 378.2 / 382.28 | 389.44 / 390.41 |
+| ff_cold | 175.14 / 175.76 | 171.76 / 172.41 | 179.07 / 179.88 |
+| ff_hot | 234.81 / 235.49 | 231.41 / 232.06 | 238.4 / 239.01 |
+
+The settling of the settle bench's 0.5 V to 1.3 V step against the
+capacitor behind the sampling gate is given below from record run
+s8-rec-load, the worse of out and the capacitor over both edges. The
+capacitor is a cap_mim_m3_1 square sized for each value at the kit's
+typical figures, so it moves with the kit's capacitor corners.
+
+| Corner | 1 pF (ns) | 2 pF (ns) | 3 pF (ns) | 4 pF (ns) |
+|---|---|---|---|---|
+| tt | 270.1 | 266.9 | 263.4 | 259.5 |
+| ss_cold | 294.8 | 290.4 | 284.7 | 277.1 |
+| ss_hot | 394.9 | 390.4 | 385.5 | 380.2 |
+| ff_cold | 182.2 | 179.9 | 177.4 | 174.4 |
+| ff_hot | 242.1 | 239.0 | 235.7 | 232.2 |
+
+Settling shortens slightly as the capacitor grows, at every corner, so the
+tail that sets it is not the output pole. That was not traced further.
 
 ### 7.2 Sampling gate at mid-scale and low supply
 
@@ -241,7 +343,7 @@ At 1.62 V and the slow corner, both devices of the sampling gate are close
 to cut-off when out is near 0.9 V, so the hold capacitor lags behind out
 during the step. The settling row is therefore judged on the capacitor as
 well as on out, and the loop is measured with out held at the ends of the
-range, where the gate conducts. In record run s4-rec-settling (section 7.1),
+range, where the gate conducts. In record run s8-rec-settling (section 7.1),
 the hold capacitor at ss_cold settles well after out on the edges that end
 near 0.9 V (table of section 7.1), and misses 1 us there. The lag is the
 gate's own time constant with 2 pF, not the amplifier's. On the full step,
@@ -274,29 +376,28 @@ dict get $result in_range     ;# 0 when the offset lies beyond the trim range
 A reading that fails or is not a number stops the search with an error.
 Each bit's weight is close to twice the next lower one (row
 trim_monotonic), which the bisection relies on. The trim range and step of
-the nominal devices are given below from record run s6-rec-transfer, with
+the nominal devices are given below from record run s8-rec-transfer, with
 three codes read on the transistors as a check of the model.
 
 | Temperature (C) | en low (mV) | Code 0 (mV) | Code 32 (mV) | Code 63 (mV) | Step (uV) | Spot check, largest error (mV) |
 |---|---|---|---|---|---|---|
-| -40 | 0.11812 | 5.8687 | 0.018644 | -5.6529 | 182.88 | 0.0059157 |
-| 27 | 0.062984 | 7.0476 | -0.054161 | -6.9394 | 222.02 | 0.0068105 |
-| 125 | -0.021908 | 8.4698 | -0.16336 | -8.533 | 269.89 | 0.010471 |
+| -40 | 0.11812 | 5.8697 | 0.01961 | -5.6519 | 182.88 | 0.0049499 |
+| 27 | 0.062984 | 7.048 | -0.053808 | -6.939 | 222.02 | 0.0064575 |
+| 125 | -0.021908 | 8.4676 | -0.16554 | -8.5352 | 269.89 | 0.012655 |
 
 ### 7.4 Start-up
 
 The time from the supply reaching 1.62 V to the reference current within
-1 % of its final value is given below from record run s4-rec-startup,
-made with the core extracted and the other three blocks as schematics and
-not run again on the four extracted blocks.
+1 % of its final value is given below from record run s8-rec-startup,
+with all four blocks extracted.
 
 | Corner | 1 us ramp (us) | 10 us (us) | 100 us (us) | 1 ms (us) | 10 ms (us) |
 |---|---|---|---|---|---|
-| tt | 7.2215 | 6.7184 | 0 | 0 | 0 |
-| ss_cold | 12.031 | 12.52 | 1.565 | 0 | 0 |
-| ss_hot | 11.575 | 7.7192 | 0 | 0 | 0 |
-| ff_cold | 6.1134 | 5.5564 | 1.6111 | 0 | 0 |
-| ff_hot | 6.5621 | 5.0303 | 0 | 0 | 0 |
+| tt | 8.2571 | 7.0446 | 0 | 0 | 0 |
+| ss_cold | 15.345 | 12.34 | 1.4046 | 0 | 0 |
+| ss_hot | 13.264 | 7.9976 | 0 | 0 | 0 |
+| ff_cold | 5.3559 | 6.3033 | 0.85141 | 0 | 0 |
+| ff_hot | 6.1009 | 5.5214 | 0 | 0 | 0 |
 
 ## 8 Radiation
 
@@ -307,9 +408,11 @@ once for each junction type on it, 16 runs in all: the pair's drains and
 the n+ drains on each folding node (sinks, NMOS cascodes and DAC switches),
 the tail and the pair's n-well on it, the mirror's drains, the mirror node
 and o1 (both junction types), out (both output devices) and both junctions
-of the DAC's largest steered node. The steered nodes of bits 0 to 4 are
-struck only by the design deck bitstrike, outside CI, where every strike
-recovers within 208.2 ns at the five corners (run s4-bitstrike). The bias strike bench strikes
+of the DAC's largest steered node. The steered nodes of bits 0 to 4 and
+the DAC's common node are struck only by the design deck bitstrike, outside
+CI, on the extracted DAC. Every strike there recovers within 219.2 ns at
+the five corners, and the common node within 10.6 ns (run s7-bits-dac,
+trim code 32). The bias strike bench strikes
 every node of the reference and of the core's bias once for each junction
 type on it, 34 runs, with out held at 0.9 V. Each deck places breakpoints
 through the pulse and fails a run that delivers a charge more than 2 % away
@@ -322,67 +425,226 @@ BiCMOS Low Power Operational Amplifier, Chapter III, and 10 ps rise and
 Extraction returns capacitance only, so no charge sharing appears in the
 netlist, and the rows credit none. The split strike of the stretch row
 (403.6 fC shared 60/40 between the pair's drains) is an assumed sharing,
-labelled an estimate. In run s6-ci its ratio to the single-drain
-error reads 20.169 % to 60.282 % over the corners and both pulses
+labelled an estimate. In run s8-ci its ratio to the single-drain
+error reads 20.163 % to 45.175 % over the corners and both pulses
 (section 5). The 9 ns pulse meets the row's 35 % and the 200 ps pulse does
 not (section 10).
 
 The recovery and peak error of each struck junction at 201.8 fC, worst over
-the five corners of run s6-ci, are drawn below.
+the five corners of run s8-ci, are drawn below.
 
 ![Strike recovery](plot_strike.png)
 
 The recovery against charge on three junctions of the strike row (mir_p,
 mirror_1 and o1_n), both pulse shapes, is given below from record run
-s6-rec-strike at ss_hot. Each cell gives the longest recovery of the three,
+s8-rec-strike at ss_hot. Each cell gives the longest recovery of the three,
 with its junction, and the largest peak error of the three.
 
 | Charge (fC) | 200 ps fall, out at 0.5 V | 200 ps fall, out at 1.3 V | 9 ns fall, out at 0.5 V | 9 ns fall, out at 1.3 V |
 |---|---|---|---|---|
-| 14.1 | 50.4 ns (mir_p), 10.73 mV | 50.8 ns (mir_p), 9.26 mV | 61.7 ns (mir_p), 3.61 mV | 62 ns (mir_p), 3.6 mV |
-| 50 | 122.4 ns (mir_p), 33.74 mV | 123 ns (mir_p), 28.51 mV | 134.1 ns (mir_p), 12.79 mV | 134.5 ns (mir_p), 12.77 mV |
-| 100 | 162.5 ns (mir_p), 56.54 mV | 162.6 ns (mir_p), 47.43 mV | 173.5 ns (mir_p), 25.57 mV | 173.8 ns (mir_p), 25.56 mV |
-| 201.8 | 202.8 ns (mir_p), 83.13 mV | 203.3 ns (mir_p), 72.69 mV | 213.2 ns (mir_p), 51.57 mV | 213.6 ns (mir_p), 51.63 mV |
-| 403.6 | 243.6 ns (mir_p), 138.17 mV | 244.3 ns (mir_p), 135.58 mV | 252.5 ns (mir_p), 103.22 mV | 252.8 ns (mir_p), 103.34 mV |
-| 538.2 | 261.1 ns (mir_p), 183.26 mV | 261.9 ns (mir_p), 175.68 mV | 268.9 ns (mir_p), 137.61 mV | 269.2 ns (mir_p), 137.51 mV |
+| 14.1 | 51.2 ns (mir_p), 11.03 mV | 51.6 ns (mir_p), 9.53 mV | 62.5 ns (mir_p), 3.68 mV | 62.8 ns (mir_p), 3.67 mV |
+| 50 | 120.3 ns (mir_p), 34.68 mV | 120.7 ns (mir_p), 29.25 mV | 131.8 ns (mir_p), 13.04 mV | 132.2 ns (mir_p), 13.02 mV |
+| 100 | 158 ns (mir_p), 57.81 mV | 158.3 ns (mir_p), 48.3 mV | 169.5 ns (mir_p), 26.08 mV | 169.8 ns (mir_p), 26.04 mV |
+| 201.8 | 196.6 ns (mir_p), 83.89 mV | 197.4 ns (mir_p), 72.01 mV | 207.5 ns (mir_p), 52.64 mV | 207.9 ns (mir_p), 52.55 mV |
+| 403.6 | 236.3 ns (mir_p), 139.16 mV | 236.9 ns (mir_p), 135.45 mV | 245.2 ns (mir_p), 105.23 mV | 245.5 ns (mir_p), 105 mV |
+| 538.2 | 253.1 ns (mir_p), 184.98 mV | 254 ns (mir_p), 175.92 mV | 260.9 ns (mir_p), 140.21 mV | 261.2 ns (mir_p), 139.7 mV |
 
 ## 9 Layout
 
-The core (pair with its dummies and tail, sinks and cascodes, mirror and
-cascode bias) is drawn in Magic from the kit's device generators. The pair's
-sixteen 8.5/0.5 um fingers sit in four rows of four, ABAB and BABA, inside a
-ring of dummies and in their own n-well tied to the tail. In every row each
-drain of one half faces a drain of the other half at the minimum diffusion
-spacing. Every copy of pbias is a 10/1 um finger, and the mirror is two rows
-of ten 10/2 um fingers at one centroid, with dummies. In run s6-ci
-the core measures 19445 um^2 with 1580.7 fF of wiring capacitance
-and passes DRC, LVS and extraction (signoff/navarch_core.toml).
+### 9.1 Macro
+
+The macro is one cell, navarch_buffer, of 74085 um^2 (288.57 x
+256.73 um), drawn by layout/navarch_buffer.tcl from the four blocks' GDS.
+The blocks take 50091 um^2 of it. The core sits at the right with its input
+pair at its top edge, and the trim DAC lies below it on the core's vertical
+axis, so that fold_p and fold_m run as mirror images, each up a 14 um
+channel beside the core. The reference and the output stage share the left
+column, the output stage mirrored and level with the core's o1, its MIM
+110.8 um from the pair's n-well, and the reference below it, turned a
+quarter turn clockwise with its resistor bank at the bottom edge and its
+channel and ibias pins facing the core, so that the column is only as wide
+as the output stage. The reference lies about 80 um from the pair. The DAC's switch drivers face the bottom edge, where the code
+pins enter. In run s8-ci the macro passes DRC, LVS and extraction
+(signoff/navarch_macro.toml) with 5082.4 fF of wiring capacitance, and its row
+macro_settling reads 390.42 ns at worst on the whole extracted cell.
+
+![Macro layout](navarch_buffer_layout.png)
+
+The placements of the blocks are given below, in um from the cell's lower
+left corner.
+
+| Block | x | y | Size | Orientation |
+|---|---|---|---|---|
+| core | 144.99 | 100.95 | 131.58 x 147.78 | as drawn |
+| trimdac | 151.33 | 6.00 | 118.90 x 85.95 | as drawn |
+| outstage | 14.005 | 173.685 | 116.98 x 54.29 | mirrored in x |
+| ref | 29.375 | 19.075 | 101.61 x 138.53 | turned 90 degrees clockwise |
+
+vdd is brought from the top left corner by a 3 um metal2 trunk down the
+left edge, metal3 bands between the output stage and the reference, a 3 um
+metal3 bus above the core and a trunk at the core's right, which feeds the
+core's own 3 um vdd track and the DAC. The reference's vdd rises beside it
+to the vdd band. vss runs on a 3 um metal2 trunk beside the vdd trunk to a
+3 um bus along the bottom edge, and the reference's vss runs across to that
+trunk. The idle supply current is
+0.5 mA, so every strap carries well under its rating. inm and fb are one net
+inside the cell, joined by a metal3 route over the top of the core from the
+output stage's divider tap to the core's inm pin.
+
+Every pin lies on the cell's edge, as listed below in the macro's port
+order. Positions are in um from the cell's lower left corner.
+
+| Pin | Edge | Layer | Position | Width |
+|---|---|---|---|---|
+| vdd | top | metal2 | x 2.00 to 5.00 | 3.0 |
+| vss | bottom | metal2 | x 7.00 to 10.00 | 3.0 |
+| inp | top | metal2 | x 203.355 to 204.355 | 1.0 |
+| out | left | metal3 | y 174.81 to 175.81 | 1.0 |
+| en | bottom | metal3 | x 209.73 to 210.23 | 0.5 |
+| t5 to t0 | bottom | metal3 | x 172.13 to 204.63, 6.4 pitch from t5 | 0.5 |
+
+The capacitance of each route between the blocks, the macro's extracted
+net less the same net in the blocks' own extractions (run
+s7-layout-routes), is given below. The configurations that keep the four leaf layouts attach these
+values to the routes from benches/lib/routes.spice, which
+`make routes ROUTESNAME=...` generates. They replaced estimates of 10 fF to
+30 fF. The macro's extraction also keeps the coupling between routes and to
+the blocks' inner nets, which the include lumps to vss.
+
+| Route | Joins | Capacitance (fF) |
+|---|---|---|
+| ibias_n | reference to core | 3.4 |
+| ibias_p | reference to core | 29.8 |
+| pbias | core to output stage and DAC | 15.1 |
+| fold_p | DAC to core | 15.3 |
+| fold_m | DAC to core | 15.8 |
+| o1 | core to output stage | 1.7 |
+| out | output stage to the pin | 1.6 |
+| fb and inm | output stage's divider tap to the core's inm | 23.5 |
+| inp | pin to the core | 1.7 |
+
+The planted fault fold_crossed, which takes the DAC end of each fold route
+to the other fold's pin in the layout script, is caught by the macro
+configuration's LVS.
+
+### 9.2 Core
+
+The core is drawn in Magic from the kit's device generators by
+layout/core.tcl, which places three part cells and routes them:
+layout/core_pair.tcl (pair, tail and pbias diode), layout/core_fold.tcl
+(NMOS sinks, cascodes and their bias) and layout/core_mirror.tcl (PMOS
+mirror with its cascodes and bias, and the ibias_p diode with its copies).
+In run s8-ci the core measures 19445 um^2 with 1803.4 fF of
+wiring capacitance and passes DRC, LVS and extraction
+(signoff/navarch_core.toml).
 
 ![Core layout](core_layout.png)
 
-The other three blocks are drawn the same way, each with guard rings round
+The NMOS group lies at the bottom inside its own vss p+ ring, with a vdd n+
+ring round it. Above it a channel of metal3 tracks joins the parts. The pair
+is placed on the NMOS group's vertical axis, with the mirror to its left and
+the ibias_p diode to its right. Every n-well (pair, tail, mirror, ibias_p
+diode) is surrounded by a vss p+ ring, which is strapped to a vss track.
+
+The pair's sixteen 8.5/0.5 um fingers sit in four rows of four, ABAB and
+BABA, inside a ring of dummies, in their own n-well tied to the tail. In
+every row each drain of one half faces a drain of the other half at the
+kit's minimum diffusion spacing, which tests/dcc.test checks on the built
+layout. The same test fails a common-centroid array with the drains apart,
+same-half drains facing, drains of the other half at twice the spacing, a
+flipped finger, and a missing, unreadable or pair-less layout.
+
+The tail is drawn as four rows of eleven 10/1 um fingers, the finger of
+every pbias copy. The pbias diode's four fingers sit in pairs in the two
+middle rows, at the common centre of the tail.
+
+The mirror is drawn as two rows of ten 10/2 um fingers, each row between two
+single-finger dummies whose terminals are all on vdd. In the lower row the
+drains alternate between pmir1 and pmir2 from pmir1 at the left, and the
+upper row takes them in the opposite order, so both sides have five fingers
+in each row and the same centroid in x and in y. The gate contacts of the
+two rows face each other across the gap between them and share one metal1
+bar. An n+ tap bar runs between the cascodes and the lower row, because the
+ring alone leaves the middle of that row more than 15 um from an n-tap
+(LU.3).
+
+The inp and inm trunks are mirror images about the pair's centre, and each
+is crossed by the lines of its own half only. The fold_p and fold_m routes
+are mirror images about the NMOS group's axis. In every sink and cascode row
+the two fold buses change height at the centre, so that both flank risers
+end on the same bus. There one net crosses the other on a short run of
+metal3, fold_m in the lower sink row and the cascode row and fold_p in the
+upper sink row.
+
+The core's top corners hold the fold capacitors: two cap_mim_m3_1 units on
+each fold to vss (27.4 x 23.6 um and 22.5 x 12.95 um, 1.94 pF a side),
+mirror images about the core's axis, with each fold dropped on metal4 to its
+channel track. Above the bias cell, five 12/4 um nfet fingers in a p+ ring
+of their own put about 2 pF of gate from ncas_gate to vss, which keeps the
+bias noise off the held folds (note DCC split strike, attempt 4).
+
+Every port lies on the cell's edge, numbered in the subcircuit's order, as
+listed below. vdd leaves on its own 3 um metal3 track, so that the parts
+draw their current straight from the pin rather than through the NMOS
+group's ring.
+
+| # | Port | Edge | Layer |
+|---|---|---|---|
+| 1 | vdd | right, on its own 3 um track | metal3 |
+| 2 | vss | bottom, on the NMOS group's p+ ring | metal2 |
+| 3 | inp | top | metal1 |
+| 4 | inm | top | metal1 |
+| 5 | ibias_n | left | metal3 |
+| 6 | ibias_p | right | metal3 |
+| 7 | o1 | left | metal3 |
+| 8 | fold_p | left | metal3 |
+| 9 | fold_m | right | metal3 |
+| 10 | pbias | left and right, one track across the cell | metal3 |
+
+The inner nets tail, mir, pmir1, pmir2, sink_gate, ncas_gate, pcas_gate,
+pcas_head and ncas_foot are labelled in the cell, so that the benches can
+probe and strike them on the extraction.
+
+### 9.3 Reference, output stage and trim DAC
+
+The other three blocks are drawn the same way by layout/ref.tcl,
+layout/outstage.tcl and layout/trimdac.tcl, each with guard rings round
 every well and device group and its pins on the cell's edge, and each
-passes DRC, LVS and extraction in a configuration of its own. The table
-below gives their size and the row that each configuration judges on that
-block's extraction, with the other blocks as schematics.
+passes DRC, LVS and extraction in a configuration of its own. Every cell
+that a script creates carries its block's name as a prefix, so that the
+four GDS files can be read into one macro. The table below gives their size
+and the row that each configuration judges on that block's extraction, with
+the other blocks as schematics.
 
 | Block | Area (um^2) | Wiring (fF) | Row | Worst | Run |
 |---|---|---|---|---|---|
-| ref | 16241 | 1012.4 | ref_startup | 11.079 us | s6-ci |
-| outstage | 7687.9 | 605.3 | outstage_phase_margin | 85.047 deg | s6-ci |
-| trimdac | 10219 | 1499.5 | trimdac_settling | 389.33 ns | s6-ci |
+| ref | 14076 | 975.87 | ref_startup | 15.335 us | s8-ci |
+| outstage | 6350.8 | 609.87 | outstage_phase_margin | 83.07 deg | s8-ci |
+| trimdac | 10219 | 1499.5 | trimdac_settling | 376.71 ns | s8-ci |
 
 The output stage holds the 80 load and 8 drive fingers in rows with shared
 drains, the Miller capacitor as four 18 x 18 um cap_mim_m3_1 units, the
-nulling resistor, and the divider's thirteen 10 kohm units in one row,
-T T T T B B T B B T T T T between two dummies, where the bottom part is two
-series pairs in parallel, so that both parts share the centre unit as their
-centroid. The reference interleaves its mirror fingers about a common
-centre, places the ngate diode at the centre of its eight copies, and draws
-both resistors as rows of units with dummies. The DAC's 64 splitter units sit
-in an 8 x 8 common-centroid array inside a ring of 36 dummies, in their own
-n-well on common, with the twelve switches in one row on a fold bus split at
-the cell's centre and the drivers below them.
+nulling resistor at l = 7.5 um, and the divider's thirteen 10 kohm units in
+one row, T T T T B B T B B T T T T between two dummies, where the bottom
+part is two series pairs in parallel, so that both parts share the centre
+unit as their centroid. The reference interleaves its mirror fingers about
+a common centre, places the ngate diode at the centre of its eight copies,
+and draws both resistors as rows of units with dummies. The DAC's 64
+splitter units of 4/8 um sit in an 8 x 8 common-centroid array inside a
+ring of 36 dummies, in their own n-well on common, with the twelve switches
+in one row on a fold bus split at the cell's centre and the drivers below
+them. Each extraction keeps every matched finger, resistor unit and MIM unit
+a device of its own.
+
+The output stage's drive devices and nulling resistor lie under the MIM,
+and an n+ tap bar runs between each two load rows, so that every load
+finger lies within 6.03 um of an n-tap (15 um is the latch-up figure). The
+reference's resistor bank sits in a p+ ring of its own, which shares a side
+with the rings of the NMOS rows, and its PMOS rings sit on the NMOS rows
+rather than on the taller bank. These two repairs took the reference from
+16241 um^2 to 14076 um^2 and the output stage from 7688 um^2 to 6351 um^2
+with the same devices and netlists (runs s7-ci and s7-layout-ref,
+s7-layout-outstage).
 
 ![Reference layout](ref_layout.png)
 
@@ -390,24 +652,38 @@ the cell's centre and the drivers below them.
 
 ![Trim DAC layout](trimdac_layout.png)
 
-The extraction holds capacitance only. It leaves out every resistance
+The faults startup_disabled, miller_to_vss and trim_bits_swapped are each
+planted as the same slip in the block's layout script and its schematic, and
+remade with `make layout`, so that the block's own LVS still matches and the
+row catches it. The output stage's configuration adds a layout fault, the
+fb tap strapped one unit low along the divider's top string, which its LVS
+catches.
+
+The extractions hold capacitance only. They leave out every resistance
 (wiring, contacts, vias and the MIM's plates), and each MIM is simulated by
 the kit's capacitor model with no parasitic elements of its own beyond the
-wiring capacitance that Magic extracts for the metal round it.
+wiring capacitance that Magic extracts for the metal round it. Magic
+extracts the poly resistors as the kit's width-specific models
+(res_high_po_1p41 and res_high_po_0p35) where the schematics give
+res_high_po with that width, which LVS accepts as the same device. That
+swap of models is one reason why an extracted run can move an operating
+point as well as a transient.
 
 ## 10 Pending
 
 The items below are open in signoff/pending.
 
-- The stretch row dcc_split is missed with the 200 ps pulse after three
-  recorded attempts on the mirror. The split strike pulls the tail down,
-  which couples through the pair's gates into both inputs, and inp behind
-  its 1 kohm source moves less than fb behind the divider's 9 kohm (design
-  review, row 15).
+- The stretch row dcc_split is missed with the 200 ps pulse after four
+  recorded attempts, three on the mirror and one with capacitance on the
+  folds. The split strike pulls the tail down, which does two things: it
+  turns the pair off, which takes part of the struck charge back, and it
+  kicks both inputs through the pair's gates, fb behind the divider's
+  9 kohm far more than inp behind its 1 kohm source (design review,
+  rows 15 and 37).
 - The record rows range_hold_rise and range_hold_fall miss 1 us at ss_cold
   on the hold capacitor (section 7.2).
-- The steered nodes of trim bits 0 to 4 are struck outside CI only
-  (section 8).
-- The macro is not assembled into one cell, so every row is judged on the
-  four extracted blocks joined by a netlist with estimated wire loads on
-  the routes between them.
+- The steered nodes of trim bits 0 to 4 and the DAC's common node are
+  struck outside CI only (section 8).
+- signoff runs no antenna rules on analog cells. Magic's antenna check
+  stands in on each block and on the macro, and counted no violation in
+  run s8-ci (`make antenna`).

@@ -5,7 +5,7 @@
 # navarch-buffer run log
 
 Every figure in the README, the datasheet and doc/ names one of the runs
-below. A run is named by its session (s1 to s7) and what it ran. The
+below. A run is named by its session (s1 to s8) and what it ran. The
 commit is the one that the run's working tree held. A run on a tree with
 uncommitted changes, or on a branch that no longer exists, is marked as
 not reproducible from the repository. Its figures stand as records of that
@@ -75,3 +75,14 @@ The table lists each run, in the order of the sessions.
 | s7-layout-routes | `make routes ROUTESNAME=s7-layout-routes` | d3095e6 | not recorded | route capacitances 1.6 fF to 29.8 fF (benches/lib/routes.spice at e7b0a12) |
 | s7-layout-ref-routes, s7-layout-outstage-routes | the two block sign-offs again with the new route capacitances | e7b0a12 | not recorded | SIGNOFF PASS; 15.289 us and 85.026 deg |
 | s7-layout-settle, s7-layout-loop, s7-layout-startup | `signoff sim signoff/navarch_buffer.toml settle --corner tt,ss_hot -j 2`, `loop --corner tt` and `startup --corner ss_cold -j 2` | e7b0a12 | not recorded | settling 403.45 ns (ss_hot), phase margin 85.12 deg at tt, start-up 12.357 us and 14.035 us with mismatch at ss_cold |
+| s7-dcc4-before | `signoff sim signoff/navarch_buffer.toml dcc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at tfall=2e-10,9e-9 -j 2`, the core of b66cfe7 (note DCC split strike, attempt 4) | 0b93234 | not recorded | record only: 60.8 % at worst with the 200 ps fall, 24.2 % with the 9 ns fall (ss_cold) |
+| s7-dcc4-loop-before, s7-dcc4-settle-before, s7-dcc4-noise-before | loop (out at 0.5 V and 1.3 V) and settle at the five corners, noise at ff_hot and tt, each `signoff sim signoff/navarch_buffer.toml ... -j 2`, the core of b66cfe7 | ddd96b5 | not recorded | phase margin 83.81 deg, settling 403.6 ns, noise 778.7 uV (ff_hot, 0.5 V) |
+| s7-dcc4-first | dcc, loop, settle and noise as above, fold capacitors without the ncas_gate bypass | ddd96b5 | not recorded | 44.0 % at worst (200 ps, ss_cold); noise 817.0 uV at ff_hot, over the 781 uV row, so not kept alone |
+| s7-dcc4-core | `signoff run signoff/navarch_core.toml -j 2` | ad0ac85 | not recorded | SIGNOFF PASS; core_settling 374.7 ns (ss_hot) |
+| s7-dcc4-after, s7-dcc4-loop, s7-dcc4-settle, s7-dcc4-noise | dcc, loop, settle and noise as in the before runs, fold capacitors and bypass | ad0ac85 | not recorded | 45.4 % at worst (200 ps) and 22.7 % (9 ns), ss_cold; phase margin 81.75 deg (ff_cold); settling 390.6 ns (ss_hot); noise 769.7 uV (ff_hot, 0.5 V) |
+| s7-dcc4-strike, s7-dcc4-biasstrike, s7-dcc4-startup | strike at ss_hot (200 ps, out at 0.5 V and 1.3 V), biasstrike at ss_cold (200 ps) and startup at ss_cold (10 us and 1 ms ramps) | ad0ac85 | not recorded | 211.9 ns, 1204.3 ns, 10.91 us (15.68 us with mismatch) |
+| s7-dcc4-macro, s7-dcc4-headroom | `signoff run signoff/navarch_macro.toml -j 1`; `signoff sim records/navarch_records.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vhold=0.5,1.3 -j 2` | ad0ac85 | not recorded | SIGNOFF PASS, macro_settling 390.6 ns; mir 0.318 V with fold_m 0.150 V at ss_cold, 0.5 V out |
+| s7-dcc4-noise-sch-none, -fold, -ncas, -mos50, -mos100 | `signoff sim signoff/navarch_buffer.toml noise --schematic --corner ff_hot --at vhold=0.5` on copies of the core's schematic (the copies are not in the repository, so these runs are not reproducible as they were) | ddd96b5 with those copies | not recorded | design runs: 797.4, 843.1, 784.0, 786.0 and 784.4 uV |
+| s7-dcc4-nodes-fold, s7-dcc4-nodes-ff, s7-dcc4-nodes-ffsmall, s7-dcc4-nodes-gate, s7-dcc4-nodes-after | the dcc node deck, `signoff sim records/navarch_records.toml dccnodes ...` with the foldcap, ffcap and gatecap parameters (note DCC split strike, attempt 4, section 5) | 0b93234 to ad0ac85; s7-dcc4-nodes-ff on a core whose smaller unit was 22.6 um wide, which no commit holds, so that run is not reproducible as it was | not recorded | design runs: neither the capacitor from fb to out nor the one between the pair's gates lowers the ratio |
+| s8-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, four blocks extracted, the compacted reference and output stage, the fold capacitors and ncas_gate bypass in the core, the macro re-assembled | 365a5d0 | 27 min 2 s | navarch_buffer, navarch_core, navarch_macro, navarch_outstage, navarch_ref and navarch_trimdac SIGNOFF PASS (dcc_split stretch printed as missed, 45.2 %), 368 unit tests passed, antenna count 0 on five cells |
+| s8-rec-settling, s8-rec-startup, s8-rec-strike, s8-rec-transfer, s8-rec-load | `make -j 4 records-settling records-startup records-strike records-transfer records-load RECORD_JOBS=2` in the clone of run s8-ci | 365a5d0 | 8 min 4 s for the five | records only: hold capacitor 1767.1 ns to 2452.3 ns at ss_cold near 0.9 V; start-up 15.35 us (ss_cold, 1 us ramp); strike recovery 261.2 ns at 538.2 fC; trim step 0.183 mV to 0.270 mV; settling 174.5 ns to 394.9 ns from 1 pF to 4 pF |
