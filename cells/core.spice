@@ -265,13 +265,13 @@ xpcas2_8      o1        pcas_gate pmir2     vdd   sky130_fd_pr__pfet_01v8  w=7  
 * About 2 pF on each fold, top plate on the fold, keeps them on for most of
 * the charge. Two units a side fill the core's top corners, mirrored.
 xfold_cap_p_1 fold_p    vss                       sky130_fd_pr__cap_mim_m3_1 w=27.4  l=23.6     $ 1.94 pF a side, as much as the corners hold
-xfold_cap_p_2 fold_p    vss                       sky130_fd_pr__cap_mim_m3_1 w=22.5  l=12.95
-xfold_cap_m_1 fold_m    vss                       sky130_fd_pr__cap_mim_m3_1 w=27.4  l=23.6
+xfold_cap_p_2 fold_p    vss                       sky130_fd_pr__cap_mim_m3_1 w=22.5  l=12.95    $ the shorter unit beside it, as much as the rest of the corner holds
+xfold_cap_m_1 fold_m    vss                       sky130_fd_pr__cap_mim_m3_1 w=27.4  l=23.6     $ the same units on fold_m, so the folds stay matched
 xfold_cap_m_2 fold_m    vss                       sky130_fd_pr__cap_mim_m3_1 w=22.5  l=12.95
 
 * With the folds held by their capacitors, noise on ncas_gate reaches o1
 * above about 1 MHz, so the cascodes' gate line is bypassed to vss.
-xncas_cap_1   vss       ncas_gate vss       vss   sky130_fd_pr__nfet_01v8  w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58   $ 2 pF of gate, five 12/4 fingers
+xncas_cap_1   vss       ncas_gate vss       vss   sky130_fd_pr__nfet_01v8  w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58   $ 2 pF of gate held the noise as well as 5 pF of MIM (note DCC split strike, attempt 4); 12/4 fingers fit above the bias cell
 xncas_cap_2   vss       ncas_gate vss       vss   sky130_fd_pr__nfet_01v8  w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58
 xncas_cap_3   vss       ncas_gate vss       vss   sky130_fd_pr__nfet_01v8  w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58
 xncas_cap_4   vss       ncas_gate vss       vss   sky130_fd_pr__nfet_01v8  w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58

@@ -726,11 +726,16 @@ worst (ff_hot, out at 0.5 V) against the 781 uV row, an estimate from
 lies within 9.970 to 10.020.
 
 The trimmed offset reads 0.805 mV at worst (tt sample 4), against 1.009 mV
-in run s7-ci with the same seeds. The untrimmed offsets moved as much
-(-3.01 to 2.45 mV, against -2.56 to 3.54 mV), which points to other
-mismatch draws once the core holds more devices rather than to a better
-trim; this was not checked further, and the offset budget is still judged
-on the run's own figure.
+in run s7-ci with the same seeds. This is another draw of mismatch, not a
+better trim. The trim bench at tt on commit b66cfe7 and on ad0ac85, which
+adds only the fold capacitors and the bypass to the core, gives untrimmed
+offsets of the same sample numbers that do not correlate (-0.01), and
+ad0ac85 against run s8-ci correlate at 0.9999 (runs s8-chk-trim-before and
+s8-chk-trim-after). The core's changed netlist shifts the simulator's draws,
+so each of the 30 samples is a new one. The worst of 30 reads 1.009 mV on
+one draw and 0.791 mV to 0.805 mV on the other, and the offset budget is
+judged on each run's own figure, with the spread between draws as its
+uncertainty.
 
 The stretch row reads 45.2 % with the 200 ps pulse (ss_cold) and 22.7 %
 at worst with the 9 ns pulse, against 60.8 % and 24.2 % in run s7-ci, and

@@ -87,6 +87,18 @@ test gain-error {a 1 % gain error leaves the code of a known offset unchanged} -
         [format %.3f [dict get $off slope]]
 } -result [list [expected 1.7e-3 $step 1] 1 10.100]
 
+# An amplifier whose gain grows by 0.2 % a code: the slope returned must be
+# that of the chosen code, not of an end code or the last code read.
+proc sloped {offset step code vin} {
+    return [amplifier [expr {10.0 * (1.0 + 0.002 * $code)}] $offset $step 1 $code $vin]
+}
+
+test gain-of-code {the slope is that of the code kept} -body {
+    set result [trim::search [list sloped 1.7e-3 $step]]
+    set code [dict get $result code]
+    list $code [format %.4f [dict get $result slope]] [format %.4f [expr {10.0 * (1.0 + 0.002 * $code)}]]
+} -result [list 24 10.4800 10.4800]
+
 test gain-error-single-point {a one-point reading would pick another code} -body {
     # out - 10 vin at 60 mV with gain 10.1 reads 0.6 mV more, about 0.27 steps
     set gain 10.1

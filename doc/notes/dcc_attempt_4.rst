@@ -287,11 +287,17 @@ it took every via3 as joining metal3 and metal4. A via3 on capm is the
 MIM's top-plate contact, so the check now leaves it out, and the built core
 passes it with its 16 drains.
 
-The capacitors and the bypass carry no current at DC, so the operating
-points, the output range and the offset rows are not moved by them. The
+The capacitors and the bypass carry no current at DC, so they move
+neither the operating points nor the output range. They do change the
+offset rows' figures, because the core's changed netlist shifts the
+simulator's mismatch draws: with the same seeds the untrimmed offsets of
+the same thirty samples at tt do not correlate between commits b66cfe7 and
+ad0ac85 (-0.01, runs s8-chk-trim-before and s8-chk-trim-after), and the
+worst trimmed offset reads 0.791 mV at tt against 1.009 mV, another draw
+rather than a better trim. The
 headroom deck reads mir at 0.318 V with fold_m at 0.150 V at ss_cold and
-0.5 V out, as before (run s7-dcc4-headroom). The trim and range benches
-were not run on this branch; the CI run on the merged main gives them.
+0.5 V out, as before (run s7-dcc4-headroom). The range bench was not run
+on this branch; the CI run on the merged main gives it.
 
 4 Nodes under the split strike
 ------------------------------

@@ -487,7 +487,8 @@ core's own 3 um vdd track and the DAC. The reference's vdd rises beside it
 to the vdd band. vss runs on a 3 um metal2 trunk beside the vdd trunk to a
 3 um bus along the bottom edge, and the reference's vss runs across to that
 trunk. The idle supply current is
-0.5 mA, so every strap carries well under its rating. inm and fb are one net
+0.49408 mA in run s8-ci, so every strap carries well
+under its rating. inm and fb are one net
 inside the cell, joined by a metal3 route over the top of the core from the
 output stage's divider tap to the core's inm pin.
 
