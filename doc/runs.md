@@ -88,3 +88,4 @@ The table lists each run, in the order of the sessions.
 | s8-rec-settling, s8-rec-startup, s8-rec-strike, s8-rec-transfer, s8-rec-load | `make -j 4 records-settling records-startup records-strike records-transfer records-load RECORD_JOBS=2` in the clone of run s8-ci | 365a5d0 | 8 min 4 s for the five | records only: hold capacitor 1767.1 ns to 2452.3 ns at ss_cold near 0.9 V; start-up 15.35 us (ss_cold, 1 us ramp); strike recovery 261.2 ns at 538.2 fC; trim step 0.183 mV to 0.270 mV; settling 174.5 ns to 394.9 ns from 1 pF to 4 pF |
 | s8-final | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, after the documents of run s8-ci, the shared GDS reader of the layout checks and the plots' naming of the extracted blocks | de5cce9 | 25 min 43 s | all six configurations SIGNOFF PASS with every figure equal to run s8-ci, 370 unit tests passed, antenna count 0 on five cells |
 | s8-chk-trim-before, s8-chk-trim-after | `make layout model`, then `signoff sim signoff/navarch_buffer.toml trim --corner tt --samples 30 -j 3` in clones checked out at the two commits | b66cfe7 and ad0ac85 | not recorded | trimmed offset 1.009 mV and 0.791 mV at worst; the untrimmed offsets of the same sample numbers correlate at -0.01 between the two, and at 0.9999 between ad0ac85 and run s8-ci: the core's change draws other mismatch |
+| s8-review | `.ci/run` in a fresh clone, 8 cores, 2026-12-25, after the review of the change since ea4881a | 6ef0f82 | 24 min 11 s | all six configurations SIGNOFF PASS with every figure equal to run s8-ci, 371 unit tests passed, antenna count 0 on five cells, the same four pending rows |
