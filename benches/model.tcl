@@ -337,6 +337,8 @@ measure::figure headhi_mv  [expr {[dict get $params headhi] * 1e3}]
 measure::figure headlo_mv  [expr {[dict get $params headlo] * 1e3}]
 measure::figure os0_mv     [expr {[dict get $params os0] * 1e3}]
 measure::figure shift_mv   [expr {[dict get $params shift] * 1e3}]
+measure::figure c1_pf      [expr {[dict get $params c1] * 1e12}]
+measure::figure cc_pf      [expr {[dict get $params cc] * 1e12}]
 measure::figure c2_pf      [expr {[dict get $params c2] * 1e12}]
 foreach bit {0 1 2 3 4 5} {
     measure::figure w${bit}_mv [expr {[dict get $params w$bit] * 1e3}]

@@ -16,9 +16,9 @@ electrical fb, o1, miller;
 // the values below from the transistors at its corner and writes them into
 // the model card of the run (model_card.spice). It takes cc from the drawn
 // MIM simulated at the corner, keeps rz, rtop and rbottom at their drawn
-// values and c2 at zero, because the 2 pF load is in the bench, and leaves
-// vsoft, gclamp and vlogic, the smoothing of the clamps and logic inputs, at
-// their defaults.
+// values, raises c2 from zero in 0.1 pF steps until the fitted loop meets
+// both phases, and leaves vsoft, gclamp and vlogic, the smoothing of the
+// clamps and logic inputs, at their defaults.
 
 // first stage
 parameter real gm1    = 250e-6  from (0:inf);    // pair transconductance (S)

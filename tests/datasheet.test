@@ -187,6 +187,40 @@ test transfer-short {a transfer with fewer than 64 codes fails} -body {
 } -returnCodes error -match glob -result {*holds 63 codes, not 64}
 
 # -----------------------------------------------------------------------------
+# Fitted model parameters
+# -----------------------------------------------------------------------------
+# A model run at one corner printing the figures of the model bench at tt
+# (run s9-model-tt), less those named in skip
+proc fake_model {name {skip {}}} {
+    set figures {gm1_us 681.72 r1_mohm 3.0197 c1_pf 11.689 cc_pf 2.6354
+        gm2_us 2972.9 r2_kohm 38.343 c2_pf 1.3 p2_mhz 15.971 irise_ua 71.031
+        ifall_ua 119.93 headhi_mv 5.0349 headlo_mv 11.606 os0_mv 0.062984
+        shift_mv 6.9869 w0_mv -0.22224 w1_mv -0.44445 w2_mv -0.88879
+        w3_mv -1.7772 w4_mv -3.553 w5_mv -7.1022 settle_ns 252.34
+        settle_ns 266.93 model_settle_ns 252.94 model_settle_ns 255.98
+        settle_error_pct 4.103}
+    set run [file join $::scratch $name]
+    file delete -force $run
+    set lines {}
+    foreach {figure value} $figures {
+        if {$figure ni $skip} {
+            lappend lines "$figure = $value"
+        }
+    }
+    write [file join $run spec model tt post.log] "[join $lines \n]\n"
+    return $run
+}
+
+test model-card {the table, a header and 23 rows, gives the three capacitances and all six weights} -body {
+    set rows [split [datasheet::model [fake_model card]] \n]
+    list [llength $rows] [lsearch -all -inline -regexp $rows {, c1 |cc |, c2 |, w[1-4] }]
+} -result {25 {{| Capacitance at o1, c1 | pF | 11.689 |} {| Miller capacitor cc | pF | 2.6354 |} {| Own capacitance at out, c2 | pF | 1.3 |} {| Weight of t1, w1 | mV | -0.44445 |} {| Weight of t2, w2 | mV | -0.88879 |} {| Weight of t3, w3 | mV | -1.7772 |} {| Weight of t4, w4 | mV | -3.553 |}}}
+
+test model-missing {a model run that printed no Miller capacitor fails} -body {
+    datasheet::model [fake_model nocc cc_pf]
+} -returnCodes error -match glob -result {*printed no cc_pf}
+
+# -----------------------------------------------------------------------------
 # Records
 # -----------------------------------------------------------------------------
 proc fake_strike {name lines} {
