@@ -193,9 +193,9 @@ records-transfer: layout model
 # record runs, each named on its plot or table. Needs Debian's gnuplot-nox
 # and tcllib, which nothing here installs.
 RUN      ?= build/signoff/navarch_buffer
-RUNNAME  ?= s8-ci
+RUNNAME  ?= s9-ci
 CORERUN  ?= build/signoff/navarch_core
-RECNAME  ?= s8-rec
+RECNAME  ?= s9-rec
 RECORDS_OUT := build/records
 TRANSFERNAME ?= $(RECNAME)-transfer
 TRANSFERRUN  ?= $(RECORDS_OUT)/transfer

@@ -123,7 +123,7 @@ build/views, from source, as listed below. None is committed.
 | Abstract | navarch_buffer.lef | Magic's `lef write -hide` | place and route |
 | Schematic | navarch_buffer.spice | the macro's and the four blocks' subcircuits | LVS of the top level, simulation |
 | Extracted netlist | navarch_buffer_extracted.spice | `signoff extract signoff/navarch_macro.toml` (capacitance only) | simulation with the drawn wiring |
-| Behavioural model | navarch_buffer.va, navarch_buffer.osdi | OpenVAF | long simulations in ngspice |
+| Behavioural model | navarch_buffer.va, navarch_buffer.osdi | OpenVAF | long simulations in ngspice, with a model card of the corner's parameters from datasheet section 5.4 |
 | Verilog stub | navarch_buffer.v | models/verilog_stub.tcl from the schematic's port list, read back by Yosys | the digital top level, as a black box |
 
 ## 5 Commands

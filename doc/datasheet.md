@@ -20,7 +20,7 @@ the production tester.
   sampling gate and 2 pF at the five corners of section 4 (tt, ss at
   1.62 V and ff at 1.98 V, each at -40 C and 125 C)
 - Phase margin of at least 81.721 deg at every corner (run
-  s8-ci, as every figure of this list)
+  s9-ci, as every figure of this list)
 - Input offset trimmed to within 1.5 mV over supply and temperature, with a
   6-bit offset-binary code and an enable pin
 - Sixteen-finger DCC input pair and a self-biased reference with start-up
@@ -85,7 +85,7 @@ The macro is specified and simulated under the conditions below.
 ## 5 Electrical characteristics
 
 The table below gives each row of the specification and of the project over
-the corners of section 4, from run s8-ci. Minimum and maximum are
+the corners of section 4, from run s9-ci. Minimum and maximum are
 taken over every corner, condition and mismatch sample of the row, and the
 typical figure over the tt runs. All four blocks (core, ref, outstage and
 trimdac) are simulated as extracted from their layouts (capacitance only).
@@ -141,7 +141,7 @@ in transient. The closed loop is driven from a 1 kohm source at code 32 and
 read at the hold capacitor, with out held at 0.5 V, 0.9 V and 1.3 V. The
 output noise is integrated from 1 Hz to 1 GHz, and the row output_noise
 holds it to 781 uV rms, one LSB of a 10-bit conversion of the 0.8 V range.
-The figures of run s8-ci are given below, with the input-referred
+The figures of run s9-ci are given below, with the input-referred
 density at 1 kHz and 100 kHz.
 
 | Corner | out (V) | Output noise (uV rms) | Input density at 1 kHz (nV/√Hz) | At 100 kHz (nV/√Hz) | Three largest blocks (uV rms) |
@@ -193,7 +193,7 @@ cut-off and filters the output noise, so that corner reads low (section
 The gain from vdd to the hold capacitor is divided by the closed-loop gain
 from the input, so that it is referred to the input. Both are measured by
 AC analysis with out at 0.9 V, the en and t5 pins on vdd and the sampling
-gate's own drive held quiet. The figures of run s8-ci are given
+gate's own drive held quiet. The figures of run s9-ci are given
 below. Past the closed loop's bandwidth the gain from the input falls, so
 the referred worst is taken within that bandwidth. The last column gives
 the gain from vdd as it reaches the hold capacitor, at its worst frequency
@@ -214,7 +214,7 @@ incremental gain at each output is compared with its value at 0.9 V. The
 rows output_range_low and output_range_high hold the outputs where it
 leaves a band of 0.1 % to at most 0.5 V and at least 1.3 V, so that the
 specified range of 0.5 V to 1.3 V is linear to that band. The figures of
-run s8-ci are given below.
+run s9-ci are given below.
 
 | Corner | Gain at 0.9 V | Lowest out (V) | Highest out (V) |
 |---|---|---|---|
@@ -238,33 +238,44 @@ figure of the row model_settling. The output node's own capacitance (c2)
 starts at zero and is raised in steps of 0.1 pF until the fitted loop meets
 both the phase margin and the phase at four times the crossover, which the
 drawn output stage needs at the fast corners. The parameters fitted in run
-s8-ci are given below. Where an edge of the large step is not slew
+s9-ci are given below. Where an edge of the large step is not slew
 limited, its limit is set to ten times the largest linear current of the
 step.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | First-stage transconductance gm1 | uS | 681.72 | 712.79 | 501.02 | 926.5 | 680.33 |
-| Resistance at o1 | Mohm | 3.0197 | 2.6184 | 3.0407 | 2.5701 | 2.5527 |
+| Resistance at o1, r1 | Mohm | 3.0197 | 2.6184 | 3.0407 | 2.5701 | 2.5527 |
+| Capacitance at o1, c1 | pF | 11.689 | 13.771 | 2.6365 | 18.05 | 15.504 |
+| Miller capacitor cc | pF | 2.6354 | 2.9693 | 2.9693 | 2.321 | 2.321 |
 | Output-stage transconductance gm2 | uS | 2972.9 | 2985.4 | 731.53 | 5435 | 4476 |
-| Output resistance | kohm | 38.343 | 40.38 | 1.32e+05 | 19.02 | 20.115 |
+| Output resistance r2 | kohm | 38.343 | 40.38 | 1.32e+05 | 19.02 | 20.115 |
+| Own capacitance at out, c2 | pF | 1.3 | 1 | 0 | 1.4 | 1.9 |
 | Second pole with 2 pF | MHz | 15.971 | 15.485 | 18.157 | 18.062 | 15.672 |
-| First-stage limit, out rising | uA | 71.031 | 65.132 | 67.426 | 78.574 | 78.357 |
-| First-stage limit, out falling | uA | 119.93 | 220.35 | 703.75 | 116.39 | 120.2 |
-| Output limit below vdd | mV | 5.0349 | 4.0049 | 4.7762 | 6.3179 | 9.9545 |
-| Output limit above vss | mV | 11.606 | 8.6187 | 18.924 | 7.8802 | 17.867 |
-| Offset with en low | mV | 0.062984 | 0.29424 | 0.09778 | 0.020955 | -0.10428 |
-| Shift from en low to code 0 | mV | 6.9869 | 5.5985 | 8.3287 | 5.9654 | 8.7416 |
-| Weight of t0 | mV | -0.22224 | -0.17847 | -0.26494 | -0.18967 | -0.27777 |
-| Weight of t5 | mV | -7.1022 | -5.7031 | -8.468 | -6.0623 | -8.8789 |
+| First-stage limit, out rising, irise | uA | 71.031 | 65.132 | 67.426 | 78.574 | 78.357 |
+| First-stage limit, out falling, ifall | uA | 119.93 | 220.35 | 703.75 | 116.39 | 120.2 |
+| Output limit below vdd, headhi | mV | 5.0349 | 4.0049 | 4.7762 | 6.3179 | 9.9545 |
+| Output limit above vss, headlo | mV | 11.606 | 8.6187 | 18.924 | 7.8802 | 17.867 |
+| Offset with en low, os0 | mV | 0.062984 | 0.29424 | 0.09778 | 0.020955 | -0.10428 |
+| Shift from en low to code 0, shift | mV | 6.9869 | 5.5985 | 8.3287 | 5.9654 | 8.7416 |
+| Weight of t0, w0 | mV | -0.22224 | -0.17847 | -0.26494 | -0.18967 | -0.27777 |
+| Weight of t1, w1 | mV | -0.44445 | -0.35692 | -0.52991 | -0.37933 | -0.55555 |
+| Weight of t2, w2 | mV | -0.88879 | -0.71376 | -1.0597 | -0.75857 | -1.111 |
+| Weight of t3, w3 | mV | -1.7772 | -1.4272 | -2.119 | -1.5168 | -2.2216 |
+| Weight of t4, w4 | mV | -3.553 | -2.8532 | -4.2364 | -3.0326 | -4.4416 |
+| Weight of t5, w5 | mV | -7.1022 | -5.7031 | -8.468 | -6.0623 | -8.8789 |
 | Settling time, transistors | ns | 252.34 to 266.93 | 273.45 to 290.35 | 373.89 to 390.41 | 168 to 179.88 | 227.58 to 239.01 |
 | Settling time, model | ns | 252.94 to 255.98 | 265.27 to 270.86 | 372.29 to 376.52 | 169.32 to 171.84 | 228.8 to 230.84 |
 | Settling time difference | % | 4.103 | 6.7154 | 3.5585 | 4.4711 | 3.4167 |
 
+A model card takes every parameter of this table, with rz, rtop and rbottom
+at their drawn 2 kohm, 90 kohm and 10 kohm; the other defaults in the model
+source only let it run alone.
+
 ## 6 Typical curves
 
 The settling of the output step at the five corners is drawn below, on out
-and on the hold capacitor, from run s8-ci with all four blocks extracted.
+and on the hold capacitor, from run s9-ci with all four blocks extracted.
 
 ![Settling](plot_settling.png)
 
@@ -295,7 +306,7 @@ row, is drawn below.
 ![Start-up](plot_startup.png)
 
 The trim transfer of the fitted model at three temperatures (nominal
-devices, record run s8-rec-transfer) is drawn below.
+devices, record run s9-rec-transfer) is drawn below.
 
 ![Trim transfer](plot_transfer.png)
 
@@ -309,7 +320,7 @@ either rail at DC (the output limits of section 5.4), but no row is judged
 outside the specified range, so no figure of this datasheet holds there.
 
 Settling across the output range is given below from record run
-s8-rec-settling, for steps that end at mid-scale, a 10 mV step and the full
+s9-rec-settling, for steps that end at mid-scale, a 10 mV step and the full
 step, on out and on the hold capacitor, with all four blocks extracted.
 
 | Corner | 0.5 V and 1.3 V to 0.9 V and back, out / hold (ns) | 0.895 V to 0.905 V and back, out / hold (ns) | 0.5 V to 1.3 V and back, out / hold (ns) |
@@ -322,7 +333,7 @@ step, on out and on the hold capacitor, with all four blocks extracted.
 
 The settling of the settle bench's 0.5 V to 1.3 V step against the
 capacitor behind the sampling gate is given below from record run
-s8-rec-load, the worse of out and the capacitor over both edges. The
+s9-rec-load, the worse of out and the capacitor over both edges. The
 capacitor is a cap_mim_m3_1 square sized for each value at the kit's
 typical figures, so it moves with the kit's capacitor corners.
 
@@ -343,7 +354,7 @@ At 1.62 V and the slow corner, both devices of the sampling gate are close
 to cut-off when out is near 0.9 V, so the hold capacitor lags behind out
 during the step. The settling row is therefore judged on the capacitor as
 well as on out, and the loop is measured with out held at the ends of the
-range, where the gate conducts. In record run s8-rec-settling (section 7.1),
+range, where the gate conducts. In record run s9-rec-settling (section 7.1),
 the hold capacitor at ss_cold settles well after out on the edges that end
 near 0.9 V (table of section 7.1), and misses 1 us there. The lag is the
 gate's own time constant with 2 pF, not the amplifier's. On the full step,
@@ -376,7 +387,7 @@ dict get $result in_range     ;# 0 when the offset lies beyond the trim range
 A reading that fails or is not a number stops the search with an error.
 Each bit's weight is close to twice the next lower one (row
 trim_monotonic), which the bisection relies on. The trim range and step of
-the nominal devices are given below from record run s8-rec-transfer, with
+the nominal devices are given below from record run s9-rec-transfer, with
 three codes read on the transistors as a check of the model.
 
 | Temperature (C) | en low (mV) | Code 0 (mV) | Code 32 (mV) | Code 63 (mV) | Step (uV) | Spot check, largest error (mV) |
@@ -388,7 +399,7 @@ three codes read on the transistors as a check of the model.
 ### 7.4 Start-up
 
 The time from the supply reaching 1.62 V to the reference current within
-1 % of its final value is given below from record run s8-rec-startup,
+1 % of its final value is given below from record run s9-rec-startup,
 with all four blocks extracted.
 
 | Corner | 1 us ramp (us) | 10 us (us) | 100 us (us) | 1 ms (us) | 10 ms (us) |
@@ -425,19 +436,19 @@ BiCMOS Low Power Operational Amplifier, Chapter III, and 10 ps rise and
 Extraction returns capacitance only, so no charge sharing appears in the
 netlist, and the rows credit none. The split strike of the stretch row
 (403.6 fC shared 60/40 between the pair's drains) is an assumed sharing,
-labelled an estimate. In run s8-ci its ratio to the single-drain
+labelled an estimate. In run s9-ci its ratio to the single-drain
 error reads 20.163 % to 45.175 % over the corners and both pulses
 (section 5). The 9 ns pulse meets the row's 35 % and the 200 ps pulse does
 not (section 10).
 
 The recovery and peak error of each struck junction at 201.8 fC, worst over
-the five corners of run s8-ci, are drawn below.
+the five corners of run s9-ci, are drawn below.
 
 ![Strike recovery](plot_strike.png)
 
 The recovery against charge on three junctions of the strike row (mir_p,
 mirror_1 and o1_n), both pulse shapes, is given below from record run
-s8-rec-strike at ss_hot. Each cell gives the longest recovery of the three,
+s9-rec-strike at ss_hot. Each cell gives the longest recovery of the three,
 with its junction, and the largest peak error of the three.
 
 | Charge (fC) | 200 ps fall, out at 0.5 V | 200 ps fall, out at 1.3 V | 9 ns fall, out at 0.5 V | 9 ns fall, out at 1.3 V |
@@ -464,7 +475,7 @@ column, the output stage mirrored and level with the core's o1, its MIM
 quarter turn clockwise with its resistor bank at the bottom edge and its
 channel and ibias pins facing the core, so that the column is only as wide
 as the output stage. The reference lies about 80 um from the pair. The DAC's switch drivers face the bottom edge, where the code
-pins enter. In run s8-ci the macro passes DRC, LVS and extraction
+pins enter. In run s9-ci the macro passes DRC, LVS and extraction
 (signoff/navarch_macro.toml) with 5082.4 fF of wiring capacitance, and its row
 macro_settling reads 390.42 ns at worst on the whole extracted cell.
 
@@ -487,7 +498,7 @@ core's own 3 um vdd track and the DAC. The reference's vdd rises beside it
 to the vdd band. vss runs on a 3 um metal2 trunk beside the vdd trunk to a
 3 um bus along the bottom edge, and the reference's vss runs across to that
 trunk. The idle supply current is
-0.49408 mA in run s8-ci, so every strap carries well
+0.49408 mA in run s9-ci, so every strap carries well
 under its rating. inm and fb are one net
 inside the cell, joined by a metal3 route over the top of the core from the
 output stage's divider tap to the core's inm pin.
@@ -535,7 +546,7 @@ layout/core.tcl, which places three part cells and routes them:
 layout/core_pair.tcl (pair, tail and pbias diode), layout/core_fold.tcl
 (NMOS sinks, cascodes and their bias) and layout/core_mirror.tcl (PMOS
 mirror with its cascodes and bias, and the ibias_p diode with its copies).
-In run s8-ci the core measures 19445 um^2 with 1803.4 fF of
+In run s9-ci the core measures 19445 um^2 with 1803.4 fF of
 wiring capacitance and passes DRC, LVS and extraction
 (signoff/navarch_core.toml).
 
@@ -619,9 +630,9 @@ the other blocks as schematics.
 
 | Block | Area (um^2) | Wiring (fF) | Row | Worst | Run |
 |---|---|---|---|---|---|
-| ref | 14076 | 975.87 | ref_startup | 15.335 us | s8-ci |
-| outstage | 6350.8 | 609.87 | outstage_phase_margin | 83.07 deg | s8-ci |
-| trimdac | 10219 | 1499.5 | trimdac_settling | 376.71 ns | s8-ci |
+| ref | 14076 | 975.87 | ref_startup | 15.335 us | s9-ci |
+| outstage | 6350.8 | 609.87 | outstage_phase_margin | 83.07 deg | s9-ci |
+| trimdac | 10219 | 1499.5 | trimdac_settling | 376.71 ns | s9-ci |
 
 The output stage holds the 80 load and 8 drive fingers in rows with shared
 drains, the Miller capacitor as four 18 x 18 um cap_mim_m3_1 units, the

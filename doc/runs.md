@@ -5,7 +5,7 @@
 # navarch-buffer run log
 
 Every figure in the README, the datasheet and doc/ names one of the runs
-below. A run is named by its session (s1 to s8) and what it ran. The
+below. A run is named by its session (s1 to s9) and what it ran. The
 commit is the one that the run's working tree held. A run on a tree with
 uncommitted changes, or on a branch that no longer exists, is marked as
 not reproducible from the repository. Its figures stand as records of that
@@ -89,3 +89,6 @@ The table lists each run, in the order of the sessions.
 | s8-final | `.ci/run` in a fresh clone, 8 cores, 2026-12-24, after the documents of run s8-ci, the shared GDS reader of the layout checks and the plots' naming of the extracted blocks | de5cce9 | 25 min 43 s | all six configurations SIGNOFF PASS with every figure equal to run s8-ci, 370 unit tests passed, antenna count 0 on five cells |
 | s8-chk-trim-before, s8-chk-trim-after | `make layout model`, then `signoff sim signoff/navarch_buffer.toml trim --corner tt --samples 30 -j 3` in clones checked out at the two commits | b66cfe7 and ad0ac85 | not recorded | trimmed offset 1.009 mV and 0.791 mV at worst; the untrimmed offsets of the same sample numbers correlate at -0.01 between the two, and at 0.9999 between ad0ac85 and run s8-ci: the core's change draws other mismatch |
 | s8-review | `.ci/run` in a fresh clone, 8 cores, 2026-12-25, after the review of the change since ea4881a | 6ef0f82 | 24 min 11 s | all six configurations SIGNOFF PASS with every figure equal to run s8-ci, 371 unit tests passed, antenna count 0 on five cells, the same four pending rows |
+| s9-model-tt | `make layout model`, then `signoff sim signoff/navarch_buffer.toml model --corner tt` in the working tree with the model bench printing c1 and cc | the working tree just before 17f11b0, whose model bench that commit holds unchanged | 58 s | not a sign-off: model_settling 4.103 % at tt, c1 11.689 pF, cc 2.6354 pF, c2 1.3 pF, every other figure equal to run s8-ci |
+| s9-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-25, with the model bench printing c1 and cc and the datasheet's model table giving the whole card | 17f11b0 | 30 min 5 s | all six configurations SIGNOFF PASS with every figure in their report.json equal to run s8-ci; model card c1 2.6365 pF (ss_hot) to 18.05 pF (ff_cold), cc 2.321 pF to 2.9693 pF, c2 0 to 1.9 pF; 373 unit tests passed, antenna count 0 on five cells, the same four pending rows |
+| s9-rec-settling, s9-rec-startup, s9-rec-strike, s9-rec-transfer, s9-rec-load | `make -j 4 records-settling records-startup records-strike records-transfer records-load RECORD_JOBS=2` in the clone of run s9-ci | 17f11b0 | 9 min 14 s for the five | records only: every figure that the datasheet takes from them equal to runs s8-rec-* |
