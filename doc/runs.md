@@ -92,3 +92,4 @@ The table lists each run, in the order of the sessions.
 | s9-model-tt | `make layout model`, then `signoff sim signoff/navarch_buffer.toml model --corner tt` in the working tree with the model bench printing c1 and cc | the working tree just before 17f11b0, whose model bench that commit holds unchanged | 58 s | not a sign-off: model_settling 4.103 % at tt, c1 11.689 pF, cc 2.6354 pF, c2 1.3 pF, every other figure equal to run s8-ci |
 | s9-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-25, with the model bench printing c1 and cc and the datasheet's model table giving the whole card | 17f11b0 | 30 min 5 s | all six configurations SIGNOFF PASS with every figure in their report.json equal to run s8-ci; model card c1 2.6365 pF (ss_hot) to 18.05 pF (ff_cold), cc 2.321 pF to 2.9693 pF, c2 0 to 1.9 pF; 373 unit tests passed, antenna count 0 on five cells, the same four pending rows |
 | s9-rec-settling, s9-rec-startup, s9-rec-strike, s9-rec-transfer, s9-rec-load | `make -j 4 records-settling records-startup records-strike records-transfer records-load RECORD_JOBS=2` in the clone of run s9-ci | 17f11b0 | 9 min 14 s for the five | records only: every figure that the datasheet takes from them equal to runs s8-rec-* |
+| s9-final | `.ci/run` in a fresh clone, 8 cores, 2026-12-25, after the datasheet regenerated from run s9-ci | e4bcfa4 | 28 min 8 s | all six configurations SIGNOFF PASS with every figure in their report.json and every corner's model card equal to run s9-ci, 373 unit tests passed, antenna count 0 on five cells, the same four pending rows |
