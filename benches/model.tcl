@@ -18,7 +18,9 @@ set supply $::env(SIGNOFF_VDD)
 # Values of the circuit that the model keeps as they are drawn: the Miller
 # capacitor and nulling resistor of the output stage, the divider, and the
 # fixture's hold capacitor, which loads out in every fit run. The Miller
-# capacitor is read at the corner below.
+# capacitor is read at the corner below. c2, the output node's own
+# capacitance, is no drawn value: fit::with_output_capacitance raises it
+# from zero in 0.1 pF steps until both phases are met.
 set fixed [dict create rz 2e3 c2 0.0 rtop 90e3 rbottom 10e3 cl 2e-12]
 
 # -----------------------------------------------------------------------------

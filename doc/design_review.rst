@@ -25,7 +25,7 @@ section of the design review of the architecture) and is covered by the
 assembled macro (run s7-macro). Rows 35 to 48 come from the review of the
 four drawn blocks and of the plan for noise, fast DCC and power-down, with
 their status after the repairs (run s8-ci, section 7). Row 49 comes from
-a reading of the published model card (run s9-ci).
+a reading of the published model card (runs s9-ci and s9-chk-card).
 
 .. list-table::
    :header-rows: 1
@@ -574,12 +574,12 @@ a reading of the published model card (run s9-ci).
      - not yet built: the power-down pin is the next piece of work
      - open
    * - 49
-     - Datasheet's model table lacked c1, cc, c2 and w1 to w4, so a card
-       built from it took the source's defaults.
-     - a shipped view unfit for settling
-     - The bench prints c1 and cc; the table gives the whole card.
-     - tests/datasheet.test; run s9-ci
-     - fixed
+     - The datasheet's model table lacked c1, cc, c2 and w1 to w4; a card
+       from it settled 34.4 % off (ff_cold).
+     - model_settling missed by the shipped card
+     - Table gives the whole card.
+     - tests/datasheet.test; runs s9-ci, s9-chk-card
+     - fixed, 6.72 % at worst
 
 2 Status after the first runs
 =============================

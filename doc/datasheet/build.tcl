@@ -308,7 +308,7 @@ proc datasheet::model {run} {
         gm2_us      uS   "Output-stage transconductance gm2"
         r2_kohm     kohm "Output resistance r2"
         c2_pf       pF   "Own capacitance at out, c2"
-        p2_mhz      MHz  "Second pole with 2 pF"
+        p2_mhz      MHz  "Second pole with 2 pF and c2 on out"
         irise_ua    uA   "First-stage limit, out rising, irise"
         ifall_ua    uA   "First-stage limit, out falling, ifall"
         headhi_mv   mV   "Output limit below vdd, headhi"

@@ -234,7 +234,8 @@ slew limits, a slow sweep for the output limits, and operating points with
 en low, at code 0, at each bit alone, at code 32 and at code 63 for the
 offset terms. The fitted model and the transistors then settle the same
 0.5 V to 1.3 V step, and the larger difference of the two edges is the
-figure of the row model_settling. The output node's own capacitance (c2)
+figure of the row model_settling. The Miller capacitor (cc) is the drawn
+MIM simulated at the corner. The output node's own capacitance (c2)
 starts at zero and is raised in steps of 0.1 pF until the fitted loop meets
 both the phase margin and the phase at four times the crossover, which the
 drawn output stage needs at the fast corners. The parameters fitted in run
@@ -251,7 +252,7 @@ step.
 | Output-stage transconductance gm2 | uS | 2972.9 | 2985.4 | 731.53 | 5435 | 4476 |
 | Output resistance r2 | kohm | 38.343 | 40.38 | 1.32e+05 | 19.02 | 20.115 |
 | Own capacitance at out, c2 | pF | 1.3 | 1 | 0 | 1.4 | 1.9 |
-| Second pole with 2 pF | MHz | 15.971 | 15.485 | 18.157 | 18.062 | 15.672 |
+| Second pole with 2 pF and c2 on out | MHz | 15.971 | 15.485 | 18.157 | 18.062 | 15.672 |
 | First-stage limit, out rising, irise | uA | 71.031 | 65.132 | 67.426 | 78.574 | 78.357 |
 | First-stage limit, out falling, ifall | uA | 119.93 | 220.35 | 703.75 | 116.39 | 120.2 |
 | Output limit below vdd, headhi | mV | 5.0349 | 4.0049 | 4.7762 | 6.3179 | 9.9545 |
@@ -268,9 +269,9 @@ step.
 | Settling time, model | ns | 252.94 to 255.98 | 265.27 to 270.86 | 372.29 to 376.52 | 169.32 to 171.84 | 228.8 to 230.84 |
 | Settling time difference | % | 4.103 | 6.7154 | 3.5585 | 4.4711 | 3.4167 |
 
-A model card takes every parameter of this table, with rz, rtop and rbottom
-at their drawn 2 kohm, 90 kohm and 10 kohm; the other defaults in the model
-source only let it run alone.
+A model card takes every parameter of this table, in SI units, with rz, rtop
+and rbottom at their drawn 2 kohm, 90 kohm and 10 kohm; the other defaults in
+the model source only let it run alone.
 
 ## 6 Typical curves
 

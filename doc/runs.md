@@ -90,6 +90,7 @@ The table lists each run, in the order of the sessions.
 | s8-chk-trim-before, s8-chk-trim-after | `make layout model`, then `signoff sim signoff/navarch_buffer.toml trim --corner tt --samples 30 -j 3` in clones checked out at the two commits | b66cfe7 and ad0ac85 | not recorded | trimmed offset 1.009 mV and 0.791 mV at worst; the untrimmed offsets of the same sample numbers correlate at -0.01 between the two, and at 0.9999 between ad0ac85 and run s8-ci: the core's change draws other mismatch |
 | s8-review | `.ci/run` in a fresh clone, 8 cores, 2026-12-25, after the review of the change since ea4881a | 6ef0f82 | 24 min 11 s | all six configurations SIGNOFF PASS with every figure equal to run s8-ci, 371 unit tests passed, antenna count 0 on five cells, the same four pending rows |
 | s9-model-tt | `make layout model`, then `signoff sim signoff/navarch_buffer.toml model --corner tt` in the working tree with the model bench printing c1 and cc | the working tree just before 17f11b0, whose model bench that commit holds unchanged | 58 s | not a sign-off: model_settling 4.103 % at tt, c1 11.689 pF, cc 2.6354 pF, c2 1.3 pF, every other figure equal to run s8-ci |
-| s9-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-25, with the model bench printing c1 and cc and the datasheet's model table giving the whole card | 17f11b0 | 30 min 5 s | all six configurations SIGNOFF PASS with every figure in their report.json equal to run s8-ci; model card c1 2.6365 pF (ss_hot) to 18.05 pF (ff_cold), cc 2.321 pF to 2.9693 pF, c2 0 to 1.9 pF; 373 unit tests passed, antenna count 0 on five cells, the same four pending rows |
+| s9-ci | `.ci/run` in a fresh clone, 8 cores, 2026-12-25, with the model bench printing c1 and cc, and the datasheet's generator and template giving the whole card | 17f11b0 | 30 min 5 s | all six configurations SIGNOFF PASS with every figure in their report.json equal to run s8-ci; model card c1 2.6365 pF (ss_hot) to 18.05 pF (ff_cold), cc 2.321 pF to 2.9693 pF, c2 0 to 1.9 pF; 373 unit tests passed, antenna count 0 on five cells, the same four pending rows |
 | s9-rec-settling, s9-rec-startup, s9-rec-strike, s9-rec-transfer, s9-rec-load | `make -j 4 records-settling records-startup records-strike records-transfer records-load RECORD_JOBS=2` in the clone of run s9-ci | 17f11b0 | 9 min 14 s for the five | records only: every figure that the datasheet takes from them equal to runs s8-rec-* |
 | s9-final | `.ci/run` in a fresh clone, 8 cores, 2026-12-25, after the datasheet regenerated from run s9-ci | e4bcfa4 | 28 min 8 s | all six configurations SIGNOFF PASS with every figure in their report.json and every corner's model card equal to run s9-ci, 373 unit tests passed, antenna count 0 on five cells, the same four pending rows |
+| s9-chk-card-new, s9-chk-card-old | a scratch Tcl script outside the repository (so these runs are not reproducible from it as they were) that writes a model card per corner from the model table of datasheet section 5.4 alone, with rz, rtop and rbottom drawn and the model source's defaults for the rest, reruns the model bench's settle deck of run s9-ci with that card, and compares the edges by the bench's own `fit::settling` with the transistors' step of the same run folder; -new reads the datasheet of e4bcfa4, -old that of d40c066 | e4bcfa4 and d40c066 (datasheets only), model runs of s9-ci | not recorded, seconds | -new: 4.10, 6.72, 3.56, 4.47 and 3.42 % at tt, ss_cold, ss_hot, ff_cold and ff_hot, equal to the model bench's figures; -old: 15.69, 2.74, 8.33, 34.43 and 30.19 % |
