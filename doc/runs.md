@@ -94,3 +94,4 @@ The table lists each run, in the order of the sessions.
 | s9-rec-settling, s9-rec-startup, s9-rec-strike, s9-rec-transfer, s9-rec-load | `make -j 4 records-settling records-startup records-strike records-transfer records-load RECORD_JOBS=2` in the clone of run s9-ci | 17f11b0 | 9 min 14 s for the five | records only: every figure that the datasheet takes from them equal to runs s8-rec-* |
 | s9-final | `.ci/run` in a fresh clone, 8 cores, 2026-12-25, after the datasheet regenerated from run s9-ci | e4bcfa4 | 28 min 8 s | all six configurations SIGNOFF PASS with every figure in their report.json and every corner's model card equal to run s9-ci, 373 unit tests passed, antenna count 0 on five cells, the same four pending rows |
 | s9-chk-card-new, s9-chk-card-old | a scratch Tcl script outside the repository (so these runs are not reproducible from it as they were) that writes a model card per corner from the model table of datasheet section 5.4 alone, with rz, rtop and rbottom drawn and the model source's defaults for the rest, reruns the model bench's settle deck of run s9-ci with that card, and compares the edges by the bench's own `fit::settling` with the transistors' step of the same run folder; -new reads the datasheet of e4bcfa4, -old that of d40c066 | e4bcfa4 and d40c066 (datasheets only), model runs of s9-ci | not recorded, seconds | -new: 4.10, 6.72, 3.56, 4.47 and 3.42 % at tt, ss_cold, ss_hot, ff_cold and ff_hot, equal to the model bench's figures; -old: 15.69, 2.74, 8.33, 34.43 and 30.19 % |
+| s9-review | `.ci/run` in a fresh clone, 8 cores, 2026-12-25, after the review of the change since d40c066 | 1e51b3e | 27 min 35 s | all six configurations SIGNOFF PASS with every figure in their report.json equal to run s9-ci, 373 unit tests passed, antenna count 0 on five cells, the same four pending rows |
